@@ -1,0 +1,40 @@
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+GENERATORS := $(wildcard xschem/gen/lsp_*.py)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all schematics netlist macro test pytest signoff clean
+
+all: netlist
+
+schematics:
+	@for generator in $(GENERATORS); do $(PYTHON) $$generator xschem || exit 1; done
+
+# xschem needs its own folder in HOME and memory undo, or parallel runs exit 1 with no netlist
+netlist: schematics
+	@mkdir -p build/spice $(HOME)/.xschem
+	@for schematic in xschem/*.sch; do \
+	  cell=$$(basename $$schematic .sch); \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/spice -N $$cell.spice $$schematic > build/spice/$$cell.log 2>&1 || { cat build/spice/$$cell.log; exit 1; }; \
+	  grep -q "^.subckt $$cell " build/spice/$$cell.spice || { echo "no subcircuit in $$cell.spice"; exit 1; }; \
+	done
+
+macro: netlist
+	signoff sim signoff/lsp.toml macro --corner tt
+	cp build/signoff/lsp.sim.macro/spec/macro/tt/macro_phases.png build/macro_phases.png
+	@echo "phases plotted in build/macro_phases.png"
+
+pytest: netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: pytest signoff
+	@git diff --exit-code --stat -- xschem || { echo "committed schematics differ from their generators"; exit 1; }
+
+clean:
+	rm -rf build

@@ -1,0 +1,108 @@
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from lsp import measure
+from lsp.bench import IREF_1MHZ, MacroRuns, environment
+from lsp.devices import current_vector, halves
+from lsp.search import secant
+
+TARGETS = (("50k", 50e3), ("1m", 1e6), ("5m", 5e6))
+INVERTERS = (("xc1", "lsp_cinv"), ("xc2", "lsp_cinv_gated"))
+MIDDLE = 32
+ITERATIONS = 5
+
+
+def inverter_vectors(netlist_text):
+    vectors = {}
+    for cell in range(4):
+        for instance, subcircuit in INVERTERS:
+            p_device, n_device = halves(netlist_text, subcircuit)
+            path = f"xdut.xring.xcell{cell}.{instance}"
+            vectors[path] = (current_vector(path, p_device, "sg13_lv_pmos"),
+                             current_vector(path, n_device, "sg13_lv_nmos"))
+    return vectors
+
+
+def last_periods(waves, vdd, count=3):
+    rising, _ = measure.periods(waves.time, waves["clk"], vdd)
+    if len(rising) < count + 1:
+        return None
+    return float(rising[-(count + 1)]), float(rising[-1])
+
+
+def crowbar(waves, vdd, window, vectors):
+    worst = None
+    for p_vector, n_vector in vectors.values():
+        i_p = -waves[p_vector]
+        i_n = waves[n_vector]
+        start, end = window
+        inside = (waves.time >= start) & (waves.time <= end)
+        delivered = measure._integral(waves.time, (i_p.clip(0) + i_n.clip(0)) / 2, start, end)
+        count = round((end - start) * measure.frequency(waves.time, waves["clk"], vdd, window))
+        switched = delivered / count / vdd if count and inside.any() else None
+        if not switched:
+            return None
+        value = measure.crowbar_pct(waves.time, i_p, i_n, vdd, switched, waves["clk"], window)
+        worst = value if worst is None else max(worst, value)
+    return worst
+
+
+def main():
+    folder, header, netlist, vdd = environment()
+    vectors = inverter_vectors(netlist.read_text())
+    extra = [vector for pair in vectors.values() for vector in pair]
+    runs = MacroRuns(folder, header, netlist, ROOT, vdd, extra_vectors=extra)
+    figures = {}
+    failed = []
+    energy = {}
+    scale = IREF_1MHZ / 1e6
+    try:
+        for label, target in (TARGETS[1], TARGETS[2], TARGETS[0]):
+            kept = {}
+
+            def measure_at(iref):
+                f, waves = runs.frequency(iref, MIDDLE, target)
+                kept[iref] = waves
+                return f
+
+            guess = scale * target
+            result = secant(measure_at, target, guess, guess * 1.1, iterations=ITERATIONS)
+            if result.f is None:
+                failed.append(f"{label}: no steady run in {len(result.trials)} tries")
+                continue
+            unit, factor = ("khz", 1e-3) if target < 1e6 else ("mhz", 1e-6)
+            figures[f"f_{label}_{unit}"] = result.f * factor
+            if not result.converged:
+                failed.append(f"{label}: reached {result.f:.4g} Hz, more than 3% off")
+            scale = result.x / result.f
+
+            waves = kept[result.x]
+            window = last_periods(waves, vdd)
+            phases = [waves[name] for name in ("ph0", "ph1", "ph2", "ph3")]
+            for name, value in (("asym_pct", measure.asymmetry_pct(waves.time, phases, vdd, window)),
+                                ("gap_ns", measure.gap_ns(waves.time, phases, vdd, window)),
+                                ("crowbar_pct", crowbar(waves, vdd, window, vectors))):
+                if value is None:
+                    failed.append(f"{label}: no {name}")
+                    continue
+                worse = max if name != "gap_ns" else min
+                figures[name] = value if name not in figures else worse(figures[name], value)
+            energy[label] = measure.energy_per_period(waves.time, [waves["i(vdd)"]], vdd, waves["clk"], window)
+    finally:
+        runs.close()
+
+    if energy.get("50k") and energy.get("1m"):
+        figures["e_ratio"] = energy["50k"] / energy["1m"]
+        figures["e_1m_pj"] = energy["1m"] * 1e12
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for line in failed:
+        print(f"sweep failed: {line}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

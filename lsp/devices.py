@@ -1,0 +1,51 @@
+import re
+
+DEVICE = re.compile(r"^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b", re.IGNORECASE)
+
+
+def subcircuits(text):
+    """Device lines of every subcircuit in a netlist, by subcircuit name."""
+    found = {}
+    name = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1].lower()
+            found[name] = []
+        elif words[0].lower().startswith(".ends"):
+            name = None
+        elif name is not None:
+            match = DEVICE.match(line)
+            if match:
+                device, drain, gate, source, _, model = match.groups()
+                found[name].append((device.lower(), drain.lower(), gate.lower(), source.lower(), model.lower()))
+    return found
+
+
+def rail_device(devices, gate, rail, model):
+    """The one device of a model with that gate and a terminal on that rail."""
+    hits = [device for device, drain, gate_net, source, kind in devices
+            if kind == model and gate_net == gate and rail in (drain, source)]
+    if len(hits) != 1:
+        raise LookupError(f"{len(hits)} {model} devices with gate {gate} on {rail}")
+    return hits[0]
+
+
+def halves(netlist_text, cell):
+    """The devices at the rail ends of a controlled inverter's p and n halves.
+
+    The plain inverter's halves end in the input's switches, the gated one's in its gate switches.
+    """
+    devices = subcircuits(netlist_text).get(cell)
+    if devices is None:
+        raise LookupError(f"no subcircuit {cell} in the netlist")
+    gate = "s" if cell == "lsp_cinv_gated" else "in"
+    return (rail_device(devices, gate, "vdd", "sg13_lv_pmos"),
+            rail_device(devices, gate, "vss", "sg13_lv_nmos"))
+
+
+def current_vector(path, device, model):
+    """ngspice's name for the channel current of a kit transistor inside instance path."""
+    return f"@n.{path}.{device}.n{model}[ids]"

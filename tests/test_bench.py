@@ -1,0 +1,65 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lsp.bench import IREF_1MHZ, deck_text, environment, settled_frequency, trim_parameters
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.2
+
+
+def square(periods):
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    t = np.linspace(0, edges[-1], 200001)
+    phase = np.searchsorted(edges, t, side="right") - 1
+    start = edges[np.clip(phase, 0, len(periods) - 1)]
+    length = np.asarray(periods)[np.clip(phase, 0, len(periods) - 1)]
+    return t, np.where(t - start < length / 2, 0.0, VDD)
+
+
+def test_deck_holds_harness_and_tied_enable():
+    text = deck_text("/run/header.spice", "/run/cells.spice", ROOT, 3.3e-8)
+    assert text.splitlines()[1] == ".include /run/header.spice"
+    assert ".param iref=3.3e-08" in text
+    assert "ren vdd en 5k" in text
+    assert "$ROOT" not in text
+    assert f".include {ROOT}/spice/lsp_top.spice" in text
+
+
+def test_trim_bits():
+    assert trim_parameters(32) == {"b0": 0, "b1": 0, "b2": 0, "b3": 0, "b4": 0, "b5": 1}
+    assert trim_parameters(5) == {"b0": 1, "b1": 0, "b2": 1, "b3": 0, "b4": 0, "b5": 0}
+    with pytest.raises(ValueError):
+        trim_parameters(64)
+    with pytest.raises(ValueError):
+        trim_parameters(-1)
+
+
+def test_settled_frequency_known_answer():
+    t, clk = square([1e-6] * 6)
+    assert settled_frequency(t, clk, VDD) == pytest.approx(1e6, rel=1e-3)
+    t, clk = square([0.5e-6] * 6)
+    assert settled_frequency(t, clk, VDD) == pytest.approx(2e6, rel=1e-3)
+
+
+def test_unsteady_or_short_clock_gives_none():
+    t, clk = square([1e-6, 1e-6, 1e-6, 1.1e-6, 1e-6])
+    assert settled_frequency(t, clk, VDD) is None
+    t, clk = square([1e-6, 1e-6, 1.1e-6, 1e-6, 1e-6, 1e-6])
+    assert settled_frequency(t, clk, VDD) is None
+    t, clk = square([1e-6, 1e-6, 1e-6])
+    assert settled_frequency(t, clk, VDD) is None
+
+
+def test_decks_use_one_reference_current():
+    for deck in ("macro.sp", "rest.sp"):
+        text = (ROOT / "benches" / deck).read_text()
+        assert f".param iref={IREF_1MHZ:g}" in text
+
+
+def test_environment_needs_the_tool(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(RuntimeError):
+        environment()

@@ -1,0 +1,79 @@
+import numpy as np
+import pytest
+
+from lsp.macro import Timeline, figures
+from lsp.wave import Waves, WaveError
+
+VDD = 1.2
+PERIOD = 1e-6
+SLOT = PERIOD / 8
+TIMELINE = Timeline(supply_ready=0.9e-6, stops=(7.31e-6, 15.87e-6), restart=9.31e-6,
+                    pulse=18.0e-6, end=20.5e-6)
+TIME = np.arange(0, 20.5e-6, 1e-9)
+
+
+def synthetic(runs, extra=(), width=0.8 * SLOT):
+    """Ideal phases for runs of (first edge, whole periods), with extra (phase, start, end) pulses."""
+    phases = np.zeros((4, TIME.size))
+    clk = np.zeros(TIME.size)
+    for first, count in runs:
+        for wave in range(2 * count):
+            for cell in range(4):
+                start = first + (4 * wave + cell) * SLOT
+                phases[cell][(TIME >= start) & (TIME < start + width)] = VDD
+            edge = first + 4 * wave * SLOT + width
+            if wave % 2 == 0:
+                clk[(TIME >= edge) & (TIME < edge + PERIOD / 2)] = VDD
+    for phase, start, end in extra:
+        phases[phase][(TIME >= start) & (TIME < end)] = VDD
+    supply = -np.full(TIME.size, 1e-6)
+    names = ["time", "v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)", "v(clk)", "i(vdd)"]
+    return Waves(names, np.column_stack([TIME, *phases, clk, supply]))
+
+
+CLEAN = [(1.2e-6, 6), (9.36e-6, 7), (18.05e-6, 1)]
+
+
+def test_clean_run():
+    result = figures(synthetic(CLEAN), VDD, TIMELINE)
+    assert result["order_errors"] == 0
+    assert result["power_uw"] == pytest.approx(1.2, rel=1e-3)
+    assert result["f_mhz"] == pytest.approx(1.0, rel=1e-3)
+    assert result["start_pu_periods"] == pytest.approx((1.2e-6 + 0.8 * SLOT - 0.9e-6) / PERIOD, abs=0.01)
+    assert result["start_en_periods"] == pytest.approx((9.36e-6 + 0.8 * SLOT - 9.31e-6) / PERIOD, abs=0.01)
+
+
+def test_late_start_reads_unrounded():
+    late = [(1.2e-6, 6), (12.46e-6, 4), (18.05e-6, 1)]
+    result = figures(synthetic(late), VDD, TIMELINE)
+    assert result["start_en_periods"] == pytest.approx(3.25, abs=0.01)
+
+
+def test_pulse_while_stopped_counts():
+    result = figures(synthetic(CLEAN, extra=[(2, 8.8e-6, 8.85e-6)]), VDD, TIMELINE)
+    assert result["order_errors"] == 1
+
+
+def test_enable_pulse_must_give_one_period():
+    twice = [(1.2e-6, 6), (9.36e-6, 7), (18.05e-6, 2)]
+    assert figures(synthetic(twice), VDD, TIMELINE)["order_errors"] == 8
+    none = [(1.2e-6, 6), (9.36e-6, 7)]
+    assert figures(synthetic(none), VDD, TIMELINE)["order_errors"] == 8
+
+
+def test_cut_pulse_at_stop_counts():
+    cut = synthetic(CLEAN, extra=[(1, 7.4e-6, 7.41e-6)])
+    assert figures(cut, VDD, TIMELINE)["order_errors"] >= 1
+
+
+def test_no_pulses_gives_no_figures():
+    assert figures(synthetic([]), VDD, TIMELINE) == {}
+
+
+def test_missing_vector_fails():
+    waves = synthetic(CLEAN)
+    broken = Waves(["time", "v(ph0)", "v(ph1)", "v(ph2)", "v(clk)", "i(vdd)"],
+                   np.column_stack([waves.time, waves["ph0"], waves["ph1"], waves["ph2"],
+                                    waves["clk"], waves["i(vdd)"]]))
+    with pytest.raises(KeyError):
+        figures(broken, VDD, TIMELINE)
