@@ -9,7 +9,7 @@ ren en_source en 5k
 set wr_singlescale
 set wr_vecnames
 save v(ph0) v(ph1) v(ph2) v(ph3) v(clk)
-tran 0.5n 2.5u 0 0.5n
+tran 0.5n 6u 0 0.5n
 wrdata span_high.txt v(ph0) v(ph1) v(ph2) v(ph3) v(clk)
 alterparam iref=1.2n
 reset

@@ -13,6 +13,7 @@ TARGETS = (("50k", 50e3), ("1m", 1e6), ("5m", 5e6))
 INVERTERS = (("xc1", "lsp_cinv"), ("xc2", "lsp_cinv_gated"))
 MIDDLE = 32
 ITERATIONS = 5
+SPREAD = 0.01
 
 
 def inverter_vectors(netlist_text):
@@ -62,13 +63,19 @@ def main():
     try:
         for label, target in (TARGETS[1], TARGETS[2], TARGETS[0]):
             kept = {}
+            guess = scale * target
+            runs.start(guess, MIDDLE, target)
+            current = guess
 
             def measure_at(iref):
-                f, waves = runs.frequency(iref, MIDDLE, target)
+                nonlocal current
+                if iref != current:
+                    runs.change(iref=iref)
+                    current = iref
+                f, waves = runs.settle(SPREAD)
                 kept[iref] = waves
                 return f
 
-            guess = scale * target
             result = secant(measure_at, target, guess, guess * 1.1, iterations=ITERATIONS)
             if result.f is None:
                 failed.append(f"{label}: no steady run in {len(result.trials)} tries")

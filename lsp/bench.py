@@ -9,8 +9,14 @@ from .wave import crossings, read_wrdata
 
 OUTPUTS = ("v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)", "v(clk)", "i(vdd)")
 TRIM_BITS = 6
-IREF_1MHZ = 25e-9
+IREF_1MHZ = 29.5e-9
 STEADY_SPREAD = 0.03
+RAMP = 1e-6
+FIRST_CHECK = 4
+STEP = 2
+MAX_STEPS = 10
+LENGTH = 400
+PAUSED = [r"simulation interrupted"]
 
 
 def environment():
@@ -43,46 +49,97 @@ def trim_parameters(code):
     return {f"b{bit}": (code >> bit) & 1 for bit in range(TRIM_BITS)}
 
 
-def settled_frequency(t, clk, vdd, periods=3):
-    """Frequency over the last whole periods, None unless they agree within 3%."""
+def settled_frequency(t, clk, vdd, periods=3, spread=STEADY_SPREAD):
+    """Frequency over the last whole periods, None unless they agree within spread."""
     rising, _ = crossings(t, clk, vdd / 2)
     if rising.size < periods + 1:
         return None
     lengths = np.diff(rising[-(periods + 1):])
-    if lengths.max() > (1 + STEADY_SPREAD) * lengths.min():
+    if lengths.max() > (1 + spread) * lengths.min():
         return None
     return periods / (rising[-1] - rising[-(periods + 1)])
 
 
 class MacroRuns:
-    """The macro in one ngspice process, so that every run sees the same mismatch draw."""
+    """The macro in one ngspice process, so that every run sees the same mismatch draw.
+
+    A run starts from power-up and pauses every two periods. While it is paused the
+    reference current and the trim word can be changed, so a search need not wait for
+    the bias to start up again at every step.
+    """
 
     def __init__(self, folder, header, netlist, root, vdd, iref=33e-9, extra_vectors=()):
         self.folder = Path(folder)
         self.vdd = vdd
+        self.supply = vdd
         self.vectors = list(OUTPUTS) + list(extra_vectors)
         self.count = 0
+        self.period = None
+        self.stop = None
+        self.changed = 0.0
         deck = self.folder / "bench.sp"
         deck.write_text(deck_text(header, netlist, root, iref))
         self.session = Session(deck, cwd=self.folder)
-        self.session.command("save " + " ".join(self.vectors))
+        self.session.command("set wr_singlescale")
+        self.session.command("set wr_vecnames")
 
-    def run(self, iref, code, f_guess, supply=None, periods=7.5):
-        """One transient at a reference current, trim code and supply; returns the waves."""
-        supply = self.vdd if supply is None else supply
-        period = 1 / f_guess
-        stop = 1e-6 + periods * period
-        parameters = dict(iref=f"{iref:.6g}", supply=f"{supply:g}", **trim_parameters(code))
+    def start(self, iref, code, f_guess, supply=None):
+        """A new transient from power-up, paused at its first check."""
+        self.supply = self.vdd if supply is None else supply
+        parameters = dict(iref=f"{iref:.6g}", supply=f"{self.supply:g}", **trim_parameters(code))
+        self.session.command("destroy all")
         self.session.alter(**parameters)
-        self.session.command(f"tran {period / 500:.4g} {stop:.4g} 0 {period / 200:.4g}")
+
+        # delete drops the save list with the old stops, so the saves go back in
+        self.session.command("delete all")
+        self.session.command("save " + " ".join(self.vectors))
+        self.period = 1 / f_guess
+        self.changed = 0.0
+        self.stop = RAMP + FIRST_CHECK * self.period
+        last = RAMP + LENGTH * self.period
+        self.session.command(f"stop when time = {self.stop:.6g}")
+        self.session.command(f"tran {self.period / 500:.4g} {last:.6g} 0 {self.period / 200:.4g}",
+                             expected=PAUSED)
+
+    def change(self, iref=None, code=None):
+        """Alter the reference current or the trim word of the paused run."""
+        if iref is not None:
+            self.session.command(f"alter iref = {iref:.6g}")
+        if code is not None:
+            for name, bit in trim_parameters(code).items():
+                self.session.command(f"alter vt{name[1:]} = {self.supply * bit:g}")
+        self.changed = self.stop
+
+    def _resume(self):
+        self.stop += STEP * self.period
+        self.session.command(f"stop when time = {self.stop:.6g}")
+        self.session.command("resume", expected=PAUSED)
+
+    def _waves(self):
         self.count += 1
         name = f"run{self.count}.txt"
         self.session.command(f"wrdata {name} " + " ".join(self.vectors))
         return read_wrdata(self.folder / name)
 
-    def frequency(self, iref, code, f_guess, supply=None):
-        waves = self.run(iref, code, f_guess, supply)
-        return settled_frequency(waves.time, waves["clk"], supply or self.vdd), waves
+    def settle(self, spread=STEADY_SPREAD):
+        """Resume until the last three periods since the last change agree within spread.
+
+        Returns the frequency (None when no step settles) and the waves.
+        """
+        for step in range(MAX_STEPS):
+            if step or self.changed:
+                self._resume()
+            waves = self._waves()
+            recent = waves.time >= self.changed
+            f = settled_frequency(waves.time[recent], waves["clk"][recent], self.supply, spread=spread)
+            if f is not None:
+                return f, waves
+        return None, waves
+
+    def frequency(self, iref, code, f_guess, supply=None, spread=STEADY_SPREAD):
+        """Frequency of a new run from power-up."""
+        self.start(iref, code, f_guess, supply)
+        return self.settle(spread)
 
     def close(self):
         self.session.close()

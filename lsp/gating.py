@@ -9,11 +9,11 @@ def _crossings(time, wave, level):
     return times, np.where(above[index + 1], 1, -1)
 
 
-def gating_errors(time, stages, vdd):
+def gating_errors(time, stages, vdd, start=None):
     """Count input edges of gated stages that their gating signal did not lead.
 
-    Each stage is (input, gate). Before every crossing of the input through vdd/2,
-    the gate's last crossing must exist and go the same way.
+    Each stage is (input, gate). Before every crossing of the input through vdd/2
+    after start, the gate's last crossing must exist and go the same way.
     """
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
@@ -29,6 +29,8 @@ def gating_errors(time, stages, vdd):
         input_times, input_signs = _crossings(time, input_wave, vdd / 2)
         gate_times, gate_signs = _crossings(time, gate_wave, vdd / 2)
         for when, sign in zip(input_times, input_signs):
+            if start is not None and when < start:
+                continue
             earlier = np.flatnonzero(gate_times < when)
             if earlier.size == 0 or gate_signs[earlier[-1]] != sign:
                 errors += 1

@@ -73,7 +73,8 @@ def figures(waves, vdd, timeline, stages=()):
         result["start_en_periods"] = start
     if stages:
         result["gating_errors"] = gating_errors(
-            t, [(waves[gate_input], waves[gate]) for gate_input, gate in stages], vdd)
+            t, [(waves[gate_input], waves[gate]) for gate_input, gate in stages], vdd,
+            start=timeline.supply_ready)
     return result
 
 

@@ -17,6 +17,7 @@ ERRORS = [re.compile(pattern, re.IGNORECASE) for pattern in (
     r"^command '.*' failed",
     r"no such file or directory",
     r"\baborted\b",
+    r"timestep too small",
     r"simulation interrupted",
 )]
 
@@ -35,8 +36,11 @@ def parse_values(lines):
     return values
 
 
-def error_lines(lines):
-    return [line for line in lines if any(pattern.search(line) for pattern in ERRORS)]
+def error_lines(lines, expected=()):
+    allowed = [re.compile(pattern, re.IGNORECASE) for pattern in expected]
+    return [line for line in lines
+            if any(pattern.search(line) for pattern in ERRORS)
+            and not any(pattern.search(line) for pattern in allowed)]
 
 
 class Session:
@@ -72,8 +76,12 @@ class Session:
             return any(command.endswith(text[1:]) for command in sent)
         return text in sent
 
-    def command(self, text):
-        """Send one or more command lines and return the output lines."""
+    def command(self, text, expected=()):
+        """Send one or more command lines and return the output lines.
+
+        Lines that match an expected pattern are not taken as errors, such as the
+        interruption that a stop breakpoint reports.
+        """
         if self.process.poll() is not None:
             raise NgspiceError(f"ngspice has exited with code {self.process.returncode}")
         self.count += 1
@@ -100,7 +108,7 @@ class Session:
         else:
             raise NgspiceError(f"'{text}' wrote more than {self.max_lines} lines")
 
-        errors = error_lines(output)
+        errors = error_lines(output, expected)
         if errors:
             raise NgspiceError(f"ngspice rejected '{text}':\n" + "\n".join(errors))
         return output

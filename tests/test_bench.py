@@ -52,10 +52,18 @@ def test_unsteady_or_short_clock_gives_none():
     assert settled_frequency(t, clk, VDD) is None
 
 
+def deck_current(deck):
+    for line in (ROOT / "benches" / deck).read_text().splitlines():
+        if line.startswith(".param iref="):
+            value = line.split("=", 1)[1].strip()
+            return float(value[:-1]) * {"n": 1e-9, "p": 1e-12}[value[-1]]
+    raise AssertionError(f"no reference current in {deck}")
+
+
 def test_decks_use_one_reference_current():
     for deck in ("macro.sp", "rest.sp"):
-        text = (ROOT / "benches" / deck).read_text()
-        assert f".param iref={IREF_1MHZ:g}" in text
+        assert deck_current(deck) == pytest.approx(IREF_1MHZ, rel=1e-9)
+    assert deck_current("ten_khz.sp") == pytest.approx(IREF_1MHZ / 100, rel=1e-9)
 
 
 def test_environment_needs_the_tool(monkeypatch):

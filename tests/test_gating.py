@@ -48,3 +48,10 @@ def test_garbled_inputs_fail():
     broken[7] = np.nan
     with pytest.raises(ValueError):
         gating_errors(TIME, [(broken, wave)], VDD)
+
+
+def test_edges_before_start_are_not_judged():
+    gate = ramp(500e-9, 501e-9, True)
+    slow_input = ramp(200e-9, 400e-9, True)
+    assert gating_errors(TIME, [(slow_input, gate)], VDD, start=450e-9) == 0
+    assert gating_errors(TIME, [(slow_input, gate)], VDD, start=250e-9) == 1

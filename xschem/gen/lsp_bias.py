@@ -6,7 +6,7 @@ from sch import Cell
 # Every n ratio is a count of like segments in series. Two such stacks track each other over
 # corners and currents, while a stack against a single device of another length does not.
 SEGMENT_W, SEGMENT_L = 4.8, 5
-REFERENCE_SEGMENTS = 6
+REFERENCE_SEGMENTS = 4
 P_BRANCH_SEGMENTS = 9
 P_DIODE_L = 21.6
 
@@ -53,7 +53,7 @@ def bias():
 
     # mirror core
     stack(cell, "MNIN", "IDAC", "IDAC", "VSS", REFERENCE_SEGMENTS,
-          "input diode, 6 ring segments for 6 idac")
+          "input diode, 4 ring segments for 4 idac")
     stack(cell, "MNP", "VBP", "VBN", "VSS", P_BRANCH_SEGMENTS, "p branch, 9 segments for 0.67 idac")
     cell.pmos("MPD", d="VBP", g="VBP", s="VDD", w=6, l=P_DIODE_L,
               note="ring p width, l sets 9 to the ring")
