@@ -14,6 +14,8 @@ INVERTERS = (("xc1", "lsp_cinv"), ("xc2", "lsp_cinv_gated"))
 MIDDLE = 32
 ITERATIONS = 5
 SPREAD = 0.01
+MAX_FIRST = 10
+CHANGE_STEPS = 5
 
 
 def inverter_vectors(netlist_text):
@@ -72,7 +74,7 @@ def main():
                 if iref != current:
                     runs.change(iref=iref)
                     current = iref
-                f, waves = runs.settle(SPREAD)
+                f, waves = runs.settle(SPREAD, CHANGE_STEPS if kept else MAX_FIRST)
                 kept[iref] = waves
                 return f
 

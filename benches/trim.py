@@ -14,59 +14,68 @@ MIDDLE = 32
 # a creeping bias must not pass for a settled clock, the count resolves 0.2%
 SPREAD = 0.005
 
+# pauses of two periods allowed after each change of the trim word or supply
+CHANGE_STEPS = 5
+
 
 def error_pct(f):
     return 100 * abs(f / TARGET - 1)
 
 
-def search(runs, supply):
-    """The trim search on the transistors, in one run whose trim word changes while it is paused."""
+def settle(runs, what):
+    f, _ = runs.settle(SPREAD, CHANGE_STEPS)
+    if f is None:
+        raise RuntimeError(f"no settled clock at {what}")
+    return f
+
+
+def search(runs):
+    """The trim search on the transistors, in the paused run whose trim word it alters."""
     measured = {}
-    runs.start(IREF_1MHZ, MIDDLE, TARGET, supply)
-    current = MIDDLE
 
     def count_at(code):
-        nonlocal current
-        if code != current:
+        if code != runs.code:
             runs.change(code=code)
-            current = code
-        f, _ = runs.settle(SPREAD)
-        if f is None:
-            raise RuntimeError(f"no settled clock at code {code}, {supply} V")
-        measured[code] = f
-        return count_from_frequency(f)
+            measured[code] = settle(runs, f"code {code}, {runs.supply} V")
+        return count_from_frequency(measured[code])
 
+    runs.change(code=MIDDLE)
+    measured[MIDDLE] = settle(runs, f"code {MIDDLE}, {runs.supply} V")
     code, _ = sar(count_at)
     return code, measured
-
-
-def settled(runs, code, supply):
-    f, _ = runs.frequency(IREF_1MHZ, code, TARGET, supply, spread=SPREAD)
-    if f is None:
-        raise RuntimeError(f"no settled clock at code {code}, {supply} V")
-    return f
 
 
 def main():
     folder, header, netlist, vdd = environment()
     runs = MacroRuns(folder, header, netlist, ROOT, vdd, iref=IREF_1MHZ)
     try:
-        code, measured = search(runs, vdd)
+        runs.start(IREF_1MHZ, MIDDLE, TARGET, vdd)
+        first, _ = runs.settle(SPREAD)
+        if first is None:
+            raise RuntimeError("no settled clock after power-up")
+        code, measured = search(runs)
 
-        # a new run in the same process sees the same mismatch draw as the search
-        verified = settled(runs, code, vdd)
+        # the same process keeps the mismatch draw, so a later run at the code must agree
+        runs.change(code=code)
+        verified = settle(runs, f"the chosen code {code}")
         print(f"code = {code}")
-        if code in measured:
-            print(f"f_search_mhz = {measured[code] * 1e-6:.6g}")
+        print(f"f_search_mhz = {measured[code] * 1e-6:.6g}")
         print(f"f_verify_mhz = {verified * 1e-6:.6g}")
         print(f"freq_err_pct = {error_pct(verified):.6g}")
         print(f"spread_pct = {error_pct(measured[MIDDLE]):.6g}")
 
         # trim at the nominal supply, then check both supply ends
-        nominal_code = code if abs(vdd - NOMINAL) < 1e-9 else search(runs, NOMINAL)[0]
-        residual = max(error_pct(settled(runs, nominal_code, supply)) for supply in SUPPLIES)
+        nominal_code = code
+        if abs(vdd - NOMINAL) > 1e-9:
+            runs.change(supply=NOMINAL)
+            settle(runs, f"{NOMINAL} V")
+            nominal_code, _ = search(runs)
+        residuals = []
+        for supply in SUPPLIES:
+            runs.change(code=nominal_code, supply=supply)
+            residuals.append(error_pct(settle(runs, f"code {nominal_code}, {supply} V")))
         print(f"code_nominal = {nominal_code}")
-        print(f"supply_resid_pct = {residual:.6g}")
+        print(f"supply_resid_pct = {max(residuals):.6g}")
     finally:
         runs.close()
     return 0

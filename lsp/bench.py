@@ -76,6 +76,7 @@ class MacroRuns:
         self.count = 0
         self.period = None
         self.stop = None
+        self.code = None
         self.changed = 0.0
         deck = self.folder / "bench.sp"
         deck.write_text(deck_text(header, netlist, root, iref))
@@ -86,6 +87,7 @@ class MacroRuns:
     def start(self, iref, code, f_guess, supply=None):
         """A new transient from power-up, paused at its first check."""
         self.supply = self.vdd if supply is None else supply
+        self.code = code
         parameters = dict(iref=f"{iref:.6g}", supply=f"{self.supply:g}", **trim_parameters(code))
         self.session.command("destroy all")
         self.session.alter(**parameters)
@@ -101,12 +103,20 @@ class MacroRuns:
         self.session.command(f"tran {self.period / 500:.4g} {last:.6g} 0 {self.period / 200:.4g}",
                              expected=PAUSED)
 
-    def change(self, iref=None, code=None):
-        """Alter the reference current or the trim word of the paused run."""
+    def change(self, iref=None, code=None, supply=None):
+        """Alter the reference current, trim word or supply of the paused run.
+
+        With nothing to alter, the next settle measures only periods from now on.
+        """
         if iref is not None:
             self.session.command(f"alter iref = {iref:.6g}")
+        if supply is not None:
+            self.supply = supply
+            self.session.command(f"alter vdd pwl = [ 0 0 {RAMP:g} {supply:g} ]")
         if code is not None:
-            for name, bit in trim_parameters(code).items():
+            self.code = code
+        if code is not None or supply is not None:
+            for name, bit in trim_parameters(self.code).items():
                 self.session.command(f"alter vt{name[1:]} = {self.supply * bit:g}")
         self.changed = self.stop
 
@@ -121,12 +131,12 @@ class MacroRuns:
         self.session.command(f"wrdata {name} " + " ".join(self.vectors))
         return read_wrdata(self.folder / name)
 
-    def settle(self, spread=STEADY_SPREAD):
+    def settle(self, spread=STEADY_SPREAD, steps=MAX_STEPS):
         """Resume until the last three periods since the last change agree within spread.
 
         Returns the frequency (None when no step settles) and the waves.
         """
-        for step in range(MAX_STEPS):
+        for step in range(steps):
             if step or self.changed:
                 self._resume()
             waves = self._waves()

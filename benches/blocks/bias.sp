@@ -29,33 +29,33 @@ xbias idac rest vbn vbp bias_ok vdd 0 lsp_bias
 
 * ring load on VBN, 8 starving and 4 delay-stage devices with drains at mid-supply
 vsensen sensen mid 0
-xn0 sensen vbn 0 0 sg13_lv_nmos w=2.4u l=10u ng=1 m=1
-xn1 mid vbn 0 0 sg13_lv_nmos w=2.4u l=10u ng=1 m=1
-xn2 mid vbn 0 0 sg13_lv_nmos w=2.4u l=10u ng=1 m=1
-xn3 mid vbn 0 0 sg13_lv_nmos w=2.4u l=10u ng=1 m=1
-xn4 mid vbn 0 0 sg13_lv_nmos w=2.4u l=10u ng=1 m=1
-xn5 mid vbn 0 0 sg13_lv_nmos w=2.4u l=10u ng=1 m=1
-xn6 mid vbn 0 0 sg13_lv_nmos w=2.4u l=10u ng=1 m=1
-xn7 mid vbn 0 0 sg13_lv_nmos w=2.4u l=10u ng=1 m=1
-xn8 mid vbn 0 0 sg13_lv_nmos w=0.6u l=10u ng=1 m=1
-xn9 mid vbn 0 0 sg13_lv_nmos w=0.6u l=10u ng=1 m=1
-xn10 mid vbn 0 0 sg13_lv_nmos w=0.6u l=10u ng=1 m=1
-xn11 mid vbn 0 0 sg13_lv_nmos w=0.6u l=10u ng=1 m=1
+xn0 sensen vbn 0 0 sg13_lv_nmos w=4.8u l=5u ng=1 m=1
+xn1 mid vbn 0 0 sg13_lv_nmos w=4.8u l=5u ng=1 m=1
+xn2 mid vbn 0 0 sg13_lv_nmos w=4.8u l=5u ng=1 m=1
+xn3 mid vbn 0 0 sg13_lv_nmos w=4.8u l=5u ng=1 m=1
+xn4 mid vbn 0 0 sg13_lv_nmos w=4.8u l=5u ng=1 m=1
+xn5 mid vbn 0 0 sg13_lv_nmos w=4.8u l=5u ng=1 m=1
+xn6 mid vbn 0 0 sg13_lv_nmos w=4.8u l=5u ng=1 m=1
+xn7 mid vbn 0 0 sg13_lv_nmos w=4.8u l=5u ng=1 m=1
+xn8 mid vbn 0 0 sg13_lv_nmos w=2.4u l=5u ng=1 m=1
+xn9 mid vbn 0 0 sg13_lv_nmos w=2.4u l=5u ng=1 m=1
+xn10 mid vbn 0 0 sg13_lv_nmos w=2.4u l=5u ng=1 m=1
+xn11 mid vbn 0 0 sg13_lv_nmos w=2.4u l=5u ng=1 m=1
 
 * ring load on VBP
 vsensep mid sensep 0
-xp0 sensep vbp vdd_ring vdd_ring sg13_lv_pmos w=3.5u l=4u ng=1 m=1
-xp1 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=3.5u l=4u ng=1 m=1
-xp2 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=3.5u l=4u ng=1 m=1
-xp3 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=3.5u l=4u ng=1 m=1
-xp4 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=3.5u l=4u ng=1 m=1
-xp5 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=3.5u l=4u ng=1 m=1
-xp6 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=3.5u l=4u ng=1 m=1
-xp7 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=3.5u l=4u ng=1 m=1
-xp8 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=0.9u l=4u ng=1 m=1
-xp9 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=0.9u l=4u ng=1 m=1
-xp10 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=0.9u l=4u ng=1 m=1
-xp11 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=0.9u l=4u ng=1 m=1
+xp0 sensep vbp vdd_ring vdd_ring sg13_lv_pmos w=6u l=2.4u ng=1 m=1
+xp1 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=6u l=2.4u ng=1 m=1
+xp2 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=6u l=2.4u ng=1 m=1
+xp3 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=6u l=2.4u ng=1 m=1
+xp4 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=6u l=2.4u ng=1 m=1
+xp5 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=6u l=2.4u ng=1 m=1
+xp6 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=6u l=2.4u ng=1 m=1
+xp7 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=6u l=2.4u ng=1 m=1
+xp8 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=3u l=2.4u ng=1 m=1
+xp9 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=3u l=2.4u ng=1 m=1
+xp10 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=3u l=2.4u ng=1 m=1
+xp11 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=3u l=2.4u ng=1 m=1
 
 .option method=gear reltol=1e-4 chgtol=1e-16
 
