@@ -13,7 +13,7 @@ tran 0.5n 6u 0 0.5n
 wrdata span_high.txt v(ph0) v(ph1) v(ph2) v(ph3) v(clk)
 alterparam iref=1.2n
 reset
-tran 100n 240u 0 100n
+tran 100n 160u 0 100n
 wrdata span_low.txt v(ph0) v(ph1) v(ph2) v(ph3) v(clk)
 .endc
 .end

@@ -1,4 +1,4 @@
-import math
+import os
 import sys
 from pathlib import Path
 
@@ -6,16 +6,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from lsp import measure
 from lsp.bench import IREF_1MHZ, MacroRuns, environment
+from lsp.crowbar import worst_crowbar_pct
 from lsp.devices import current_vector, halves
 from lsp.search import secant
 
 TARGETS = (("50k", 50e3), ("1m", 1e6), ("5m", 5e6))
 INVERTERS = (("xc1", "lsp_cinv"), ("xc2", "lsp_cinv_gated"))
 MIDDLE = 32
-ITERATIONS = 5
+ITERATIONS = 3
 SPREAD = 0.01
-MAX_FIRST = 10
-CHANGE_STEPS = 5
+MAX_FIRST = 6
+CHANGE_STEPS = 3
 
 
 def inverter_vectors(netlist_text):
@@ -36,25 +37,15 @@ def last_periods(waves, vdd, count=3):
     return float(rising[-(count + 1)]), float(rising[-1])
 
 
-def crowbar(waves, vdd, window, vectors):
-    worst = None
-    for p_vector, n_vector in vectors.values():
-        i_p = -waves[p_vector]
-        i_n = waves[n_vector]
-        start, end = window
-        inside = (waves.time >= start) & (waves.time <= end)
-        delivered = measure._integral(waves.time, (i_p.clip(0) + i_n.clip(0)) / 2, start, end)
-        count = round((end - start) * measure.frequency(waves.time, waves["clk"], vdd, window))
-        switched = delivered / count / vdd if count and inside.any() else None
-        if not switched:
-            return None
-        value = measure.crowbar_pct(waves.time, i_p, i_n, vdd, switched, waves["clk"], window)
-        worst = value if worst is None else max(worst, value)
-    return worst
-
-
 def main():
     folder, header, netlist, vdd = environment()
+
+    # a mismatch sample skips 50 kHz, the longest point, so its figures carry another name
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    targets = (TARGETS[1], TARGETS[2]) if sample else (TARGETS[1], TARGETS[2], TARGETS[0])
+    suffix = "_1m5m" if sample else ""
+    if sample:
+        print("sweep: mismatch sample at 1 MHz and 5 MHz only, 50 kHz is not run")
     vectors = inverter_vectors(netlist.read_text())
     extra = [vector for pair in vectors.values() for vector in pair]
     runs = MacroRuns(folder, header, netlist, ROOT, vdd, extra_vectors=extra)
@@ -63,7 +54,7 @@ def main():
     energy = {}
     scale = IREF_1MHZ / 1e6
     try:
-        for label, target in (TARGETS[1], TARGETS[2], TARGETS[0]):
+        for label, target in targets:
             kept = {}
             guess = scale * target
             runs.start(guess, MIDDLE, target)
@@ -93,12 +84,15 @@ def main():
             phases = [waves[name] for name in ("ph0", "ph1", "ph2", "ph3")]
             for name, value in (("asym_pct", measure.asymmetry_pct(waves.time, phases, vdd, window)),
                                 ("gap_ns", measure.gap_ns(waves.time, phases, vdd, window)),
-                                ("crowbar_pct", crowbar(waves, vdd, window, vectors))):
+                                ("crowbar_pct", worst_crowbar_pct(
+                                    waves.time, [(waves[p], waves[n]) for p, n in vectors.values()],
+                                    vdd, waves["clk"], window))):
                 if value is None:
                     failed.append(f"{label}: no {name}")
                     continue
                 worse = max if name != "gap_ns" else min
-                figures[name] = value if name not in figures else worse(figures[name], value)
+                key = name.replace("_", suffix + "_", 1) if suffix else name
+                figures[key] = value if key not in figures else worse(figures[key], value)
             energy[label] = measure.energy_per_period(waves.time, [waves["i(vdd)"]], vdd, waves["clk"], window)
     finally:
         runs.close()

@@ -9,7 +9,7 @@ ren en_source en 5k
 set wr_singlescale
 set wr_vecnames
 save v(ph0) v(ph1) v(ph2) v(ph3) v(clk)
-tran 200n 650u 0 200n
+tran 200n 400u 0 200n
 wrdata ten_khz.txt v(ph0) v(ph1) v(ph2) v(ph3) v(clk)
 .endc
 .end

@@ -47,5 +47,8 @@ def halves(netlist_text, cell):
 
 
 def current_vector(path, device, model):
-    """ngspice's name for the channel current of a kit transistor inside instance path."""
+    """ngspice's name for the channel current of a kit transistor inside instance path.
+
+    The kit's model gives this current as positive in the normal direction of either type.
+    """
     return f"@n.{path}.{device}.n{model}[ids]"

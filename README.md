@@ -51,7 +51,30 @@ is drawn yet) at typical (tt, 1.2 V, 27 C), from the run named beside it. Only S
 from `signoff run` signs anything off, and the run is not there yet: the rows that are not
 met or not built stand in `signoff/pending`.
 
-RESULTS_TABLE
+| figure | value | limit | run |
+|---|---|---|---|
+| order errors at 1 MHz (`macro.order_errors`) | 0 | 0 | macro bench, tt |
+| supply power at 1.03 MHz (`macro.power_uw`) | 1.50 uW | at most 1.5 uW at 1 MHz | macro bench, tt |
+| frequency at IREF = 29.5 nA, TRIM = 32 (`macro.f_mhz`) | 1.03 MHz | | macro bench, tt |
+| start from power-up (`macro.start_pu_periods`) | 4.50 periods | at most 3 | macro bench, tt |
+| start from enable (`macro.start_en_periods`) | 0.09 periods | at most 3 | macro bench, tt |
+| gated input edges not led by their gating signal (`macro.gating_errors`) | 0 | 0 | macro bench, tt |
+| pulses while stopped for 1 ms (`rest.extra_pulses`) | 0 | 0 | rest bench, tt |
+| frequency at IREF = 1.2 nA (`span.f_low_khz`) | 124 kHz | at most 50 kHz | span bench, tt |
+| frequency at IREF = 0.295 nA (`ten_khz.f_khz`) | 52 kHz | 10 kHz by the 1 MHz law | ten_khz bench, tt |
+| trim DAC gain at code 32 (`dac.g32`) | 2.88 | | dac block bench, tt |
+| trim DAC G(0) and G(63) over G(32) | 0.599 and 1.389 | at most 0.63, at least 1.37 | dac block bench, tt |
+| trim DAC LSB and MSB carry step | 1.25% and 1.00 LSB | | dac block bench, tt |
+| pulse former and buffers, energy a 1 MHz period with loads (`pulse.energy_pj`) | 0.254 pJ | | pulse block bench, tt |
+| pulse former skew, A to R (`pulse.skew_ns`) | 0.148 ns | | pulse block bench, tt |
+
+`doc/macro_phases_tt.png` shows the phases and CLK of that macro run (schematic, tt): power-up,
+the two EN stops, the restart and the single period after the 20 ns EN pulse. The macro, rest and span figures come from `signoff sim signoff/lsp.toml BENCH --corner tt` and from
+the macro bench of an interrupted `signoff run signoff/lsp.toml` on the same netlists, the block
+figures from `signoff sim` of the block benches. At ss the ring does not start after power-up
+(BIAS_OK stays low until EN is cycled), so every row judged at ss is missed there. The current
+state of every row is printed by `make test`, and `signoff/pending` gives the reason for each
+row that is not met.
 
 ## Use
 
@@ -75,16 +98,22 @@ failed is on the pending list.
 
 | bench | form | what it does | time at tt |
 |---|---|---|---|
-| macro | deck | 1 MHz, VDD ramped with EN high, EN stopped in two slots, restart, one 20 ns EN pulse | BENCH_MACRO |
-| span | deck | TRIM = 32 at IREF of 260 nA, then 1.2 nA | BENCH_SPAN |
-| sweep | command | secant search to 1 MHz, 5 MHz and 50 kHz in one ngspice process, asymmetry, gap, crowbar and energy at each | BENCH_SWEEP |
-| trim | command | the 6-bit successive-approximation search run on the transistors, then a check at the chosen code, and at 1.08 V and 1.32 V after a search at 1.2 V | BENCH_TRIM |
-| ten_khz | deck | IREF for 10 kHz by the 1 MHz law | BENCH_TEN |
-| rest | deck | EN low for 1 ms with the bias on, counting pulses | BENCH_REST |
+| macro | deck | 1 MHz, VDD ramped with EN high, EN stopped in two slots, restart, one 20 ns EN pulse | 7 min |
+| span | deck | TRIM = 32 at IREF of 260 nA, then 1.2 nA | 9 min |
+| sweep | command | secant search to 1 MHz, 5 MHz and 50 kHz in one ngspice process, asymmetry, gap, crowbar and energy at each | about 20 min |
+| trim | command | the 6-bit successive-approximation search run on the transistors, then a check at the chosen code, and at 1.08 V and 1.32 V after a search at 1.2 V | about 20 min |
+| ten_khz | deck | IREF for 10 kHz by the 1 MHz law | 9 min |
+| rest | deck | EN low for 1 ms with the bias on, counting pulses | 1.3 min |
+| dac, bias, pulse | deck | block benches of the trim DAC, the bias and the pulse former with buffers | 2 s, 8 s, 66 s |
 
 Until the real-number model and the SystemVerilog search exist, `trim` runs the search
-directly on the transistors. Each trial code is simulated until three periods agree within
-0.5%, and its count is the frequency times 512 us, as the tester-clock count would be.
+directly on the transistors, in one ngspice run whose trim word is altered while it is
+paused. The start must settle within 1%, and each trial code is read over three periods
+after four periods at that code. Its count is the frequency times 512 us, as the tester-clock
+count would be. This takes about 45 us of the whole macro, so the search runs at the three
+corners, and the mismatch samples of `trim` end with a plain message until the model can
+stand in. The mismatch samples of `sweep` run 1 MHz and 5 MHz only and print their figures
+with the suffix `_1m5m`.
 
 Every transient runs with `reltol=1e-5` and `trtol=1`, because the kit's gate-current model
 stops some runs with "timestep too small" at the default tolerances (see
