@@ -12,10 +12,10 @@ NOMINAL = 1.2
 SUPPLIES = (1.08, 1.32)
 MIDDLE = 32
 
-# the start must settle, each later step is read after a fixed four periods
+# the start must settle, each later step is read after a fixed six periods
 START_SPREAD = 0.01
 ANY_SPREAD = 1.0
-CHANGE_STEPS = 2
+CHANGE_STEPS = 3
 
 
 def error_pct(f):

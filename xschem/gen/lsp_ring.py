@@ -19,19 +19,26 @@ SENSE_P = dict(w=1.15, l=0.35)
 TIMING_CAP = dict(w=2, l=2)
 
 
+def mid_stack_sources(cell):
+    cell.pmos("MPC", d="OUT", g="VBP", s="PS", **STARVE_P,
+              note="mid-stack source, 14 um2 for matching")
+    cell.nmos("MNC", d="OUT", g="VBN", s="NS", **STARVE_N,
+              note="mid-stack source, 24 um2 for matching")
+
+
+def timing_node(cell, wire):
+    cell.mim("CT", "OUT", "VSS", **TIMING_CAP, note="6 fF, devices add about 30 fF")
+    cell.cpara("CW", "OUT", "VSS", "2f", note=wire)
+
 
 def controlled_inverter():
     cell = Cell("lsp_cinv", [("in", "IN"), ("in", "VBN"), ("in", "VBP"), ("in", "OK"),
                              ("out", "OUT")] + SUPPLY, SOURCE)
     cell.pmos("MPS", d="PS", g="IN", s="VDD", w=1.0, l=0.13, note="switch, small drop at 5 uA")
-    cell.pmos("MPC", d="OUT", g="VBP", s="PS", **STARVE_P,
-              note="mid-stack source, 14 um2 for matching")
-    cell.nmos("MNC", d="OUT", g="VBN", s="NS", **STARVE_N,
-              note="mid-stack source, 24 um2 for matching")
+    mid_stack_sources(cell)
     cell.nmos("MNS", d="NS", g="IN", s="VSS", w=0.5, l=0.13, note="switch, fast input edge")
     cell.pmos("MPR", d="OUT", g="OK", s="VDD", w=0.3, l=0.5, note="rest state, long l for low leakage")
-    cell.mim("CT", "OUT", "VSS", **TIMING_CAP, note="6 fF, devices add about 30 fF")
-    cell.cpara("CW", "OUT", "VSS", "2f", note="wire to the next stage")
+    timing_node(cell, "wire to the next stage")
     return cell
 
 
@@ -40,15 +47,11 @@ def gated_inverter():
                                    ("in", "RST"), ("out", "OUT")] + SUPPLY, SOURCE)
     cell.pmos("MPG", d="PG", g="S", s="VDD", w=1.0, l=0.13, note="break-before-make gate, small drop")
     cell.pmos("MPS", d="PS", g="IN", s="PG", **SENSE_P, note="sensing input, 0.4 um2, short for a small drop")
-    cell.pmos("MPC", d="OUT", g="VBP", s="PS", **STARVE_P,
-              note="mid-stack source, 14 um2 for matching")
-    cell.nmos("MNC", d="OUT", g="VBN", s="NS", **STARVE_N,
-              note="mid-stack source, 24 um2 for matching")
+    mid_stack_sources(cell)
     cell.nmos("MNS", d="NS", g="IN", s="NG", **SENSE_N, note="sensing input, 0.4 um2, short for a small drop")
     cell.nmos("MNG", d="NG", g="S", s="VSS", w=0.5, l=0.13, note="break-before-make gate")
     cell.nmos("MNR", d="OUT", g="RST", s="VSS", w=0.15, l=0.13, note="rest state, short l leaks least here")
-    cell.mim("CT", "OUT", "VSS", **TIMING_CAP, note="6 fF, devices add about 30 fF")
-    cell.cpara("CW", "OUT", "VSS", "2f", note="wire to the regenerator")
+    timing_node(cell, "wire to the regenerator")
     return cell
 
 

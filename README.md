@@ -108,8 +108,8 @@ failed is on the pending list.
 
 Until the real-number model and the SystemVerilog search exist, `trim` runs the search
 directly on the transistors, in one ngspice run whose trim word is altered while it is
-paused. The start must settle within 1%, and each trial code is read over three periods
-after four periods at that code. Its count is the frequency times 512 us, as the tester-clock
+paused. The start must settle within 1%, and each trial code is read over the last three
+of six periods at that code. Its count is the frequency times 512 us, as the tester-clock
 count would be. This takes about 45 us of the whole macro, so the search runs at the three
 corners, and the mismatch samples of `trim` end with a plain message until the model can
 stand in. The mismatch samples of `sweep` run 1 MHz and 5 MHz only and print their figures
