@@ -19,8 +19,8 @@ marked so and stand in ``signoff/pending``.
    * - R1
      - The span at TRIM = 32 missed 5 MHz at ss and 50 kHz at ff with the first frequency law and its 5.7 ns fixed part per slot.
      - serious
-     - Starved delay stage, so the fixed part is the regenerator and XOR only. IREF range of 1.2 nA to 260 nA with about 31 nA per MHz.
-     - ``span`` at every corner on the schematic. Not met yet at ss and ff (see ``signoff/pending``); the extracted ring is not drawn yet.
+     - Starved delay stage, so the fixed part is the regenerator and XOR only. IREF range of 1.2 nA to 260 nA with about 30 nA per MHz.
+     - ``span`` at every corner on the schematic: 124 kHz and 2.88 MHz at tt, both missed, and no start at ss. The extracted ring is not drawn yet.
    * - R2
      - Sweep points scaled from the 1 MHz run landed at 52 kHz and 3.9 MHz, so the top of the range was never measured.
      - serious

@@ -104,3 +104,30 @@ def ring_stages(top="xdut"):
 
 def stage_vectors(stages):
     return sorted({name for stage in stages for name in stage})
+
+
+def quiet_pulses(waves, vdd, stop, settle, names=PHASES + ("clk",)):
+    """Pulses that start more than settle after the stop, or None if the ring never ran before it."""
+    t = waves.time
+    before = sum(1 for name in PHASES for start, _ in pulses(t, waves[name], vdd) if start < stop)
+    if before == 0:
+        return None
+    return sum(1 for name in names for start, _ in pulses(t, waves[name], vdd) if start > stop + settle)
+
+
+def order_at(waves, vdd, target, tolerance, periods=2):
+    """Order errors over the last periods, and the frequency there.
+
+    The errors are None unless the clock runs within tolerance of target, because clean
+    pulses at another frequency say nothing of the target.
+    """
+    t = waves.time
+    rising, _ = measure.periods(t, waves["clk"], vdd)
+    if len(rising) < periods + 1:
+        return None, None
+    window = (float(rising[-(periods + 1)]), float(rising[-1]))
+    f = measure.frequency(t, waves["clk"], vdd, window)
+    errors = measure.order_errors(t, [waves[name] for name in PHASES], waves["clk"], vdd, [window])
+    if f is None or abs(f / target - 1) > tolerance:
+        return None, f
+    return errors, f

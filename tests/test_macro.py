@@ -77,3 +77,34 @@ def test_missing_vector_fails():
                                     waves["clk"], waves["i(vdd)"]]))
     with pytest.raises(KeyError):
         figures(broken, VDD, TIMELINE)
+
+
+def test_quiet_after_stop():
+    from lsp.macro import quiet_pulses
+    waves = synthetic([(1.2e-6, 3)])
+    assert quiet_pulses(waves, VDD, stop=4.31e-6, settle=2e-6) == 0
+    noisy = synthetic([(1.2e-6, 3)], extra=[(1, 12e-6, 12.05e-6), (3, 15e-6, 15.05e-6)])
+    assert quiet_pulses(noisy, VDD, stop=4.31e-6, settle=2e-6) == 2
+
+
+def test_quiet_needs_a_run_before_the_stop():
+    from lsp.macro import quiet_pulses
+    assert quiet_pulses(synthetic([(9.0e-6, 2)]), VDD, stop=4.31e-6, settle=2e-6) is None
+
+
+def test_order_only_at_the_target_frequency():
+    from lsp.macro import order_at
+    waves = synthetic([(1.2e-6, 8)])
+    errors, f = order_at(waves, VDD, target=1e6, tolerance=0.3)
+    assert errors == 0
+    assert f == pytest.approx(1e6, rel=1e-3)
+    errors, f = order_at(waves, VDD, target=2e6, tolerance=0.3)
+    assert errors is None
+    assert f == pytest.approx(1e6, rel=1e-3)
+    errors, f = order_at(waves, VDD, target=0.5e6, tolerance=0.3)
+    assert errors is None
+
+
+def test_order_with_too_few_edges():
+    from lsp.macro import order_at
+    assert order_at(synthetic([(1.2e-6, 1)]), VDD, target=1e6, tolerance=0.3) == (None, None)

@@ -38,7 +38,7 @@ them. The SPICE levels in `spice/` and the benches are hand-written.
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V, 0 C to 70 C |
-| IREF | current sunk from the pin | about 31 nA per MHz at TRIM = 32, typical. The pin sits two gate drops below VDD, so the source needs compliance down to 0.3 V |
+| IREF | current sunk from the pin | about 29.5 nA per MHz at TRIM = 32, typical. The pin sits two gate drops below VDD, so the source needs compliance down to 0.3 V |
 | EN | input | high runs the ring. Low stops it at rest once the wave in flight has finished |
 | TRIM[5:0] | input | binary trim word, 32 is mid-scale |
 | PH[3:0] | output, 10 fF | each phase pulses twice per CLK period, in the order PH0, PH1, PH2, PH3 |
@@ -61,6 +61,7 @@ met or not built stand in `signoff/pending`.
 | gated input edges not led by their gating signal (`macro.gating_errors`) | 0 | 0 | macro bench, tt |
 | pulses while stopped for 1 ms (`rest.extra_pulses`) | 0 | 0 | rest bench, tt |
 | frequency at IREF = 1.2 nA (`span.f_low_khz`) | 124 kHz | at most 50 kHz | span bench, tt |
+| frequency at IREF = 260 nA (`span.f_high_mhz`) | 2.88 MHz | at least 5 MHz | span bench, tt |
 | frequency at IREF = 0.295 nA (`ten_khz.f_khz`) | 52 kHz | 10 kHz by the 1 MHz law | ten_khz bench, tt |
 | trim DAC gain at code 32 (`dac.g32`) | 2.88 | | dac block bench, tt |
 | trim DAC G(0) and G(63) over G(32) | 0.599 and 1.389 | at most 0.63, at least 1.37 | dac block bench, tt |
@@ -68,10 +69,11 @@ met or not built stand in `signoff/pending`.
 | pulse former and buffers, energy a 1 MHz period with loads (`pulse.energy_pj`) | 0.254 pJ | | pulse block bench, tt |
 | pulse former skew, A to R (`pulse.skew_ns`) | 0.148 ns | | pulse block bench, tt |
 
-`doc/macro_phases_tt.png` shows the phases and CLK of that macro run (schematic, tt): power-up,
-the two EN stops, the restart and the single period after the 20 ns EN pulse. The macro, rest and span figures come from `signoff sim signoff/lsp.toml BENCH --corner tt` and from
-the macro bench of an interrupted `signoff run signoff/lsp.toml` on the same netlists, the block
-figures from `signoff sim` of the block benches. At ss the ring does not start after power-up
+The figures come from `signoff run signoff/lsp.toml` as `.ci/run` runs it on a clean clone,
+and the rest and ten_khz figures, where noted, from `signoff sim signoff/lsp.toml BENCH
+--corner tt` on the same netlists. `doc/macro_phases_tt.png` shows the phases and CLK of the
+macro run at tt (schematic): power-up, the two EN stops, the restart and the single period
+after the 20 ns EN pulse. At ss the ring does not start after power-up
 (BIAS_OK stays low until EN is cycled), so every row judged at ss is missed there. The current
 state of every row is printed by `make test`, and `signoff/pending` gives the reason for each
 row that is not met.
@@ -110,7 +112,7 @@ Until the real-number model and the SystemVerilog search exist, `trim` runs the 
 directly on the transistors, in one ngspice run whose trim word is altered while it is
 paused. The start must settle within 1%, and each trial code is read over the last three
 of six periods at that code. Its count is the frequency times 512 us, as the tester-clock
-count would be. This takes about 45 us of the whole macro, so the search runs at the three
+count would be. This takes about 55 us of the whole macro, so the search runs at the three
 corners, and the mismatch samples of `trim` end with a plain message until the model can
 stand in. The mismatch samples of `sweep` run 1 MHz and 5 MHz only and print their figures
 with the suffix `_1m5m`.

@@ -30,7 +30,7 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 **No start after power-up at ss (open).** At ss, 1.08 V and 0 C the macro powers up with EN high, VBN settles within 1.1 us, but BIAS_OK never rises, so the ring stays in reset until EN is taken low and high again, after which it runs. The bias block's segments were changed from 2.4/8 um to the ring's 4.8/5 um devices after the block was tuned, and the comparators' currents moved with them. This has not been traced further.
 
-**Frequency floor at low reference current (open).** At typical the ring runs at 124 kHz with IREF = 1.2 nA and at 52 kHz with 0.295 nA, where the 1 MHz law gives 41 kHz and 10 kHz. Some current of about 2 nA referred to IREF adds to the reference in the DAC or the bias. The span's low end and the 10 kHz stretch row miss because of it.
+**Compressed tuning span (open).** At typical the ring runs at 124 kHz with IREF = 1.2 nA and at 52 kHz with 0.295 nA, where the 1 MHz law gives 41 kHz and 10 kHz, so some current of about 2 nA referred to IREF adds to the reference in the DAC or the bias. At 260 nA it runs at only 2.88 MHz against about 8.8 MHz by the law. The span is therefore 23:1 against 100:1. Neither end has been traced yet.
 
 **Ring current against the bias ratio depends on current.** The diode sits at VDS = VGS and the ring devices near VDD/2, so NMOS output conductance moves the ratio by +23% at 1.2 nA and -4% at 780 nA, and n against p by up to 22% at 1.2 nA.
 
