@@ -25,17 +25,17 @@ marked so and stand in ``signoff/pending``.
      - Sweep points scaled from the 1 MHz run landed at 52 kHz and 3.9 MHz, so the top of the range was never measured.
      - serious
      - ``sweep`` finds each point by a secant on the measured period in one ngspice process and fails when it ends more than 3% off.
-     - ``tests/test_search.py`` on a synthetic law with a fixed delay, from both sides. Printed frequencies of ``sweep`` at each corner.
+     - ``tests/test_search.py`` on a synthetic law with a fixed delay, from both sides. ``sweep`` prints the frequency reached: 1.02 MHz at tt, but the search stops near 2.3 MHz and 140 kHz, so it fails there as intended.
    * - R3
      - Minimum-size sensing devices and 14 um2 starving devices gave an asymmetry sigma of about 5%.
      - serious
      - Starving devices of 24 um2 (n) and 14.4 um2 (p), sensing inputs of C2 and of the first regenerator inverter of 0.4 um2.
-     - ``asymmetry_mc`` at 10 seeds. The diagnostic run with mismatch on the sensing devices alone has not been made.
+     - ``asymmetry_mc`` at 10 seeds, at 1 MHz only for now: 8.3% to 12.1%, with 11.2% already at tt without mismatch, so the systematic part dominates. The diagnostic run with mismatch on the sensing devices alone has not been made.
    * - R4
      - The second regenerator inverter after a gated one saw a 57 ns edge at 50 kHz and cost 0.55 pJ a period in crowbar.
      - serious
      - Both regenerator inverters are gated, and a gated feedback inverter snaps the first node once the second moves.
-     - ``energy_ratio`` at ff. The regenerator's own charge per edge at 50 kHz and ff is not printed yet.
+     - ``energy_ratio`` at ff, not measured yet because 50 kHz is not reached. The regenerator's own charge per edge at 50 kHz and ff is not printed yet. ``sweep.crowbar_pct`` of the controlled inverters is 0.78% at tt.
    * - R5
      - With cell 1's taps, cell 0's C2 stayed gated off after reset and the ring never started.
      - serious

@@ -60,6 +60,10 @@ met or not built stand in `signoff/pending`.
 | start from enable (`macro.start_en_periods`) | 0.09 periods | at most 3 | macro bench, tt |
 | gated input edges not led by their gating signal (`macro.gating_errors`) | 0 | 0 | macro bench, tt |
 | pulses while stopped for 1 ms (`rest.extra_pulses`) | 0 | 0 | rest bench, tt |
+| worst pulse asymmetry, 1 MHz point (`sweep`) | 11.2% | at most 10% | sweep bench, tt |
+| least gap between phases, 1 MHz point (`sweep.gap_ns`) | 30.7 ns | at least 2 ns | sweep bench, tt |
+| crowbar over switched charge, 1 MHz point (`sweep.crowbar_pct`) | 0.78% | at most 5% | sweep bench, tt |
+| energy per period at 1 MHz (`sweep.e_1m_pj`) | 1.45 pJ | | sweep bench, tt |
 | frequency at IREF = 1.2 nA (`span.f_low_khz`) | 124 kHz | at most 50 kHz | span bench, tt |
 | frequency at IREF = 260 nA (`span.f_high_mhz`) | 2.88 MHz | at least 5 MHz | span bench, tt |
 | frequency at IREF = 0.295 nA (`ten_khz.f_khz`) | 52 kHz | 10 kHz by the 1 MHz law | ten_khz bench, tt |

@@ -14,7 +14,11 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 **NMOS rest devices leaked ten times more than intended.** A rest NMOS of L = 0.5 um was chosen for low leakage, but this kit's NMOS off current rises with L (0.30 nA at L = 0.13 um against 3.26 nA at L = 0.5 um, W = 0.3 um, ff, 1.32 V, 70 C). The rest NMOS is now minimum size.
 
-**Systematic pulse asymmetry of about 3.6% (open).** C2's p half starts only once its input is about 0.95 V below VDD, because the p switches in series with a weak-inversion source must drop almost nothing before the source carries its current. The n half starts at 0.6 V. The regenerator's thresholds are not equal to C2's, so the two pulses of a phase differ. The figure is insensitive to the n to p current ratio (3.4% to 3.8% for a ratio of 1.25 to 2), so the cancellation of the current ratio works and the residue comes from the thresholds. The limit is 10%, with mismatch still to be added.
+**Pulse asymmetry about 11% in the whole macro (open).** With the real bias block, the sweep bench reads 11.2% at 1 MHz, 10.4% at 2.3 MHz and about 20% near 60 to 140 kHz at tt, and 8.3% to 12.1% at 1 MHz over the mismatch samples, against the ring's 3.6% on ideal bias lines. The limit is 10%. The difference from the ring alone has not been traced; the bias lines' settling and their kicks are the first suspects.
+
+**The sweep cannot reach 5 MHz or 50 kHz (open).** At tt the secant search stops at about 2.3 MHz at the top and about 60 to 140 kHz at the bottom, the same compression as the span bench shows.
+
+**Systematic pulse asymmetry of about 3.6% on ideal bias lines (open).** C2's p half starts only once its input is about 0.95 V below VDD, because the p switches in series with a weak-inversion source must drop almost nothing before the source carries its current. The n half starts at 0.6 V. The regenerator's thresholds are not equal to C2's, so the two pulses of a phase differ. The figure is insensitive to the n to p current ratio (3.4% to 3.8% for a ratio of 1.25 to 2), so the cancellation of the current ratio works and the residue comes from the thresholds. The limit is 10%, with mismatch still to be added.
 
 ## Bias and trim DAC
 
