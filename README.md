@@ -92,7 +92,8 @@ make macro        # the whole macro at typical: figures, and build/macro_phases.
 bash .ci/run      # installs what the tests use, then make test
 ```
 
-`make test` builds the netlists from the generators, runs the Python tests, runs
+`make test` takes about an hour on 8 cores, most of it in the transistor-level `trim` and
+`sweep` benches. It builds the netlists from the generators, runs the Python tests, runs
 `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It fails when
 a committed schematic differs from its generator's output.
 
@@ -110,7 +111,7 @@ failed is on the pending list.
 | trim | command | the 6-bit successive-approximation search run on the transistors, then a check at the chosen code, and at 1.08 V and 1.32 V after a search at 1.2 V | about 20 min |
 | ten_khz | deck | IREF for 10 kHz by the 1 MHz law | 9 min |
 | rest | deck | EN low for 1 ms with the bias on, counting pulses | 1.3 min |
-| dac, bias, pulse | deck | block benches of the trim DAC, the bias and the pulse former with buffers | 2 s, 8 s, 66 s |
+| dac, bias, pulse | deck | block benches of the trim DAC, the bias and the pulse former with buffers; no row uses them, so `signoff run` leaves them out and `signoff sim` runs them | 2 s, 8 s, 66 s |
 
 Until the real-number model and the SystemVerilog search exist, `trim` runs the search
 directly on the transistors, in one ngspice run whose trim word is altered while it is

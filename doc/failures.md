@@ -42,7 +42,7 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 ## Simulation
 
-**Transients stop with "timestep too small".** Ring runs at 50 kHz, and the whole macro at 1 MHz after about 11 us, stop with a time step of 1e-20 s, reported at VBN, VDD or the reset line. The same runs complete when the kit's MOS gate-current model is switched off in a private copy of the model cards (swigate = 0), and none of the usual options helped (gmin, rshunt, abstol, trap, maxord, bypass, klu). Every bench therefore runs with reltol = 1e-5 and trtol = 1, which completed every case tried at about twice the run time.
+**Transients stop with "timestep too small".** Ring runs at 50 kHz, and the whole macro at 1 MHz after about 11 us, stop with a time step of 1e-20 s, reported at VBN, VDD or the reset line. The same runs complete when the kit's MOS gate-current model is switched off in a private copy of the model cards (swigate = 0), and none of the usual options helped (gmin, rshunt, abstol, trap, maxord, bypass, klu). Every bench therefore runs with reltol = 1e-5 and trtol = 1, at about twice the run time. That completes the tt and ff runs, but the span and sweep runs at ss still stop at 93 us and 66 us (open).
 
 **Output edges 15% too long with ngspice's default time-step control.** The pulse former's 10 fF edges read 0.294 ns against 0.252 ns with a 50 ps step. trtol = 1 is set for every run, and again after each reset, because reset clears it.
 
