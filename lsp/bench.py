@@ -146,10 +146,5 @@ class MacroRuns:
                 return f, waves
         return None, waves
 
-    def frequency(self, iref, code, f_guess, supply=None, spread=STEADY_SPREAD):
-        """Frequency of a new run from power-up."""
-        self.start(iref, code, f_guess, supply)
-        return self.settle(spread)
-
     def close(self):
         self.session.close()
