@@ -55,7 +55,7 @@ marked so and stand in ``signoff/pending``.
      - Block decks and the macro draw mismatch in different orders, so a model fitted on one does not describe the other.
      - serious
      - Fitting and verification runs share one ngspice process on lsp_top, stepping IREF and TRIM by alterparam and reset.
-     - ``trim`` prints the frequency at the chosen code from its search run and from its verification run.
+     - ``trim`` prints the frequency at the chosen code from its search and from a later read in the same process: 1.0057 and 1.0227 MHz at tt. The 1.7% difference comes from reading each code after six periods, before the bias has settled.
    * - R9
      - A long-L delay stage and two pulses per phase put the total at 1.52 uW.
      - serious

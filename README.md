@@ -64,6 +64,9 @@ met or not built stand in `signoff/pending`.
 | least gap between phases, 1 MHz point (`sweep.gap_ns`) | 30.7 ns | at least 2 ns | sweep bench, tt |
 | crowbar over switched charge, 1 MHz point (`sweep.crowbar_pct`) | 0.78% | at most 5% | sweep bench, tt |
 | energy per period at 1 MHz (`sweep.e_1m_pj`) | 1.45 pJ | | sweep bench, tt |
+| frequency after the trim search, code 30 (`trim.freq_err_pct`) | 2.27% off 1 MHz | at most 3% | trim bench, tt, `signoff sim` |
+| spread before trim, code 32 (`trim.spread_pct`) | 2.95% | printed | trim bench, tt, `signoff sim` |
+| residual at 1.08 V and 1.32 V after trim at 1.2 V (`trim.supply_resid_pct`) | 12.7% | printed | trim bench, tt, `signoff sim` |
 | frequency at IREF = 1.2 nA (`span.f_low_khz`) | 124 kHz | at most 50 kHz | span bench, tt |
 | frequency at IREF = 260 nA (`span.f_high_mhz`) | 2.88 MHz | at least 5 MHz | span bench, tt |
 | frequency at IREF = 0.295 nA (`ten_khz.f_khz`) | 52 kHz | 10 kHz by the 1 MHz law | ten_khz bench, tt |
