@@ -1,12 +1,14 @@
 import numpy as np
 
+from .wave import crossings
+
 
 def _crossings(time, wave, level):
-    above = wave > level
-    index = np.flatnonzero(above[1:] != above[:-1])
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    times = time[index] + fraction * (time[index + 1] - time[index])
-    return times, np.where(above[index + 1], 1, -1)
+    rising, falling = crossings(time, wave, level)
+    times = np.concatenate((rising, falling))
+    signs = np.concatenate((np.ones(rising.size, dtype=int), -np.ones(falling.size, dtype=int)))
+    order = np.argsort(times, kind="stable")
+    return times[order], signs[order]
 
 
 def gating_errors(time, stages, vdd, start=None):
