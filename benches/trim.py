@@ -48,7 +48,7 @@ def search(runs):
 def main():
     folder, header, netlist, vdd = environment()
 
-    # about 45 us of the whole macro, 20 minutes a run, waits for the model for the samples
+    # about 55 us of the whole macro, 28 minutes a run, waits for the model for the samples
     if os.environ.get("SIGNOFF_SEED"):
         print("trim: the search on transistors is run at the corners only; mismatch samples wait for the model")
         return 1
