@@ -3,6 +3,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 GENERATORS := $(wildcard xschem/gen/lsp_*.py)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# the ring core's own configuration simulates it with its leaf cells
+RING_LEAVES := lsp_cinv lsp_cinv_gated lsp_regen lsp_delay lsp_loop
 
 .PHONY: all schematics netlist macro test pytest signoff clean
 
@@ -20,6 +22,8 @@ netlist: schematics
 	    -o build/spice -N $$cell.spice $$schematic > build/spice/$$cell.log 2>&1 || { cat build/spice/$$cell.log; exit 1; }; \
 	  grep -q "^.subckt $$cell " build/spice/$$cell.spice || { echo "no subcircuit in $$cell.spice"; exit 1; }; \
 	done
+	@cat $(foreach cell,$(RING_LEAVES),build/spice/$(cell).spice) spice/lsp_cell.spice spice/lsp_ring.spice \
+	  > build/spice/lsp_ring_netlist.spice
 
 macro: netlist
 	signoff sim signoff/lsp.toml macro --corner tt
