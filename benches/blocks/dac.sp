@@ -20,12 +20,28 @@ xdac31 iref31 vdd vdd vdd vdd vdd 0 out31 vdd 0 lsp_dac
 xdac32 iref32 0 0 0 0 0 vdd out32 vdd 0 lsp_dac
 xdac63 iref63 vdd vdd vdd vdd vdd vdd out63 vdd 0 lsp_dac
 
-* dummy load, the input diode of the bias block with four ring segments in series
+* dummy load, the input diode of the bias block: 20 segments in series, gate on the top drain
 .subckt dac_load IN VSS
-xs1 IN IN n1 VSS sg13_lv_nmos w=2.4u l=8u ng=1 m=1
-xs2 n1 IN n2 VSS sg13_lv_nmos w=2.4u l=8u ng=1 m=1
-xs3 n2 IN n3 VSS sg13_lv_nmos w=2.4u l=8u ng=1 m=1
-xs4 n3 IN VSS VSS sg13_lv_nmos w=2.4u l=8u ng=1 m=1
+xs1 IN IN n1 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs2 n1 IN n2 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs3 n2 IN n3 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs4 n3 IN n4 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs5 n4 IN n5 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs6 n5 IN n6 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs7 n6 IN n7 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs8 n7 IN n8 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs9 n8 IN n9 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs10 n9 IN n10 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs11 n10 IN n11 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs12 n11 IN n12 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs13 n12 IN n13 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs14 n13 IN n14 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs15 n14 IN n15 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs16 n15 IN n16 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs17 n16 IN n17 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs18 n17 IN n18 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs19 n18 IN n19 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
+xs20 n19 IN VSS VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
 .ends dac_load
 vm0 out0 l0 0
 xl0 l0 0 dac_load
@@ -38,16 +54,28 @@ xl63 l63 0 dac_load
 
 .control
 set num_threads=1
-foreach point 33n 1.65n
+let g32_points = vector(4)
+let g32_points = g32_points - 1
+let point_index = 0
+foreach point 33n 1.65n 1.2n 260n
   alterparam iref_value=$point
   reset
   op
   if $point eq 33n
     set suffix = ""
     let iref = 33e-9
-  else
+  end
+  if $point eq 1.65n
     set suffix = "_50k"
     let iref = 1.65e-9
+  end
+  if $point eq 1.2n
+    set suffix = "_1n2"
+    let iref = 1.2e-9
+  end
+  if $point eq 260n
+    set suffix = "_260n"
+    let iref = 260e-9
   end
 
   * a failed operating point leaves no currents, so each ratio is preset and checked first
@@ -65,6 +93,7 @@ foreach point 33n 1.65n
     let g63rel = c63 / c32
     let lsbpct = 100 * lsb / c32
     let carry = (c32 - c31) / lsb
+    let g32_points[point_index] = c32
     echo "g32$suffix = $&c32"
     echo "g0_rel$suffix = $&g0rel"
     echo "g63_rel$suffix = $&g63rel"
@@ -73,6 +102,28 @@ foreach point 33n 1.65n
   else
     echo "DAC currents at $point are not ordered, so its figures are not printed"
   end
+
+  * headroom at the top of the range: the pin for the external source, the output for the bias diode
+  if $point eq 260n
+    let pin_low = v(iref63)
+    if v(iref0) lt pin_low
+      let pin_low = v(iref0)
+    end
+    let out_low = v(out0)
+    echo "pin_260n_v = $&pin_low"
+    echo "out_260n_v = $&out_low"
+    let pass_sd = v(xdac63.d) - v(out63)
+    echo "pass_sd_260n_v = $&pass_sd"
+  end
+  let point_index = point_index + 1
+end
+
+* G(32) over the IREF range, printed only when every point gave a value
+if vecmin(g32_points) gt 0
+  let g32_spread = 100 * (vecmax(g32_points) - vecmin(g32_points)) / g32_points[0]
+  echo "g32_spread_pct = $&g32_spread"
+else
+  echo "G(32) is missing at one IREF point, so its spread is not printed"
 end
 .endc
 .end
