@@ -45,8 +45,8 @@ def dac():
     # output pass device and loop capacitor
     cell.pmos("MPPASS", d="IDAC", g="IREF", s="D", b="D", w=PASS_FINGERS, l=0.5, ng=PASS_FINGERS,
               note="own well and wide, keeps the pin high")
-    cell.mim("CPIN", "IREF", "VSS", w=7, l=7, note="loop dominant pole")
-    cell.mim("CPINUP", "IREF", "VDD", w=7, l=7, note="pin starts mid-supply, small overshoot")
+    cell.mim("CPIN", "IREF", "VSS", w=5, l=5, note="loop dominant pole")
+    cell.mim("CPINUP", "IREF", "VDD", w=5, l=5, note="pin starts mid-supply, small overshoot")
 
     # wire loads
     cell.cpara("CWD", "D", "VSS", "5f", note="unit array gate wiring")

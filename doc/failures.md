@@ -38,7 +38,13 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 **Ring current against the bias ratio depends on current.** The diode sits at VDS = VGS and the ring devices near VDD/2, so NMOS output conductance moves the ratio by +23% at 1.2 nA and -4% at 780 nA, and n against p by up to 22% at 1.2 nA.
 
-**DAC below the leakage floor at ff and 1.2 nA (open).** Trim has no effect there and G(32) drops from 2.9 to 2.5.
+**Sense copy at a different V_SD from the unit array.** The sense copy drained straight into the pin, two gate drops below VDD, while the array sits at V_SD = V_SG, so G(32) moved with IREF (2.79 at 1.2 nA against 2.88 at 33 nA at tt with the bias block's new 20-segment diode as load). The copy now drains into the pin through MPCAS, a diode-connected PMOS whose gate is the pin like that of MPPASS and which runs at MPPASS's current density, so the sense drain sits at the gate line. G(32) now holds within 0.8% from 1.2 nA to 260 nA at ss and 3.2% at tt (dac block bench, schematic).
+
+**Pin loop settled in about 1.4 T.** With 7 um by 7 um MIM capacitors on the pin, I_DAC settled to 3% in 0.7 T to 1.4 T at tt after power-up and after a x10 step of IREF. The capacitors are now 5 um by 5 um, which brings 1.2 nA and 35 nA to 0.38 T to 0.91 T over the corners, with the phase margin at 59 degrees or more. At 260 nA the settling is still 1.7 T to 2.8 T (open).
+
+**DAC below the leakage floor at ff and 1.2 nA (open).** At ff and 70 C an sg13_lv PMOS passes about 0.1 nA per square with V_SG = 0, whatever its length, and a stack of short segments passes about the same, unlike the NMOS. The array (12.6 squares at code 32) then leaks about 40% of its 3.4 nA at IREF = 1.2 nA, the gate line sits only 40 mV to 50 mV below VDD, and the off bits pass nearly their whole current. G(32) is 3.59 at 1.2 nA and 3.30 at 1.65 nA against 2.89 at 33 nA, and G(0) over G(32) is 0.89 at 1.65 nA. Meeting 5% for every PMOS in the path would put each gate drop near 0.48 V at ss and 260 nA, and the pin's two drops would leave about 0.1 V for the source against 0.3 V, so the sizes stay as they are until the architecture changes.
+
+**Gate current of the trim switches.** An on switch has its gate at VSS and its channel near VDD, so it tunnels about 40 pA per um2 of gate at tt. Switches of 0.6 um by 1 um per unit took 0.8 nA from the gate line at 1.2 nA and cut G(32) by a quarter. They stay at 0.15 um by 1 um, which costs about 3% of G(32) at 1.2 nA at tt.
 
 ## Simulation
 
