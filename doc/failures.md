@@ -44,7 +44,7 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 **DAC below the leakage floor at ff and 1.2 nA (open).** At ff and 70 C an sg13_lv PMOS passes about 0.1 nA per square with V_SG = 0, whatever its length, and a stack of short segments passes about the same, unlike the NMOS. The array (12.6 squares at code 32) then leaks about 40% of its 3.4 nA at IREF = 1.2 nA, the gate line sits only 40 mV to 50 mV below VDD, and the off bits pass nearly their whole current. G(32) is 3.59 at 1.2 nA and 3.30 at 1.65 nA against 2.89 at 33 nA, and G(0) over G(32) is 0.89 at 1.65 nA. Meeting 5% for every PMOS in the path would put each gate drop near 0.48 V at ss and 260 nA, and the pin's two drops would leave about 0.1 V for the source against 0.3 V, so the sizes stay as they are until the architecture changes.
 
-**Gate current of the trim switches.** An on switch has its gate at VSS and its channel near VDD, so it tunnels about 40 pA per um2 of gate at tt. Switches of 0.6 um by 1 um per unit took 0.8 nA from the gate line at 1.2 nA and cut G(32) by a quarter. They stay at 0.15 um by 1 um, which costs about 3% of G(32) at 1.2 nA at tt.
+**Gate current of the trim switches.** An on switch has its gate at VSS and its channel near VDD, so it tunnels about 40 pA per um2 of gate at tt. Trial switches of 0.6 um by 4 um per unit drew 3.2 nA of gate current from the gate line at IREF = 1.2 nA (tt), and G(32) fell to 0.3. The switches stay at 0.15 um by 1 um. G(32) is still 3% low at 1.2 nA at tt, which has not been traced.
 
 ## Simulation
 
