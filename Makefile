@@ -34,7 +34,7 @@ signoff: netlist
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff
-	@git diff --exit-code --stat -- xschem || { echo "committed schematics differ from their generators"; exit 1; }
+	@git diff --exit-code --stat -- xschem benches/lsp_dac_open.spice benches/blocks/lsp_dac_off.spice || { echo "committed schematics differ from their generators"; exit 1; }
 
 clean:
 	rm -rf build

@@ -14,6 +14,10 @@ r32 iref32 src32 10meg
 i63 src63 0 {iref_value}
 r63 iref63 src63 10meg
 
+* off copies of the current path, drains 0.6 V below VDD
+.include $ROOT/benches/blocks/lsp_dac_off.spice
+voffbias offbias 0 {vdd - 0.6}
+
 * one DAC at each code of interest
 xdac0 iref0 0 0 0 0 0 0 out0 vdd 0 lsp_dac
 xdac31 iref31 vdd vdd vdd vdd vdd 0 out31 vdd 0 lsp_dac
@@ -101,6 +105,108 @@ foreach point 33n 1.65n 1.2n 260n
     echo "carry_lsb$suffix = $&carry"
   else
     echo "DAC currents at $point are not ordered, so its figures are not printed"
+  end
+
+  * off current of each device in the path over its current at TRIM = 63, worst printed
+  if $point eq 1.2n
+    let off_worst = 0
+    let on_current = abs(@n.xdac63.xmpsense.nsg13_lv_pmos[ids])
+    let off_ratio = 100 * abs(i(voff_mpsense)) / on_current
+    echo "off_mpsense_pct = $&off_ratio"
+    if off_ratio gt off_worst
+      let off_worst = off_ratio
+    end
+    let on_current = abs(@n.xdac63.xmpcas.nsg13_lv_pmos[ids])
+    let off_ratio = 100 * abs(i(voff_mpcas)) / on_current
+    echo "off_mpcas_pct = $&off_ratio"
+    if off_ratio gt off_worst
+      let off_worst = off_ratio
+    end
+    let on_current = abs(@n.xdac63.xmpfix.nsg13_lv_pmos[ids])
+    let off_ratio = 100 * abs(i(voff_mpfix)) / on_current
+    echo "off_mpfix_pct = $&off_ratio"
+    if off_ratio gt off_worst
+      let off_worst = off_ratio
+    end
+    let on_current = abs(@n.xdac63.xmpu0.nsg13_lv_pmos[ids])
+    let off_ratio = 100 * abs(i(voff_mpu0)) / on_current
+    echo "off_mpu0_pct = $&off_ratio"
+    if off_ratio gt off_worst
+      let off_worst = off_ratio
+    end
+    let on_current = abs(@n.xdac63.xmpu1.nsg13_lv_pmos[ids])
+    let off_ratio = 100 * abs(i(voff_mpu1)) / on_current
+    echo "off_mpu1_pct = $&off_ratio"
+    if off_ratio gt off_worst
+      let off_worst = off_ratio
+    end
+    let on_current = abs(@n.xdac63.xmpu2.nsg13_lv_pmos[ids])
+    let off_ratio = 100 * abs(i(voff_mpu2)) / on_current
+    echo "off_mpu2_pct = $&off_ratio"
+    if off_ratio gt off_worst
+      let off_worst = off_ratio
+    end
+    let on_current = abs(@n.xdac63.xmpu3.nsg13_lv_pmos[ids])
+    let off_ratio = 100 * abs(i(voff_mpu3)) / on_current
+    echo "off_mpu3_pct = $&off_ratio"
+    if off_ratio gt off_worst
+      let off_worst = off_ratio
+    end
+    let on_current = abs(@n.xdac63.xmpu4.nsg13_lv_pmos[ids])
+    let off_ratio = 100 * abs(i(voff_mpu4)) / on_current
+    echo "off_mpu4_pct = $&off_ratio"
+    if off_ratio gt off_worst
+      let off_worst = off_ratio
+    end
+    let on_current = abs(@n.xdac63.xmpu5.nsg13_lv_pmos[ids])
+    let off_ratio = 100 * abs(i(voff_mpu5)) / on_current
+    echo "off_mpu5_pct = $&off_ratio"
+    if off_ratio gt off_worst
+      let off_worst = off_ratio
+    end
+    let on_current = abs(@n.xdac63.xmpsw0.nsg13_lv_pmos[ids])
+    let off_ratio = 100 * abs(i(voff_mpsw0)) / on_current
+    echo "off_mpsw0_pct = $&off_ratio"
+    if off_ratio gt off_worst
+      let off_worst = off_ratio
+    end
+    let on_current = abs(@n.xdac63.xmpsw1.nsg13_lv_pmos[ids])
+    let off_ratio = 100 * abs(i(voff_mpsw1)) / on_current
+    echo "off_mpsw1_pct = $&off_ratio"
+    if off_ratio gt off_worst
+      let off_worst = off_ratio
+    end
+    let on_current = abs(@n.xdac63.xmpsw2.nsg13_lv_pmos[ids])
+    let off_ratio = 100 * abs(i(voff_mpsw2)) / on_current
+    echo "off_mpsw2_pct = $&off_ratio"
+    if off_ratio gt off_worst
+      let off_worst = off_ratio
+    end
+    let on_current = abs(@n.xdac63.xmpsw3.nsg13_lv_pmos[ids])
+    let off_ratio = 100 * abs(i(voff_mpsw3)) / on_current
+    echo "off_mpsw3_pct = $&off_ratio"
+    if off_ratio gt off_worst
+      let off_worst = off_ratio
+    end
+    let on_current = abs(@n.xdac63.xmpsw4.nsg13_lv_pmos[ids])
+    let off_ratio = 100 * abs(i(voff_mpsw4)) / on_current
+    echo "off_mpsw4_pct = $&off_ratio"
+    if off_ratio gt off_worst
+      let off_worst = off_ratio
+    end
+    let on_current = abs(@n.xdac63.xmpsw5.nsg13_lv_pmos[ids])
+    let off_ratio = 100 * abs(i(voff_mpsw5)) / on_current
+    echo "off_mpsw5_pct = $&off_ratio"
+    if off_ratio gt off_worst
+      let off_worst = off_ratio
+    end
+    let on_current = abs(@n.xdac63.xmppass.nsg13_lv_pmos[ids])
+    let off_ratio = 100 * abs(i(voff_mppass)) / on_current
+    echo "off_mppass_pct = $&off_ratio"
+    if off_ratio gt off_worst
+      let off_worst = off_ratio
+    end
+    echo "off_worst_pct = $&off_worst"
   end
 
   * headroom at the top of the range: the pin for the external source, the output for the bias diode

@@ -11,7 +11,8 @@ xrefd gate gate 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 xrefo pin gate 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 cref pin 0 100f
 
-xdac pin 0 0 0 0 0 vdd out vdd 0 lsp_dac
+xdac pin_dac 0 0 0 0 0 vdd out vdd 0 lsp_dac
+vmpin pin_dac pin 0
 vm out load 0
 
 * input diode of the bias block, 20 segments in series
@@ -39,21 +40,21 @@ xs20 n19 load 0 0 sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vm) i(vdd) v(pin)
+save i(vm) i(vdd) i(vmpin) v(pin)
 * largest step T / 200, run to 1 us + 42 T
 alterparam iref=1.2n
 reset
 tran 145.8n 1.226m 0 145.8n
-wrdata settle_1n2.txt i(vm) i(vdd) v(pin)
+wrdata settle_1n2.txt i(vm) i(vdd) i(vmpin) v(pin)
 destroy all
 alterparam iref=35n
 reset
 tran 5n 43u 0 5n
-wrdata settle_35n.txt i(vm) i(vdd) v(pin)
+wrdata settle_35n.txt i(vm) i(vdd) i(vmpin) v(pin)
 destroy all
 alterparam iref=260n
 reset
 tran 0.673n 6.654u 0 0.673n
-wrdata settle_260n.txt i(vm) i(vdd) v(pin)
+wrdata settle_260n.txt i(vm) i(vdd) i(vmpin) v(pin)
 .endc
 .end
