@@ -19,6 +19,12 @@ xrefo PIN gate VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
 cref PIN VSS 100f
 .ends reference
 
+* ideal source with the same wire, where the mirror cannot reach the current (ff, 1.2 nA)
+.subckt ideal PIN VSS
+iin PIN VSS {iref}
+cref PIN VSS 100f
+.ends ideal
+
 * input diode of the bias block, 20 segments in series
 .subckt load IN VSS
 xs1 IN IN n1 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
@@ -46,7 +52,8 @@ xs20 n19 IN VSS VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
 * voltage injection: the source lifts the gate side above the pin
 xdacv pinv t0 t1 t2 t3 t4 t5 outv vdd 0 gatev lsp_dac_open
 vinj gatev pinv dc 0 ac 1
-xrefv pinv 0 reference
+vrefv pinv refv 0
+xrefv refv 0 reference
 xloadv outv 0 load
 
 * current injection into the gate side, the wire current read by a zero source
@@ -55,6 +62,17 @@ vwire pini gatei dc 0
 iinj 0 gatei dc 0 ac 1
 xrefi pini 0 reference
 xloadi outi 0 load
+
+* the same two injections with the ideal source
+xdacv2 pinv2 t0 t1 t2 t3 t4 t5 outv2 vdd 0 gatev2 lsp_dac_open
+vinj2 gatev2 pinv2 dc 0 ac 1
+xrefv2 pinv2 0 ideal
+xloadv2 outv2 0 load
+xdaci2 pini2 t0 t1 t2 t3 t4 t5 outi2 vdd 0 gatei2 lsp_dac_open
+vwire2 pini2 gatei2 dc 0
+iinj2 0 gatei2 dc 0 ac 1
+xrefi2 pini2 0 ideal
+xloadi2 outi2 0 load
 
 .control
 set wr_singlescale
@@ -91,10 +109,16 @@ foreach point 1n2 260n
       alterparam b0=1
     end
     reset
+    op
+    let pin_current = 1e9 * i(vrefv)
+    echo "pin_current_{$point}_code{$code}_na = $&pin_current"
     ac dec 40 1 10g
     let tv = -v(pinv) / v(gatev)
     let ti = -i(vwire) / (i(vwire) + 1)
     wrdata loop_{$point}_{$code}.txt tv ti
+    let tv = -v(pinv2) / v(gatev2)
+    let ti = -i(vwire2) / (i(vwire2) + 1)
+    wrdata loop_ideal_{$point}_{$code}.txt tv ti
     destroy all
   end
 end

@@ -10,17 +10,18 @@ failed = False
 worst = []
 for point in ("1n2", "260n"):
     results = []
-    for code in (0, 32, 63):
-        try:
-            frequency, tv, ti = read_injection(run / f"loop_{point}_{code}.txt")
-            margin, crossover = phase_margin(frequency, double_injection(tv, ti))
-        except LoopError as error:
-            print(f"loop at {point}, TRIM = {code}: {error}")
-            failed = True
-            continue
-        print(f"pm_{point}_code{code}_deg = {margin:.4g}")
-        results.append((margin, crossover))
-    if len(results) == 3:
+    for source in ("", "ideal_"):
+        for code in (0, 32, 63):
+            try:
+                frequency, tv, ti = read_injection(run / f"loop_{source}{point}_{code}.txt")
+                margin, crossover = phase_margin(frequency, double_injection(tv, ti))
+            except LoopError as error:
+                print(f"loop at {point}, TRIM = {code}, {source or 'mirror_'}source: {error}")
+                failed = True
+                continue
+            print(f"pm_{source}{point}_code{code}_deg = {margin:.4g}")
+            results.append((margin, crossover))
+    if len(results) == 6:
         margin, crossover = min(results)
         print(f"pm_{point}_deg = {margin:.4g}")
         print(f"fc_{point}_khz = {crossover * 1e-3:.4g}")
