@@ -23,7 +23,7 @@ TRIM ----^                    |  BIAS_OK --------------^          | A0..A3, R0..
 
 | block | form | function |
 |---|---|---|
-| lsp_dac | xschem | binary-weighted PMOS unit array as the diode of the output branch, a sense copy closing a loop on the IREF pin |
+| lsp_dac | xschem | binary-weighted PMOS unit array as the diode of the output branch, a cascoded sense copy closing a loop on the IREF pin |
 | lsp_bias | xschem | starving gate voltages VBN and VBP, fast start, BIAS_OK as a set-dominant latch cleared at power-up |
 | lsp_ring | SPICE over xschem cells | lsp_cinv (C1), lsp_cinv_gated (C2), lsp_regen, lsp_delay, lsp_loop |
 | lsp_pulse | SPICE over xschem cells | PH_k = A_k xor R_k, CLK from R0, blanked while BIAS_OK is low |
@@ -70,9 +70,12 @@ met or not built stand in `signoff/pending`.
 | frequency at IREF = 1.2 nA (`span.f_low_khz`) | 124 kHz | at most 50 kHz | span bench, tt |
 | frequency at IREF = 260 nA (`span.f_high_mhz`) | 2.88 MHz | at least 5 MHz | span bench, tt |
 | frequency at IREF = 0.295 nA (`ten_khz.f_khz`) | 52 kHz | 10 kHz by the 1 MHz law | ten_khz bench, tt |
-| trim DAC gain at code 32 (`dac.g32`) | 2.88 | | dac block bench, tt |
-| trim DAC G(0) and G(63) over G(32) | 0.599 and 1.389 | at most 0.63, at least 1.37 | dac block bench, tt |
-| trim DAC LSB and MSB carry step | 1.25% and 1.00 LSB | | dac block bench, tt |
+| trim DAC gain at code 32 (`dac.g32`) | 2.83 | | dac block bench, tt |
+| trim DAC G(0) and G(63) over G(32) | 0.590 and 1.397 | at most 0.63, at least 1.37 | dac block bench, tt |
+| trim DAC LSB and MSB carry step | 1.28% and 1.00 LSB | | dac block bench, tt |
+| spread of G(32) from 1.2 nA to 260 nA (`dac.g32_spread_pct`) | 3.2% | | dac block bench, tt |
+| phase margin of the IREF pin loop (`bias_loop.phase_margin_deg`) | 58.8 degrees | at least 45 degrees | bias_loop bench, tt, `signoff sim` |
+| I_DAC settling to 3% at 35 nA, power-up and x10 step (`dac_settle`) | 0.56 T and 1.08 T | | dac_settle block bench, tt |
 | pulse former and buffers, energy a 1 MHz period with loads (`pulse.energy_pj`) | 0.254 pJ | | pulse block bench, tt |
 | pulse former skew, A to R (`pulse.skew_ns`) | 0.148 ns | | pulse block bench, tt |
 
@@ -114,7 +117,14 @@ failed is on the pending list.
 | trim | command | the 6-bit successive-approximation search run on the transistors, then a check at the chosen code, and at 1.08 V and 1.32 V after a search at 1.2 V | about 20 min |
 | ten_khz | deck | IREF for 10 kHz by the 1 MHz law | 9 min |
 | rest | deck | EN low for 1 ms with the bias on, counting pulses | 1.3 min |
-| dac, bias, pulse | deck | block benches of the trim DAC, the bias and the pulse former with buffers; no row uses them, so `signoff run` leaves them out and `signoff sim` runs them | 2 s, 8 s, 66 s |
+| bias_loop | deck | loop gain of the DAC's IREF pin loop by Middlebrook's double injection, at 1.2 nA and 260 nA and TRIM of 0, 32 and 63, on the reference mirror and on an ideal source | 8 s |
+| dac, dac_settle, bias, pulse | deck | block benches of the trim DAC (gain, range, headroom, off currents; settling after power-up and a x10 IREF step), the bias and the pulse former with buffers; no row uses them, so `signoff run` leaves them out and `signoff sim` runs them | 6 s, 21 s, 8 s, 66 s |
+
+The IREF loop of lsp_dac closes inside the cell, so `xschem/gen/lsp_dac.py` also writes the
+same device list with the pin split from the gates it drives (`benches/lsp_dac_open.spice`),
+and a copy of each device of the current path held off (`benches/blocks/lsp_dac_off.spice`).
+bias_loop injects between the two halves of the pin, and the dac bench prints each device's
+off current over its current at IREF = 1.2 nA. Both files are generated and committed.
 
 Until the real-number model and the SystemVerilog search exist, `trim` runs the search
 directly on the transistors, in one ngspice run whose trim word is altered while it is
