@@ -73,9 +73,9 @@ met or not built stand in `signoff/pending`.
 | trim DAC gain at code 32 (`dac.g32`) | 2.83 | | dac block bench, tt |
 | trim DAC G(0) and G(63) over G(32) | 0.590 and 1.397 | at most 0.63, at least 1.37 | dac block bench, tt |
 | trim DAC LSB and MSB carry step | 1.28% and 1.00 LSB | | dac block bench, tt |
-| spread of G(32) from 1.2 nA to 260 nA (`dac.g32_spread_pct`) | 3.2% | | dac block bench, tt |
-| phase margin of the IREF pin loop (`bias_loop.phase_margin_deg`) | 58.8 degrees | at least 45 degrees | bias_loop bench, tt, `signoff sim` |
-| I_DAC settling to 3% at 35 nA, power-up and x10 step (`dac_settle`) | 0.56 T and 1.08 T | | dac_settle block bench, tt |
+| spread of G(32) from 1.2 nA to 260 nA (`dac.g32_spread_pct`) | 3.0% | | dac block bench, tt |
+| phase margin of the IREF pin loop (`bias_loop.phase_margin_deg`) | 59.3 degrees | at least 45 degrees | bias_loop bench, tt, `signoff sim` |
+| I_DAC settling to 3% at 35 nA, power-up and x10 step (`dac_settle`) | 0.62 T and 1.17 T | | dac_settle block bench, tt |
 | pulse former and buffers, energy a 1 MHz period with loads (`pulse.energy_pj`) | 0.254 pJ | | pulse block bench, tt |
 | pulse former skew, A to R (`pulse.skew_ns`) | 0.148 ns | | pulse block bench, tt |
 

@@ -38,13 +38,13 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 **Ring current against the bias ratio depends on current.** The diode sits at VDS = VGS and the ring devices near VDD/2, so NMOS output conductance moves the ratio by +23% at 1.2 nA and -4% at 780 nA, and n against p by up to 22% at 1.2 nA.
 
-**Sense copy at a different V_SD from the unit array.** The sense copy drained straight into the pin, two gate drops below VDD, while the array sits at V_SD = V_SG, so G(32) moved with IREF (2.79 at 1.2 nA against 2.88 at 33 nA at tt, with the bias block's 20-segment input diode as load). The copy now drains into the pin through MPCAS, a diode-connected PMOS whose gate is the pin like that of MPPASS and which runs at MPPASS's current density, so the sense drain sits at the gate line. G(32) now holds within 0.8% from 1.2 nA to 260 nA at ss and 3.2% at tt (dac block bench, schematic).
+**Sense copy at a different V_SD from the unit array.** The sense copy drained straight into the pin, two gate drops below VDD, while the array sits at V_SD = V_SG, so G(32) moved with IREF (2.79 at 1.2 nA against 2.88 at 33 nA at tt, with the bias block's 20-segment input diode as load). The copy now drains into the pin through MPCAS, a diode-connected PMOS whose gate is the pin like that of MPPASS and which runs at MPPASS's current density, so the sense drain sits at the gate line. G(32) now holds within 0.8% from 1.2 nA to 260 nA at ss and 3.0% at tt (dac block bench, schematic).
 
-**G(63) short of 1.37 G(32) after the cascode.** With 26 fixed fingers G(63) over G(32) was 1.366 at ff and 33 nA and 1.365 at tt and 1.65 nA. The fixed part now has 25 fingers, which gives 1.375 and 1.374 at those points, with G(32) at 2.83 instead of 2.89 at tt.
+**G(63) short of 1.37 G(32) after the cascode.** With 26 fixed fingers G(63) over G(32) was 1.366 at ff and 33 nA and 1.365 at tt and 1.65 nA. The fixed part now has 25 fingers, which gives 1.375 and 1.373 at those points, with G(32) at 2.83 instead of 2.89 at tt. MPPASS and MPCAS were widened to 29 and 10 fingers, which leaves the pin 0.317 V at ss and 260 nA against at least 0.3 V.
 
-**Pin loop settles in about 1 T at 35 nA and 2 T at 260 nA (open).** I_DAC settles to 3% in 0.56 T to 0.96 T after power-up and 1.0 T to 1.1 T after a x10 step of IREF at 35 nA, and in 1.9 T to 2.9 T at 260 nA (dac_settle block bench at tt, ss and ff, T taken from the measured pin current). The loop's crossover is 13 kHz to 75 kHz at 1.2 nA and 2.0 MHz to 2.3 MHz at 260 nA, so its time constant is 0.4 T to 0.55 T against the 0.15 T of the budget. The pin carries the reference's 100 fF wire, the two 5 um MIM capacitors and the gates of MPPASS and MPCAS, and the loop's transconductance is at most that of the sense copy at IREF. Without the MIM capacitors the phase margin falls to 52 degrees and the settling does not improve, because the steps then ring. A buffered gate line at a few times IREF would be faster but does not fit the power budget.
+**Pin loop settles in about 1 T at 35 nA and 2 T at 260 nA (open).** I_DAC settles to 3% in 0.62 T to 0.63 T after power-up and 1.1 T to 1.17 T after a x10 step of IREF at 35 nA, and in 1.9 T to 3.0 T at 260 nA (dac_settle block bench at tt, ss and ff, T taken from the measured pin current). The loop's crossover is 13 kHz to 72 kHz at 1.2 nA and 1.9 MHz to 2.2 MHz at 260 nA, so its time constant is 0.4 T to 0.55 T against the 0.15 T of the budget. The pin carries the reference's 100 fF wire, the two 5 um MIM capacitors and the gates of MPPASS and MPCAS, and the loop's transconductance is at most that of the sense copy at IREF. Without the MIM capacitors the phase margin falls to 52 degrees and the settling does not improve, because the steps then ring. A buffered gate line at a few times IREF would be faster but does not fit the power budget.
 
-**DAC below the leakage floor at ff and low IREF (open).** At ff and 70 C an sg13_lv PMOS passes about 0.1 nA per square with V_SG = 0, whatever its length, and a stack of short segments passes about the same, unlike the NMOS. Each device of the current path passes 34% (unit array) to 105% (MPCAS) of its current at IREF = 1.2 nA when held off (`dac.off_*_pct` at ff) against 5%. The gate line then sits only 40 mV to 50 mV below VDD, and the off trim bits pass most of their current through their switches, so G(32) is 3.67 at 1.2 nA and 3.33 at 1.65 nA against 2.83 at 33 nA, and G(0) over G(32) is 0.88 at 1.65 nA. At ff G(32) is within 3% of its 33 nA value only from about 5 nA up, and the trim range meets 0.63 and 1.37 only from about 30 nA up. Meeting 5% would need about ten times less W/L in every device, which puts each gate drop near 0.48 V at ss and 260 nA. The array and the bias block's input diode (0.53 V there) would then take the whole 1.08 V, with nothing left for MPPASS or for the source at the pin.
+**DAC below the leakage floor at ff and low IREF (open).** At ff and 70 C an sg13_lv PMOS passes about 0.1 nA per square with V_SG = 0, whatever its length, and a stack of short segments passes about the same, unlike the NMOS. Each device of the current path passes 32% (unit array) to 129% (MPCAS) of its current at IREF = 1.2 nA when held off (`dac.off_*_pct` at ff) against 5%. The gate line then sits only 40 mV to 50 mV below VDD, and the off trim bits pass most of their current through their switches, so G(32) is 3.93 at 1.2 nA and 3.50 at 1.65 nA against 2.83 at 33 nA, and G(0) over G(32) is 0.88 at 1.65 nA. At ff G(32) is within 3% of its 33 nA value only from about 7 nA up, and the trim range meets 0.63 and 1.37 only from about 30 nA up. Meeting 5% would need about ten times less W/L in every device, which puts each gate drop near 0.48 V at ss and 260 nA. The array and the bias block's input diode (0.53 V there) would then take the whole 1.08 V, with nothing left for MPPASS or for the source at the pin.
 
 **Reference mirror of the benches off its nominal current.** The NMOS mirror of W/L 1 um/2 um that the harness uses as the IREF source delivers 51 nA when asked for 35 nA at tt (41 nA at ss, 62 nA at ff), and 2.2 nA for 1.2 nA at tt (1.8 nA at ss, 6.9 nA at ff), as printed by bias_loop and dac_settle. Every harness run therefore sits above its nominal IREF, most of all at the low end and at ff. The cause has not been traced. The output device sits at the pin voltage (0.7 V at 35 nA and tt) while the diode sits near its threshold, and at ff the output device leaks.
 
