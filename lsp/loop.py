@@ -66,6 +66,35 @@ def phase_margin(frequency, gain):
     return worst
 
 
+def loop_figures(folder, points, codes, sources):
+    """Phase margin of every point, code and source, and the worst of each point.
+
+    Reads loop_{source}{point}_{code}.txt from folder. Returns the figures as a dict and the
+    list of failures; phase_margin_deg is present only when every file gave a margin."""
+    folder = Path(folder)
+    figures, failures, worst = {}, [], []
+    for point in points:
+        results = []
+        for source in sources:
+            for code in codes:
+                try:
+                    frequency, tv, ti = read_injection(folder / f"loop_{source}{point}_{code}.txt")
+                    margin, crossover = phase_margin(frequency, double_injection(tv, ti))
+                except LoopError as error:
+                    failures.append(f"{point}, TRIM = {code}, {source or 'mirror_'}source: {error}")
+                    continue
+                figures[f"pm_{source}{point}_code{code}_deg"] = margin
+                results.append((margin, crossover))
+        if len(results) == len(sources) * len(codes):
+            margin, crossover = min(results)
+            figures[f"pm_{point}_deg"] = margin
+            figures[f"fc_{point}_khz"] = crossover * 1e-3
+            worst.append(margin)
+    if not failures and len(worst) == len(points):
+        figures["phase_margin_deg"] = min(worst)
+    return figures, failures
+
+
 def settling_time(time, value, start, tolerance=0.03):
     """Time from start until value stays within tolerance of its final value.
 

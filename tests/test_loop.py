@@ -117,3 +117,44 @@ def test_unsettled_record_fails():
 def test_short_record_fails():
     with pytest.raises(LoopError):
         settling_time([0, 1e-6], [0, 1], 0)
+
+
+from lsp.loop import loop_figures  # noqa: E402
+
+
+def write_point(folder, name, gain, ratio=0.3 + 0.2j):
+    # injection ratios of a loop with this gain and a source to load impedance ratio
+    write_injection(folder / name, FREQUENCY, gain * (1 + ratio) + ratio, gain * (1 + 1 / ratio) + 1 / ratio)
+
+
+def test_loop_figures_pick_the_worst_code_in_either_order(tmp_path):
+    poor = two_pole(FREQUENCY, 1000, 10.0, 1e4)
+    good = two_pole(FREQUENCY, 1000, 10.0, 1e6)
+    poor_margin, _ = phase_margin(FREQUENCY, poor)
+    for first, second in ((poor, good), (good, poor)):
+        write_point(tmp_path, "loop_low_0.txt", first)
+        write_point(tmp_path, "loop_low_1.txt", second)
+        write_point(tmp_path, "loop_high_0.txt", good)
+        write_point(tmp_path, "loop_high_1.txt", good)
+        figures, failures = loop_figures(tmp_path, ("low", "high"), (0, 1), ("",))
+        assert failures == []
+        assert figures["pm_low_deg"] == pytest.approx(poor_margin)
+        assert figures["phase_margin_deg"] == pytest.approx(poor_margin)
+        assert figures["pm_high_deg"] > figures["pm_low_deg"] + 20
+
+
+def test_loop_figures_withhold_the_worst_when_a_point_fails(tmp_path):
+    good = two_pole(FREQUENCY, 1000, 10.0, 1e6)
+    write_point(tmp_path, "loop_low_0.txt", good)
+    write_point(tmp_path, "loop_high_0.txt", -good)
+    figures, failures = loop_figures(tmp_path, ("low", "high"), (0,), ("",))
+    assert "phase_margin_deg" not in figures
+    assert "pm_low_deg" in figures and "pm_high_deg" not in figures
+    assert len(failures) == 1 and "negative feedback" in failures[0]
+
+
+def test_loop_figures_fail_on_a_missing_file(tmp_path):
+    write_point(tmp_path, "loop_low_0.txt", two_pole(FREQUENCY, 1000, 10.0, 1e6))
+    figures, failures = loop_figures(tmp_path, ("low",), (0, 1), ("",))
+    assert "phase_margin_deg" not in figures and "pm_low_deg" not in figures
+    assert "no such file" in failures[0]
