@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -8,15 +7,18 @@ from lsp import measure
 from lsp.bench import IREF_1MHZ, MacroRuns, environment
 from lsp.crowbar import worst_crowbar_pct
 from lsp.devices import current_vector, halves
+from lsp.kick import kick_mv, line_capacitance, ripple_mv
+from lsp.netlist import fixed_capacitance, gate_devices, macro_devices
 from lsp.search import secant
 
-TARGETS = (("50k", 50e3), ("1m", 1e6), ("5m", 5e6))
+TARGETS = (("1m", 1e6), ("5m", 5e6), ("50k", 50e3))
 INVERTERS = (("xc1", "lsp_cinv"), ("xc2", "lsp_cinv_gated"))
+KICK_CELL = "xring.xcell0.xc1"
 MIDDLE = 32
 ITERATIONS = 3
 SPREAD = 0.01
-MAX_FIRST = 6
-CHANGE_STEPS = 3
+AFTER_CHANGE = 4
+MAX_CHECKS = 6
 
 
 def inverter_vectors(netlist_text):
@@ -30,6 +32,25 @@ def inverter_vectors(netlist_text):
     return vectors
 
 
+def kick_sources(devices):
+    """For VBN and VBP: the kicking source of C1 in cell 0, its switch node, the line's gates and fixed capacitance."""
+    lines = {}
+    for line in ("vbn", "vbp"):
+        gates = gate_devices(devices, line)
+        sources = [(path, model) for path, model in gates if path.startswith(KICK_CELL + ".")]
+        if len(sources) != 1:
+            raise LookupError(f"{len(sources)} sources on {line} in {KICK_CELL}")
+        path, model = sources[0]
+        nets = next(nets for where, _, nets, _ in devices if where == path)
+        lines[line] = dict(
+            c_gs=f"@n.xdut.{path}.n{model}[cgs]",
+            node=f"v(xdut.{nets[2]})",
+            gates=[f"@n.xdut.{where}.n{kind}[cgg]" for where, kind in gates],
+            fixed=fixed_capacitance(devices, line),
+        )
+    return lines
+
+
 def last_periods(waves, vdd, count=3):
     rising, _ = measure.periods(waves.time, waves["clk"], vdd)
     if len(rising) < count + 1:
@@ -39,33 +60,30 @@ def last_periods(waves, vdd, count=3):
 
 def main():
     folder, header, netlist, vdd = environment()
-
-    # a mismatch sample skips 50 kHz, the longest point, so its figures carry another name
-    sample = bool(os.environ.get("SIGNOFF_SEED"))
-    targets = (TARGETS[1], TARGETS[2]) if sample else (TARGETS[1], TARGETS[2], TARGETS[0])
-    suffix = "_1m5m" if sample else ""
-    if sample:
-        print("sweep: mismatch sample at 1 MHz and 5 MHz only, 50 kHz is not run")
     vectors = inverter_vectors(netlist.read_text())
+    lines = kick_sources(macro_devices(netlist, ROOT))
     extra = [vector for pair in vectors.values() for vector in pair]
+    for line in lines.values():
+        extra += [line["c_gs"], line["node"]] + line["gates"]
     runs = MacroRuns(folder, header, netlist, ROOT, vdd, extra_vectors=extra)
     figures = {}
     failed = []
     energy = {}
     scale = IREF_1MHZ / 1e6
     try:
-        for label, target in targets:
+        for label, target in TARGETS:
             kept = {}
             guess = scale * target
             runs.start(guess, MIDDLE, target)
             current = guess
 
+            # each check after a change runs one more period
             def measure_at(iref):
                 nonlocal current
                 if iref != current:
                     runs.change(iref=iref)
                     current = iref
-                f, waves = runs.settle(SPREAD, CHANGE_STEPS if kept else MAX_FIRST)
+                f, waves = runs.settle(SPREAD, MAX_CHECKS, first=AFTER_CHANGE, step=1)
                 kept[iref] = waves
                 return f
 
@@ -81,19 +99,31 @@ def main():
 
             waves = kept[result.x]
             window = last_periods(waves, vdd)
+            t = waves.time
             phases = [waves[name] for name in ("ph0", "ph1", "ph2", "ph3")]
-            for name, value in (("asym_pct", measure.asymmetry_pct(waves.time, phases, vdd, window)),
-                                ("gap_ns", measure.gap_ns(waves.time, phases, vdd, window)),
+            asymmetry = measure.asymmetry_pct(t, phases, vdd, window)
+            for name, value in (("asym_pct", asymmetry),
+                                ("gap_ns", measure.gap_ns(t, phases, vdd, window)),
                                 ("crowbar_pct", worst_crowbar_pct(
-                                    waves.time, [(waves[p], waves[n]) for p, n in vectors.values()],
+                                    t, [(waves[p], waves[n]) for p, n in vectors.values()],
                                     vdd, waves["clk"], window))):
                 if value is None:
                     failed.append(f"{label}: no {name}")
                     continue
                 worse = max if name != "gap_ns" else min
-                key = name.replace("_", suffix + "_", 1) if suffix else name
-                figures[key] = value if key not in figures else worse(figures[key], value)
-            energy[label] = measure.energy_per_period(waves.time, [waves["i(vdd)"]], vdd, waves["clk"], window)
+                figures[name] = value if name not in figures else worse(figures[name], value)
+            if asymmetry is not None:
+                figures[f"asym_{label}_pct"] = asymmetry
+
+            # bias line ripple and the kick that one source's switch node leaves on its line
+            for line, half in (("vbn", "n"), ("vbp", "p")):
+                source = lines[line]
+                capacitance = line_capacitance(t, [waves[name] for name in source["gates"]], source["fixed"], window)
+                figures[f"ripple_{line}_{label}_mv"] = ripple_mv(t, waves[f"v(xdut.{line})"], window)
+                figures[f"kick_{half}_{label}_mv"] = kick_mv(t, waves[source["c_gs"]], waves[source["node"]],
+                                                            capacitance, window)
+                figures[f"c_{line}_{label}_ff"] = capacitance * 1e15
+            energy[label] = measure.energy_per_period(t, [waves["i(vdd)"]], vdd, waves["clk"], window)
     finally:
         runs.close()
 

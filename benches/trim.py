@@ -1,88 +1,118 @@
-import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from lsp.bench import IREF_1MHZ, MacroRuns, environment
-from lsp.search import count_from_frequency, sar
+from lsp.netlist import macro_devices, output_currents
+from lsp.trim import CODES, DAC_SETTLED, POINTS, Characterisation, hold_means, search
 
 TARGET = 1e6
 NOMINAL = 1.2
 SUPPLIES = (1.08, 1.32)
-MIDDLE = 32
 
-# the start must settle, each later step is read after a fixed six periods
-START_SPREAD = 0.01
-ANY_SPREAD = 1.0
-CHANGE_STEPS = 3
+# dac hold per code and lead before the first, in periods of 1 MHz
+HOLD_PERIODS = 1.5
+LEAD_PERIODS = 8
+
+# a clock is settled when its last three periods agree within 1%, checked every period
+SPREAD = 0.01
+FIRST_CHECK = 6
+AFTER_CHANGE = 4
+MAX_CHECKS = 8
 
 
 def error_pct(f):
     return 100 * abs(f / TARGET - 1)
 
 
-def settle(runs, what):
-    f, _ = runs.settle(ANY_SPREAD, CHANGE_STEPS)
+def gains(runs, vectors, supply):
+    names = [name for name, _ in vectors]
+    period = 1 / TARGET
+    hold = HOLD_PERIODS * period
+    waves, starts = runs.hold_codes(IREF_1MHZ, list(range(CODES)), hold, LEAD_PERIODS * period, names, supply)
+    current = sum(sign * waves[name] for name, sign in vectors)
+    means, drifts = hold_means(waves.time, current, starts, hold)
+    if drifts.max() > DAC_SETTLED:
+        worst = int(np.argmax(drifts))
+        raise RuntimeError(f"the DAC current at code {worst} still moves {100 * drifts[worst]:.3g}% at {supply} V")
+    return [float(mean / IREF_1MHZ) for mean in means]
+
+
+def settled(runs, what):
+    f, _ = runs.settle(SPREAD, MAX_CHECKS, first=AFTER_CHANGE, step=1)
     if f is None:
-        raise RuntimeError(f"no settled clock at {what}")
+        raise RuntimeError(f"no clock settled within {100 * SPREAD:g}% at {what}")
     return f
 
 
-def search(runs):
-    """The trim search on the transistors, in the paused run whose trim word it alters."""
-    measured = {}
+def frequency_at(runs, code, supply):
+    if code != runs.code or abs(supply - runs.supply) > 1e-9:
+        runs.change(code=code, supply=supply)
+    else:
+        runs.change()
+    return settled(runs, f"code {code}, {supply} V")
 
-    def count_at(code):
-        if code != runs.code:
-            runs.change(code=code)
-            measured[code] = settle(runs, f"code {code}, {runs.supply} V")
-        return count_from_frequency(measured[code])
 
-    runs.change(code=MIDDLE)
-    measured[MIDDLE] = settle(runs, f"code {MIDDLE}, {runs.supply} V")
-    code, _ = sar(count_at)
-    return code, measured
+def characterise(runs, vectors, supply):
+    table = gains(runs, vectors, supply)
+    runs.start(IREF_1MHZ, POINTS[0], TARGET, supply=supply, first_check=FIRST_CHECK)
+    measured = {POINTS[0]: settled(runs, f"code {POINTS[0]} after power-up, {supply} V")}
+    for code in POINTS[1:]:
+        measured[code] = frequency_at(runs, code, supply)
+    ordered = [measured[code] for code in POINTS]
+    if any(b <= a for a, b in zip(ordered, ordered[1:])):
+        raise RuntimeError(f"f does not rise with the code at {supply} V: " +
+                           ", ".join(f"{code}: {measured[code]:.6g} Hz" for code in POINTS))
+    return Characterisation(table, measured)
 
 
 def main():
     folder, header, netlist, vdd = environment()
-
-    # about 55 us of the whole macro, 28 minutes a run, waits for the model for the samples
-    if os.environ.get("SIGNOFF_SEED"):
-        print("trim: the search on transistors is run at the corners only; mismatch samples wait for the model")
-        return 1
+    vectors = output_currents(macro_devices(netlist, ROOT), "xdac", "idac")
     runs = MacroRuns(folder, header, netlist, ROOT, vdd, iref=IREF_1MHZ)
     try:
-        runs.start(IREF_1MHZ, MIDDLE, TARGET, vdd)
-        first, _ = runs.settle(START_SPREAD)
-        if first is None:
-            raise RuntimeError("no settled clock after power-up")
-        code, measured = search(runs)
+        model = characterise(runs, vectors, vdd)
+        code, trials = search(model)
+        for trial, count, kept in trials:
+            print(f"trim: code {trial} predicts {model.frequency(trial) * 1e-6:.6g} MHz, count {count}, "
+                  f"{'kept' if kept else 'dropped'}")
+        verified = frequency_at(runs, code, vdd)
 
-        # the same process keeps the mismatch draw, so a later run at the code must agree
-        runs.change(code=code)
-        verified = settle(runs, f"the chosen code {code}")
-        print(f"code = {code}")
-        print(f"f_search_mhz = {measured[code] * 1e-6:.6g}")
-        print(f"f_verify_mhz = {verified * 1e-6:.6g}")
-        print(f"freq_err_pct = {error_pct(verified):.6g}")
-        print(f"spread_pct = {error_pct(measured[MIDDLE]):.6g}")
-
-        # trim at the nominal supply, then check both supply ends
+        # search at the nominal supply, then run that code at both supply ends
+        nominal = model
         nominal_code = code
         if abs(vdd - NOMINAL) > 1e-9:
-            runs.change(supply=NOMINAL)
-            settle(runs, f"{NOMINAL} V")
-            nominal_code, _ = search(runs)
+            nominal = characterise(runs, vectors, NOMINAL)
+            nominal_code, _ = search(nominal)
         residuals = []
         for supply in SUPPLIES:
-            runs.change(code=nominal_code, supply=supply)
-            residuals.append(error_pct(settle(runs, f"code {nominal_code}, {supply} V")))
-        print(f"code_nominal = {nominal_code}")
-        print(f"supply_resid_pct = {max(residuals):.6g}")
+            if abs(supply - vdd) < 1e-9 and nominal_code == code:
+                f = verified
+            else:
+                f = frequency_at(runs, nominal_code, supply)
+            residuals.append(error_pct(f))
     finally:
         runs.close()
+
+    low, high = model.exponents()
+    print(f"g32 = {model.gains[32]:.6g}")
+    print(f"g0_rel = {model.gains[0] / model.gains[32]:.6g}")
+    print(f"g63_rel = {model.gains[63] / model.gains[32]:.6g}")
+    for point in POINTS:
+        print(f"f{point}_mhz = {model.frequencies[point] * 1e-6:.6g}")
+    print(f"law_exp_low = {low:.6g}")
+    print(f"law_exp_high = {high:.6g}")
+    print(f"code = {code}")
+    print(f"f_pred_mhz = {model.frequency(code) * 1e-6:.6g}")
+    print(f"f_verify_mhz = {verified * 1e-6:.6g}")
+    print(f"pred_err_pct = {100 * (verified / model.frequency(code) - 1):.6g}")
+    print(f"freq_err_pct = {error_pct(verified):.6g}")
+    print(f"spread_pct = {error_pct(model.frequencies[32]):.6g}")
+    print(f"code_nominal = {nominal_code}")
+    print(f"supply_resid_pct = {max(residuals):.6g}")
     return 0
 
 

@@ -8,6 +8,7 @@ from .session import Session
 from .wave import crossings, read_wrdata
 
 OUTPUTS = ("v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)", "v(clk)", "i(vdd)")
+BIAS_LINES = ("v(xdut.vbn)", "v(xdut.vbp)")
 TRIM_BITS = 6
 IREF_1MHZ = 29.5e-9
 STEADY_SPREAD = 0.03
@@ -17,6 +18,15 @@ STEP = 2
 MAX_STEPS = 10
 LENGTH = 400
 PAUSED = [r"simulation interrupted"]
+
+# with the ring stopped the bias settles in chunks until both lines move less than BIAS_MOVE
+SETTLE_PERIODS = 3
+MAX_SETTLES = 8
+BIAS_MOVE = 0.3e-3
+
+# the running ring is then read over READ_PERIODS that agree within the spread
+READ_PERIODS = 3
+MAX_READS = 4
 
 
 def environment():
@@ -30,7 +40,7 @@ def environment():
 
 
 def deck_text(header, netlist, root, iref):
-    """The harness of the deck benches, with the enable tied high through its driver."""
+    """The harness of the deck benches, with the enable high through its driver."""
     harness = (Path(root) / "benches" / "harness.spice").read_text()
     harness = harness.replace("$ROOT", str(Path(root)))
     return f"""* LargeSpanPulser macro, driven by a command bench
@@ -38,7 +48,8 @@ def deck_text(header, netlist, root, iref):
 .include {netlist}
 {harness}
 .param iref={iref:g}
-ren vdd en 5k
+ven en_source 0 {{supply}}
+ren en_source en 5k
 .end
 """
 
@@ -72,11 +83,12 @@ class MacroRuns:
         self.folder = Path(folder)
         self.vdd = vdd
         self.supply = vdd
-        self.vectors = list(OUTPUTS) + list(extra_vectors)
+        self.vectors = list(OUTPUTS) + [name for name in BIAS_LINES if name not in extra_vectors] + list(extra_vectors)
         self.count = 0
         self.period = None
         self.stop = None
         self.code = None
+        self.enabled = True
         self.changed = 0.0
         deck = self.folder / "bench.sp"
         deck.write_text(deck_text(header, netlist, root, iref))
@@ -84,20 +96,23 @@ class MacroRuns:
         self.session.command("set wr_singlescale")
         self.session.command("set wr_vecnames")
 
-    def start(self, iref, code, f_guess, supply=None):
+    def start(self, iref, code, f_guess, supply=None, enabled=True, first_check=FIRST_CHECK):
         """A new transient from power-up, paused at its first check."""
         self.supply = self.vdd if supply is None else supply
         self.code = code
         parameters = dict(iref=f"{iref:.6g}", supply=f"{self.supply:g}", **trim_parameters(code))
         self.session.command("destroy all")
         self.session.alter(**parameters)
+        self.enabled = enabled
+        if not enabled:
+            self.session.command("alter ven = 0")
 
         # delete drops the save list with the old stops, so the saves go back in
         self.session.command("delete all")
         self.session.command("save " + " ".join(self.vectors))
         self.period = 1 / f_guess
         self.changed = 0.0
-        self.stop = RAMP + FIRST_CHECK * self.period
+        self.stop = RAMP + first_check * self.period
         last = RAMP + LENGTH * self.period
         self.session.command(f"stop when time = {self.stop:.6g}")
         self.session.command(f"tran {self.period / 500:.4g} {last:.6g} 0 {self.period / 200:.4g}",
@@ -118,10 +133,53 @@ class MacroRuns:
         if code is not None or supply is not None:
             for name, bit in trim_parameters(self.code).items():
                 self.session.command(f"alter vt{name[1:]} = {self.supply * bit:g}")
+            self.enable(self.enabled)
         self.changed = self.stop
 
-    def _resume(self):
-        self.stop += STEP * self.period
+    def enable(self, on):
+        """Drive EN high or low in the paused run; low stops the ring once the wave in flight ends."""
+        self.enabled = on
+        self.session.command(f"alter ven = {self.supply if on else 0:g}")
+        self.changed = self.stop
+
+    def wait(self, periods):
+        """Resume for a number of periods and return the waves."""
+        self.stop += periods * self.period
+        self.session.command(f"stop when time = {self.stop:.6g}")
+        self.session.command("resume", expected=PAUSED)
+        return self._waves()
+
+    def hold_codes(self, iref, codes, hold, lead, vectors, supply=None):
+        """A transient from power-up with EN low and the trim word stepped through codes.
+
+        Code k is applied from lead + k hold on. Returns the waves of vectors and the
+        start time of each code.
+        """
+        self.supply = self.vdd if supply is None else supply
+        self.session.command("destroy all")
+        self.session.alter(iref=f"{iref:.6g}", supply=f"{self.supply:g}", **trim_parameters(codes[0]))
+        self.session.command("alter ven = 0")
+        starts = [lead + index * hold for index in range(len(codes))]
+        edge = hold / 1000
+        for bit in range(TRIM_BITS):
+            points = [(0.0, self.supply * ((codes[0] >> bit) & 1))]
+            for start, code in zip(starts[1:], codes[1:]):
+                level = self.supply * ((code >> bit) & 1)
+                points += [(start, points[-1][1]), (start + edge, level)]
+            text = " ".join(f"{time:.9g} {level:g}" for time, level in points)
+            self.session.command(f"alter vt{bit} pwl = [ {text} ]")
+        self.session.command("delete all")
+        self.session.command("save " + " ".join(vectors))
+        end = starts[-1] + hold
+        self.session.command(f"tran {hold / 100:.4g} {end:.6g} 0 {hold / 20:.4g}")
+        self.count += 1
+        name = f"run{self.count}.txt"
+        self.session.command(f"wrdata {name} " + " ".join(vectors))
+        self.code = None
+        return read_wrdata(self.folder / name), starts
+
+    def _resume(self, periods=STEP):
+        self.stop += periods * self.period
         self.session.command(f"stop when time = {self.stop:.6g}")
         self.session.command("resume", expected=PAUSED)
 
@@ -131,20 +189,54 @@ class MacroRuns:
         self.session.command(f"wrdata {name} " + " ".join(self.vectors))
         return read_wrdata(self.folder / name)
 
-    def settle(self, spread=STEADY_SPREAD, steps=MAX_STEPS):
-        """Resume until the last three periods since the last change agree within spread.
+    def settle(self, spread=STEADY_SPREAD, steps=MAX_STEPS, first=STEP, step=STEP, periods=3):
+        """Resume until the last periods since the last change agree within spread.
 
-        Returns the frequency (None when no step settles) and the waves.
+        The first resume runs first periods and each later one step periods. Returns the
+        frequency (None when no step settles) and the waves.
         """
-        for step in range(steps):
-            if step or self.changed:
-                self._resume()
+        for count in range(steps):
+            if count or self.changed:
+                self._resume(step if count else first)
             waves = self._waves()
             recent = waves.time >= self.changed
-            f = settled_frequency(waves.time[recent], waves["clk"][recent], self.supply, spread=spread)
+            f = settled_frequency(waves.time[recent], waves["clk"][recent], self.supply, periods, spread)
             if f is not None:
                 return f, waves
         return None, waves
+
+    def settle_stopped(self, chunk=SETTLE_PERIODS, count=MAX_SETTLES, move=BIAS_MOVE):
+        """With EN low, resume until VBN and VBP each move less than move over a chunk."""
+        if self.enabled:
+            raise RuntimeError("the bias is settled with the ring stopped, and EN is high")
+        for _ in range(count):
+            since = self.stop
+            waves = self.wait(chunk)
+            recent = waves.time >= since
+            if recent.sum() < 2:
+                raise RuntimeError("no points in the last settling chunk")
+            moved = max(abs(float(waves[name][recent][-1] - waves[name][recent][0])) for name in BIAS_LINES)
+            if moved < move:
+                return moved
+        raise RuntimeError(f"VBN or VBP still moves {moved * 1e3:.3g} mV a chunk after {count} chunks")
+
+    def read(self, spread=STEADY_SPREAD, periods=READ_PERIODS, extra=MAX_READS):
+        """Raise EN, run until the last periods agree within spread, and stop the ring again.
+
+        Returns the frequency (None when no read settles), the waves and the time EN rose.
+        """
+        self.enable(True)
+        since = self.stop
+        waves = self.wait(periods + 1)
+        f = None
+        for count in range(extra + 1):
+            recent = waves.time >= since
+            f = settled_frequency(waves.time[recent], waves["clk"][recent], self.supply, periods, spread)
+            if f is not None or count == extra:
+                break
+            waves = self.wait(1)
+        self.enable(False)
+        return f, waves, since
 
     def close(self):
         self.session.close()

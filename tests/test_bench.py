@@ -18,11 +18,12 @@ def square(periods):
     return t, np.where(t - start < length / 2, 0.0, VDD)
 
 
-def test_deck_holds_harness_and_tied_enable():
+def test_deck_holds_harness_and_enable_driver():
     text = deck_text("/run/header.spice", "/run/cells.spice", ROOT, 3.3e-8)
     assert text.splitlines()[1] == ".include /run/header.spice"
     assert ".param iref=3.3e-08" in text
-    assert "ren vdd en 5k" in text
+    assert "ven en_source 0 {supply}" in text
+    assert "ren en_source en 5k" in text
     assert "$ROOT" not in text
     assert f".include {ROOT}/spice/lsp_top.spice" in text
 

@@ -1,0 +1,99 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from .search import count_from_frequency, sar
+
+CODES = 64
+POINTS = (16, 32, 48)
+DAC_SETTLED = 1e-3
+
+
+def _positive(value, what):
+    if isinstance(value, bool):
+        raise ValueError(f"{what} is {value!r}, not a number")
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{what} is {value!r}, not a number") from error
+    if not (math.isfinite(number) and number > 0):
+        raise ValueError(f"{what} is {value!r}, not a positive number")
+    return number
+
+
+def hold_means(t, current, starts, hold, share=0.25):
+    """Mean of a current over the last share of each hold window, and its drift.
+
+    The drift is the change against the share before it, relative to the mean, so a
+    window that has not settled shows up in it.
+    """
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape or t.size < 2:
+        raise ValueError("time and current must be one-dimensional and of equal length")
+    if not np.all(np.isfinite(current)):
+        raise ValueError("the current holds a value that is not finite")
+    means, drifts = [], []
+    for start in starts:
+        end = start + hold
+        last = (t >= end - share * hold) & (t < end)
+        before = (t >= end - 2 * share * hold) & (t < end - share * hold)
+        if last.sum() < 2 or before.sum() < 2 or end > t[-1]:
+            raise ValueError(f"too few points in the hold window from {start:.4g} s")
+        mean = np.trapezoid(current[last], t[last]) / (t[last][-1] - t[last][0])
+        previous = np.trapezoid(current[before], t[before]) / (t[before][-1] - t[before][0])
+        means.append(mean)
+        drifts.append(abs(mean - previous) / abs(mean) if mean else math.inf)
+    return np.array(means), np.array(drifts)
+
+
+@dataclass
+class Characterisation:
+    """DAC gain at every code and the ring's frequency at a few codes, from one mismatch draw."""
+
+    gains: tuple
+    frequencies: dict
+
+    def __post_init__(self):
+        if len(self.gains) != CODES:
+            raise ValueError(f"{len(self.gains)} gains, one for each of the {CODES} codes needed")
+        self.gains = tuple(_positive(g, f"G({code})") for code, g in enumerate(self.gains))
+        if len(self.frequencies) < 2:
+            raise ValueError("at least two measured frequencies are needed")
+        frequencies = {}
+        for code, f in self.frequencies.items():
+            if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+                raise ValueError(f"code {code!r} is not a trim code")
+            frequencies[code] = _positive(f, f"f at code {code}")
+        self.frequencies = frequencies
+        points = sorted(frequencies, key=lambda code: self.gains[code])
+        gains = [self.gains[code] for code in points]
+        if any(b <= a for a, b in zip(gains, gains[1:])):
+            raise ValueError("the measured codes must have distinct gains")
+        self._log_g = np.log(gains)
+        self._log_f = np.log([frequencies[code] for code in points])
+
+    def frequency(self, code):
+        """f at a code, as a power law in G between the two nearest measured codes.
+
+        Outside the measured codes the end segment's exponent carries on, because the
+        law's local slope differs from 1 and keeps its sign over the trim range.
+        """
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+            raise ValueError(f"code {code!r} is not a trim code")
+        x = math.log(self.gains[code])
+        segment = int(np.clip(np.searchsorted(self._log_g, x) - 1, 0, len(self._log_g) - 2))
+        x0, x1 = self._log_g[segment], self._log_g[segment + 1]
+        y0, y1 = self._log_f[segment], self._log_f[segment + 1]
+        return float(math.exp(y0 + (y1 - y0) * (x - x0) / (x1 - x0)))
+
+    def exponents(self):
+        """The law's exponent d log f / d log G on each segment."""
+        return [float(v) for v in np.diff(self._log_f) / np.diff(self._log_g)]
+
+
+def search(characterisation, bits=6):
+    """The trim search's rule on predicted frequencies, so every code it can end on is known."""
+    code, trials = sar(lambda trial: count_from_frequency(characterisation.frequency(trial)), bits=bits)
+    return code, trials

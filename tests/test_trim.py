@@ -1,0 +1,125 @@
+import math
+
+import numpy as np
+import pytest
+
+from lsp.trim import Characterisation, hold_means, search
+
+LSB = 0.0125
+
+
+def gains(first=0.6, step=LSB, carry=0.0):
+    values = [first + step * code for code in range(64)]
+    return [g + (carry if code >= 32 else 0.0) for code, g in enumerate(values)]
+
+
+def law(g, f32=1e6, exponent=0.9, g32=1.0):
+    return f32 * (g / g32) ** exponent
+
+
+def measured(table, codes=(16, 32, 48), **law_args):
+    g32 = table[32]
+    return {code: law(table[code], g32=g32, **law_args) for code in codes}
+
+
+def test_interpolation_follows_a_power_law_exactly():
+    table = gains()
+    model = Characterisation(table, measured(table, exponent=0.9))
+    for code in (0, 7, 16, 24, 32, 40, 48, 63):
+        assert model.frequency(code) == pytest.approx(law(table[code], g32=table[32], exponent=0.9), rel=1e-9)
+    assert model.exponents() == pytest.approx([0.9, 0.9])
+
+
+def test_interpolation_is_not_proportional_to_g():
+    table = gains()
+    model = Characterisation(table, measured(table, exponent=0.88))
+    proportional = 1e6 * table[0] / table[32]
+    assert model.frequency(0) > proportional * 1.01
+
+
+def test_interpolation_between_unequal_segments():
+    table = gains()
+    frequencies = {16: 0.80e6, 32: 1.0e6, 48: 1.25e6}
+    model = Characterisation(table, frequencies)
+    low, high = model.exponents()
+    assert low != pytest.approx(high)
+    for code, f in frequencies.items():
+        assert model.frequency(code) == pytest.approx(f, rel=1e-12)
+    assert frequencies[16] < model.frequency(24) < frequencies[32]
+    assert frequencies[32] < model.frequency(40) < frequencies[48]
+
+
+@pytest.mark.parametrize("f32, expected", [(0.73e6, 63), (1.58e6, 0)])
+def test_search_at_the_ends_of_the_range(f32, expected):
+    table = gains(first=0.63, step=(1.37 - 0.63) / 63)
+    model = Characterisation(table, measured(table, f32=f32, exponent=1.0))
+    code, trials = search(model)
+    assert abs(code - expected) <= 1
+    assert model.frequency(code) == pytest.approx(model.frequency(code))
+
+
+@pytest.mark.parametrize("f32", [0.74e6, 0.8e6, 0.95e6, 1.0e6, 1.07e6, 1.3e6, 1.55e6])
+def test_search_rounds_to_the_nearest_code(f32):
+    table = gains(carry=LSB)
+    model = Characterisation(table, measured(table, f32=f32, exponent=0.9))
+    code, _ = search(model)
+    errors = [abs(model.frequency(c) / 1e6 - 1) for c in range(64)]
+    best = min(range(64), key=lambda c: errors[c])
+    assert abs(code - best) <= 1
+    assert errors[code] <= errors[best] + 0.5 * LSB + 0.003
+
+
+def test_search_can_end_on_code_zero():
+    table = gains()
+    model = Characterisation(table, measured(table, f32=2.0e6))
+    code, trials = search(model)
+    assert code == 0
+    assert [kept for _, _, kept in trials] == [False] * 6
+    assert model.frequency(code) > 1e6
+
+
+@pytest.mark.parametrize("bad", [
+    lambda table: (table[:63], measured(table)),
+    lambda table: (table[:5] + [float("nan")] + table[6:], measured(table)),
+    lambda table: (table[:5] + [-0.1] + table[6:], measured(table)),
+    lambda table: (table, {32: 1e6}),
+    lambda table: (table, {16: 0.8e6, 32: None}),
+    lambda table: (table, {16: 0.8e6, 64: 1.2e6}),
+    lambda table: (table, {16: 0.8e6, "32": 1.0e6}),
+    lambda table: (table[:16] + [table[32]] + table[17:], measured(table)),
+])
+def test_garbled_characterisation_fails(bad):
+    with pytest.raises(ValueError):
+        Characterisation(*bad(gains()))
+
+
+def test_frequency_of_a_code_out_of_range_fails():
+    table = gains()
+    model = Characterisation(table, measured(table))
+    for code in (-1, 64, 3.0, True):
+        with pytest.raises(ValueError):
+            model.frequency(code)
+
+
+def test_hold_means_and_drift():
+    t = np.linspace(0, 4e-6, 4001)
+    starts = [0.0, 2e-6]
+    current = np.where(t < 2e-6, 10e-9, 20e-9) * (1 - np.exp(-(t % 2e-6) / 0.1e-6))
+    means, drifts = hold_means(t, current, starts, 2e-6)
+    assert means == pytest.approx([10e-9, 20e-9], rel=1e-4)
+    assert drifts.max() < 1e-4
+    slow = np.where(t < 2e-6, 10e-9, 20e-9) * (1 - np.exp(-(t % 2e-6) / 1e-6))
+    _, drifts = hold_means(t, slow, starts, 2e-6)
+    assert drifts.min() > 1e-2
+
+
+def test_hold_means_rejects_short_or_garbled_records():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        hold_means(t, np.ones_like(t), [0.0, 1e-6], 1e-6)
+    bad = np.ones_like(t)
+    bad[50] = np.nan
+    with pytest.raises(ValueError):
+        hold_means(t, bad, [0.0], 1e-6)
+    with pytest.raises(ValueError):
+        hold_means(t, np.ones(5), [0.0], 1e-6)
