@@ -8,8 +8,11 @@ SOURCE = "xschem/gen/lsp_ring.py"
 SUPPLY = [("inout", "VDD"), ("inout", "VSS")]
 
 # starving devices, sized for the asymmetry budget (n 24 um2, p 14 um2)
-STARVE_N = dict(w=4.8, l=5)
+# A single long nmos leaks about its whole 50 kHz current at ff and 70 C, because the kit's long
+# channel has the lower threshold. Twenty short segments in series leak about 30 times less.
+STARVE_N = dict(w=4.8, l=0.25)
 STARVE_P = dict(w=6, l=2.4)
+SEGMENTS = 20
 
 # edge-ending inputs, at least 0.4 um2 each for threshold matching
 SENSE_N = dict(w=1.15, l=0.35)
@@ -19,11 +22,18 @@ SENSE_P = dict(w=1.15, l=0.35)
 TIMING_CAP = dict(w=2, l=2)
 
 
+def nmos_stack(cell, name, top, gate, bottom, w, l, note):
+    nodes = [top] + [f"{name}_{index}" for index in range(1, SEGMENTS)] + [bottom]
+    for index in range(SEGMENTS):
+        cell.nmos(f"{name}{index + 1}", d=nodes[index], g=gate, s=nodes[index + 1], w=w, l=l,
+                  note=note if index == 0 else "stack segment")
+
+
 def mid_stack_sources(cell):
     cell.pmos("MPC", d="OUT", g="VBP", s="PS", **STARVE_P,
               note="mid-stack source, 14 um2 for matching")
-    cell.nmos("MNC", d="OUT", g="VBN", s="NS", **STARVE_N,
-              note="mid-stack source, 24 um2 for matching")
+    nmos_stack(cell, "MNC", "OUT", "VBN", "NS", **STARVE_N,
+               note="mid-stack source, 20 segments, 24 um2 for matching and a low leakage floor")
 
 
 def timing_node(cell, wire):
@@ -81,7 +91,8 @@ def delay_stage():
                               ("in", "OK"), ("out", "OUT")] + SUPPLY, SOURCE)
     cell.pmos("MPS", d="PS", g="IN", s="VDD", w=0.3, l=0.13, note="switch")
     cell.pmos("MPC", d="D", g="VBP", s="PS", w=3, l=2.4, note="half current, gap near 20% of a slot")
-    cell.nmos("MNC", d="D", g="VBN", s="NS", w=2.4, l=5, note="half current, gap near 20% of a slot")
+    nmos_stack(cell, "MNC", "D", "VBN", "NS", w=2.4, l=0.25,
+               note="half current, gap near 20% of a slot, 20 segments")
     cell.nmos("MNS", d="NS", g="IN", s="VSS", w=0.3, l=0.13, note="switch")
     cell.pmos("MPR", d="D", g="OK", s="VDD", w=0.3, l=0.5, note="rest state, long l for low leakage")
     cell.pmos("MPG", d="PG", g="S", s="VDD", w=0.6, l=0.13, note="break-before-make gate")
