@@ -11,12 +11,13 @@ all: netlist
 schematics:
 	@for generator in $(GENERATORS); do $(PYTHON) $$generator xschem || exit 1; done
 
-# xschem needs its own folder in HOME and memory undo, or parallel runs exit 1 with no netlist
+# xschem needs its own folder in HOME and memory undo, or parallel runs exit 1 with no netlist.
+# The project's own symbols are found through the library path.
 netlist: schematics
 	@mkdir -p build/spice $(HOME)/.xschem
 	@for schematic in xschem/*.sch; do \
 	  cell=$$(basename $$schematic .sch); \
-	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" \
 	    -o build/spice -N $$cell.spice $$schematic > build/spice/$$cell.log 2>&1 || { cat build/spice/$$cell.log; exit 1; }; \
 	  grep -q "^.subckt $$cell " build/spice/$$cell.spice || { echo "no subcircuit in $$cell.spice"; exit 1; }; \
 	done

@@ -1,7 +1,7 @@
 * LargeSpanPulser macro at 1 MHz: power-up, two enable stops, restart and a 20 ns enable pulse
 .include $ROOT/benches/harness.spice
 
-.param iref=29.5n
+.param iref=34n
 
 * enable: rises with the supply, stops in two slots, restart, one 20 ns pulse
 ven en_source 0 pwl(0 0 1u {vdd} 7.31u {vdd} 7.312u 0 9.31u 0 9.312u {vdd} 15.87u {vdd} 15.872u 0 18u 0 18.002u {vdd} 18.02u {vdd} 18.022u 0)

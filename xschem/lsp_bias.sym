@@ -7,19 +7,17 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 110 {}
-T {@symname} -55 115 0 0 0.2 0.2 {}
+B 4 -60 -10 60 70 {}
+T {@symname} -55 75 0 0 0.2 0.2 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=IDAC dir=in}
 T {IDAC} -55 -5 0 0 0.15 0.15 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=REST dir=in}
-T {REST} -55 15 0 0 0.15 0.15 {}
+B 5 -62.5 17.5 -57.5 22.5 {name=RST dir=in}
+T {RST} -55 15 0 0 0.15 0.15 {}
 B 5 57.5 -2.5 62.5 2.5 {name=VBN dir=out}
 T {VBN} 55 -5 0 1 0.15 0.15 {}
 B 5 57.5 17.5 62.5 22.5 {name=VBP dir=out}
 T {VBP} 55 15 0 1 0.15 0.15 {}
-B 5 57.5 37.5 62.5 42.5 {name=BIAS_OK dir=out}
-T {BIAS_OK} 55 35 0 1 0.15 0.15 {}
-B 5 57.5 57.5 62.5 62.5 {name=VDD dir=inout}
-T {VDD} 55 55 0 1 0.15 0.15 {}
-B 5 57.5 77.5 62.5 82.5 {name=VSS dir=inout}
-T {VSS} 55 75 0 1 0.15 0.15 {}
+B 5 57.5 37.5 62.5 42.5 {name=VDD dir=inout}
+T {VDD} 55 35 0 1 0.15 0.15 {}
+B 5 57.5 57.5 62.5 62.5 {name=VSS dir=inout}
+T {VSS} 55 55 0 1 0.15 0.15 {}

@@ -20,8 +20,9 @@ def um(value):
 
 
 class Cell:
-    def __init__(self, name, ports, source):
+    def __init__(self, name, ports, source, primitive=False):
         self.name = name
+        self.primitive = primitive
         self.ports = ports
         self.source = source
         self.devices = []
@@ -67,8 +68,11 @@ class Cell:
         inputs = [p for p in self.ports if p[0] == "in"]
         others = [p for p in self.ports if p[0] != "in"]
         height = 20 * max(len(inputs), len(others), 1) + 20
+        # A primitive symbol is netlisted as a call only, so a hand-written parent does not
+        # repeat this cell's subcircuit, which is netlisted on its own.
+        kind = "primitive" if self.primitive else "subcircuit"
         lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}",
-                 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+                 f'K {{type={kind}\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}}',
                  "V {}", "S {}", "E {}",
                  f"B 4 -60 -10 60 {height - 10} {{}}",
                  f"T {{@symname}} -55 {height - 5} 0 0 0.2 0.2 {{}}"]
