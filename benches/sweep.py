@@ -4,7 +4,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from lsp import measure
-from lsp.bench import IREF_1MHZ, MacroRuns, environment
+from lsp.bench import IREF_1MHZ, MacroRuns, environment, mismatch_sample
 from lsp.crowbar import worst_crowbar_pct
 from lsp.devices import current_vector, halves
 from lsp.kick import kick_mv, line_capacitance, ripple_mv
@@ -19,6 +19,10 @@ ITERATIONS = 3
 SPREAD = 0.01
 AFTER_CHANGE = 4
 MAX_CHECKS = 6
+
+SAMPLES_NOT_RUN = ("sweep: mismatch samples are not run in this CI, because ten samples of the three-point "
+                   "sweep would take about {minutes} CPU minutes of the 120 that one CI run may use")
+MINUTES_PER_SAMPLE = 8
 
 
 def inverter_vectors(netlist_text):
@@ -59,6 +63,10 @@ def last_periods(waves, vdd, count=3):
 
 
 def main():
+    if mismatch_sample() is not None:
+        print(SAMPLES_NOT_RUN.format(minutes=10 * MINUTES_PER_SAMPLE))
+        return 1
+
     folder, header, netlist, vdd = environment()
     vectors = inverter_vectors(netlist.read_text())
     lines = kick_sources(macro_devices(netlist, ROOT))
@@ -110,8 +118,7 @@ def main():
                 if value is None:
                     failed.append(f"{label}: no {name}")
                     continue
-                worse = max if name != "gap_ns" else min
-                figures[name] = value if name not in figures else worse(figures[name], value)
+                measure.keep_worst(figures, name, value, lowest=name == "gap_ns")
             if asymmetry is not None:
                 figures[f"asym_{label}_pct"] = asymmetry
 

@@ -5,11 +5,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from lsp.bench import IREF_1MHZ, MacroRuns, environment
+from lsp.bench import IREF_1MHZ, MacroRuns, environment, mismatch_sample
 from lsp.netlist import macro_devices, output_currents
-from lsp.trim import CODES, DAC_SETTLED, POINTS, Characterisation, hold_means, search
+from lsp.trim import (CODES, DAC_SETTLED, POINTS, TARGET, Characterisation, error_pct, hold_means, search,
+                      supply_residual_pct)
 
-TARGET = 1e6
 NOMINAL = 1.2
 SUPPLIES = (1.08, 1.32)
 
@@ -23,16 +23,20 @@ FIRST_CHECK = 6
 AFTER_CHANGE = 4
 MAX_CHECKS = 8
 
-
-def error_pct(f):
-    return 100 * abs(f / TARGET - 1)
+SAMPLES_NOT_RUN = ("trim: mismatch samples are not run in this CI, because ten samples of this bench "
+                   "would take about {minutes} CPU minutes of the 120 that one CI run may use")
+MINUTES_PER_SAMPLE = 3
 
 
 def gains(runs, vectors, supply):
+    """DAC gain at every code, read with the ring stopped once each code has settled.
+
+    An operating point of the whole macro does not converge, so each code is held in a
+    transient instead and its settling is checked.
+    """
     names = [name for name, _ in vectors]
-    period = 1 / TARGET
-    hold = HOLD_PERIODS * period
-    waves, starts = runs.hold_codes(IREF_1MHZ, list(range(CODES)), hold, LEAD_PERIODS * period, names, supply)
+    hold = HOLD_PERIODS / TARGET
+    waves, starts = runs.hold_codes(IREF_1MHZ, list(range(CODES)), hold, LEAD_PERIODS / TARGET, names, supply)
     current = sum(sign * waves[name] for name, sign in vectors)
     means, drifts = hold_means(waves.time, current, starts, hold)
     if drifts.max() > DAC_SETTLED:
@@ -70,6 +74,10 @@ def characterise(runs, vectors, supply):
 
 
 def main():
+    if mismatch_sample() is not None:
+        print(SAMPLES_NOT_RUN.format(minutes=10 * MINUTES_PER_SAMPLE))
+        return 1
+
     folder, header, netlist, vdd = environment()
     vectors = output_currents(macro_devices(netlist, ROOT), "xdac", "idac")
     runs = MacroRuns(folder, header, netlist, ROOT, vdd, iref=IREF_1MHZ)
@@ -81,19 +89,17 @@ def main():
                   f"{'kept' if kept else 'dropped'}")
         verified = frequency_at(runs, code, vdd)
 
-        # search at the nominal supply, then run that code at both supply ends
-        nominal = model
-        nominal_code = code
+        # search again at the nominal supply, then run that code at both supply ends
+        nominal, nominal_code = model, code
         if abs(vdd - NOMINAL) > 1e-9:
             nominal = characterise(runs, vectors, NOMINAL)
             nominal_code, _ = search(nominal)
-        residuals = []
+        ends = {}
         for supply in SUPPLIES:
             if abs(supply - vdd) < 1e-9 and nominal_code == code:
-                f = verified
+                ends[supply] = verified
             else:
-                f = frequency_at(runs, nominal_code, supply)
-            residuals.append(error_pct(f))
+                ends[supply] = frequency_at(runs, nominal_code, supply)
     finally:
         runs.close()
 
@@ -112,7 +118,10 @@ def main():
     print(f"freq_err_pct = {error_pct(verified):.6g}")
     print(f"spread_pct = {error_pct(model.frequencies[32]):.6g}")
     print(f"code_nominal = {nominal_code}")
-    print(f"supply_resid_pct = {max(residuals):.6g}")
+    print(f"f_nominal_pred_mhz = {nominal.frequency(nominal_code) * 1e-6:.6g}")
+    for supply, f in ends.items():
+        print(f"f_{round(supply * 100)}_mhz = {f * 1e-6:.6g}")
+    print(f"supply_resid_pct = {supply_residual_pct(ends):.6g}")
     return 0
 
 

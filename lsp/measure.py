@@ -355,3 +355,14 @@ def frequency(t, clk, vdd, window):
     if edges.size < 3:
         return None
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def keep_worst(figures, name, value, lowest=False):
+    """Keep in figures the worse of its value under name and value: the larger, or the smaller if lowest."""
+    if value is None or isinstance(value, bool) or not math.isfinite(float(value)):
+        raise WaveError(f"{name} is {value!r}, not a figure")
+    value = float(value)
+    if name in figures:
+        value = min(figures[name], value) if lowest else max(figures[name], value)
+    figures[name] = value
+    return value

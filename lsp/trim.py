@@ -8,6 +8,7 @@ from .search import count_from_frequency, sar
 CODES = 64
 POINTS = (16, 32, 48)
 DAC_SETTLED = 1e-3
+TARGET = 1e6
 
 
 def _positive(value, what):
@@ -97,3 +98,17 @@ def search(characterisation, bits=6):
     """The trim search's rule on predicted frequencies, so every code it can end on is known."""
     code, trials = sar(lambda trial: count_from_frequency(characterisation.frequency(trial)), bits=bits)
     return code, trials
+
+
+def error_pct(f, target=TARGET):
+    """Distance of f from the target, in percent of the target."""
+    return 100 * abs(_positive(f, "frequency") / _positive(target, "target") - 1)
+
+
+def supply_residual_pct(frequencies, target=TARGET):
+    """Worst error over the frequencies that one code gives at the supply ends."""
+    if isinstance(frequencies, dict):
+        frequencies = list(frequencies.values())
+    if not frequencies:
+        raise ValueError("no frequency at any supply")
+    return max(error_pct(f, target) for f in frequencies)

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from lsp import measure
 from lsp.measure import (asymmetry_pct, crowbar_pct, energy_per_period, frequency, gap_ns, order_errors,
                          order_problems, overlaps, periods, power_uw, start_periods, steady_periods)
 from lsp.wave import WaveError
@@ -371,3 +372,25 @@ def test_garbled_input_raises(ring, draw, fault):
     for check in checks:
         with pytest.raises(WaveError):
             check()
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 7.5), (7.5, 3.0)])
+def test_keep_worst_in_either_order(first, second):
+    figures = {}
+    measure.keep_worst(figures, "asym_pct", first)
+    measure.keep_worst(figures, "asym_pct", second)
+    assert figures["asym_pct"] == 7.5
+    measure.keep_worst(figures, "gap_ns", first, lowest=True)
+    measure.keep_worst(figures, "gap_ns", second, lowest=True)
+    assert figures["gap_ns"] == 3.0
+
+
+def test_keep_worst_takes_a_negative_gap():
+    figures = {"gap_ns": 12.0}
+    assert measure.keep_worst(figures, "gap_ns", -0.4, lowest=True) == -0.4
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), True])
+def test_keep_worst_rejects_a_missing_figure(bad):
+    with pytest.raises(WaveError):
+        measure.keep_worst({}, "asym_pct", bad)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from lsp.trim import Characterisation, hold_means, search
+from lsp.trim import Characterisation, error_pct, hold_means, search, supply_residual_pct
 
 LSB = 0.0125
 
@@ -49,24 +49,47 @@ def test_interpolation_between_unequal_segments():
     assert frequencies[32] < model.frequency(40) < frequencies[48]
 
 
+def test_search_known_codes():
+    # f = f32 G with G = 0.6 + 0.0125 code; a code is kept while f <= 516 / 5.12e-4 Hz
+    table = gains()
+    model = Characterisation(table, measured(table, f32=1.0e6, exponent=1.0))
+    code, trials = search(model)
+    assert code == 32
+    assert [(trial, kept) for trial, _, kept in trials] == [
+        (32, True), (48, False), (40, False), (36, False), (34, False), (33, False)]
+    model = Characterisation(table, measured(table, f32=0.9e6, exponent=1.0))
+    code, trials = search(model)
+    assert code == 41
+    assert [trial for trial, _, _ in trials] == [32, 48, 40, 44, 42, 41]
+    assert [count for _, count, _ in trials][-1] == 512
+
+
+@pytest.mark.parametrize("f41, expected", [(1.005e6, 41), (1.008e6, 40)])
+def test_search_rounds_to_the_nearer_code(f41, expected):
+    # 1.005 MHz counts 514 and is kept, although it is above 1 MHz; 1.008 MHz counts 516
+    table = gains()
+    model = Characterisation(table, measured(table, f32=f41 / table[41], exponent=1.0))
+    assert model.frequency(41) == pytest.approx(f41)
+    code, _ = search(model)
+    assert code == expected
+    assert error_pct(model.frequency(code)) < error_pct(model.frequency(81 - code))
+
+
 @pytest.mark.parametrize("f32, expected", [(0.73e6, 63), (1.58e6, 0)])
 def test_search_at_the_ends_of_the_range(f32, expected):
     table = gains(first=0.63, step=(1.37 - 0.63) / 63)
     model = Characterisation(table, measured(table, f32=f32, exponent=1.0))
-    code, trials = search(model)
-    assert abs(code - expected) <= 1
-    assert model.frequency(code) == pytest.approx(model.frequency(code))
+    code, _ = search(model)
+    assert code == expected
 
 
 @pytest.mark.parametrize("f32", [0.74e6, 0.8e6, 0.95e6, 1.0e6, 1.07e6, 1.3e6, 1.55e6])
-def test_search_rounds_to_the_nearest_code(f32):
+def test_search_lands_within_half_a_step(f32):
     table = gains(carry=LSB)
     model = Characterisation(table, measured(table, f32=f32, exponent=0.9))
     code, _ = search(model)
-    errors = [abs(model.frequency(c) / 1e6 - 1) for c in range(64)]
-    best = min(range(64), key=lambda c: errors[c])
-    assert abs(code - best) <= 1
-    assert errors[code] <= errors[best] + 0.5 * LSB + 0.003
+    step = max(model.frequency(c + 1) / model.frequency(c) - 1 for c in range(63))
+    assert abs(model.frequency(code) / 1e6 - 1) <= step / 2 + 0.01
 
 
 def test_search_can_end_on_code_zero():
@@ -123,3 +146,23 @@ def test_hold_means_rejects_short_or_garbled_records():
         hold_means(t, bad, [0.0], 1e-6)
     with pytest.raises(ValueError):
         hold_means(t, np.ones(5), [0.0], 1e-6)
+
+
+def test_error_known_answers():
+    assert error_pct(1.03e6) == pytest.approx(3.0)
+    assert error_pct(0.97e6) == pytest.approx(3.0)
+    assert error_pct(2e6) == pytest.approx(100.0)
+    assert error_pct(0.5e6) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("low, high", [(0.95e6, 1.02e6), (1.02e6, 0.95e6), (1.04e6, 0.99e6), (0.99e6, 1.04e6)])
+def test_supply_residual_takes_the_worst_end_in_either_order(low, high):
+    expected = max(abs(low / 1e6 - 1), abs(high / 1e6 - 1)) * 100
+    assert supply_residual_pct([low, high]) == pytest.approx(expected)
+    assert supply_residual_pct({1.08: low, 1.32: high}) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("bad", [[], [None, 1e6], [float("nan"), 1e6], [0.0, 1e6], [-1e6], ["1e6x"]])
+def test_supply_residual_of_missing_or_garbled_frequencies_fails(bad):
+    with pytest.raises(ValueError):
+        supply_residual_pct(bad)
