@@ -62,7 +62,14 @@ def last_periods(waves, vdd, count=3):
     return float(rising[-(count + 1)]), float(rising[-1])
 
 
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
+    # line by line, so that a run stopped late still shows the points it reached
+    sys.stdout.reconfigure(line_buffering=True)
     if mismatch_sample() is not None:
         print(SAMPLES_NOT_RUN.format(minutes=10 * MINUTES_PER_SAMPLE))
         return 1
@@ -80,6 +87,7 @@ def main():
     scale = IREF_1MHZ / 1e6
     try:
         for label, target in TARGETS:
+            point = {}
             kept = {}
             guess = scale * target
             runs.start(guess, MIDDLE, target)
@@ -98,9 +106,10 @@ def main():
             result = secant(measure_at, target, guess, guess * 1.1, iterations=ITERATIONS)
             if result.f is None:
                 failed.append(f"{label}: no steady run in {len(result.trials)} tries")
+                print(f"sweep: no steady run at {label} in {len(result.trials)} tries")
                 continue
             unit, factor = ("khz", 1e-3) if target < 1e6 else ("mhz", 1e-6)
-            figures[f"f_{label}_{unit}"] = result.f * factor
+            point[f"f_{label}_{unit}"] = result.f * factor
             if not result.converged:
                 failed.append(f"{label}: reached {result.f:.4g} Hz, more than 3% off")
             scale = result.x / result.f
@@ -120,25 +129,25 @@ def main():
                     continue
                 measure.keep_worst(figures, name, value, lowest=name == "gap_ns")
             if asymmetry is not None:
-                figures[f"asym_{label}_pct"] = asymmetry
+                point[f"asym_{label}_pct"] = asymmetry
 
             # bias line ripple and the kick that one source's switch node leaves on its line
             for line, half in (("vbn", "n"), ("vbp", "p")):
                 source = lines[line]
                 capacitance = line_capacitance(t, [waves[name] for name in source["gates"]], source["fixed"], window)
-                figures[f"ripple_{line}_{label}_mv"] = ripple_mv(t, waves[f"v(xdut.{line})"], window)
-                figures[f"kick_{half}_{label}_mv"] = kick_mv(t, waves[source["c_gs"]], waves[source["node"]],
-                                                            capacitance, window)
-                figures[f"c_{line}_{label}_ff"] = capacitance * 1e15
+                point[f"ripple_{line}_{label}_mv"] = ripple_mv(t, waves[f"v(xdut.{line})"], window)
+                point[f"kick_{half}_{label}_mv"] = kick_mv(t, waves[source["c_gs"]], waves[source["node"]],
+                                                          capacitance, window)
+                point[f"c_{line}_{label}_ff"] = capacitance * 1e15
             energy[label] = measure.energy_per_period(t, [waves["i(vdd)"]], vdd, waves["clk"], window)
+            show(point)
     finally:
         runs.close()
 
     if energy.get("50k") and energy.get("1m"):
         figures["e_ratio"] = energy["50k"] / energy["1m"]
         figures["e_1m_pj"] = energy["1m"] * 1e12
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    show(figures)
     for line in failed:
         print(f"sweep failed: {line}")
     return 1 if failed else 0

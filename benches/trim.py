@@ -7,15 +7,16 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from lsp.bench import IREF_1MHZ, MacroRuns, environment, mismatch_sample
 from lsp.netlist import macro_devices, output_currents
-from lsp.trim import (CODES, DAC_SETTLED, POINTS, TARGET, Characterisation, error_pct, hold_means, search,
-                      supply_residual_pct)
+from lsp.trim import (ADDITIVITY, BIT_CODES, CHECK_CODES, DAC_SETTLED, POINTS, TARGET, Characterisation,
+                      additivity_error, error_pct, gains_from_bits, hold_means, search, supply_residual_pct)
 
 NOMINAL = 1.2
 SUPPLIES = (1.08, 1.32)
 
 # dac hold per code and lead before the first, in periods of 1 MHz
-HOLD_PERIODS = 1.5
+HOLD_PERIODS = 3
 LEAD_PERIODS = 8
+HELD = BIT_CODES + CHECK_CODES
 
 # a clock is settled when its last three periods agree within 1%, checked every period
 SPREAD = 0.01
@@ -29,20 +30,28 @@ MINUTES_PER_SAMPLE = 3
 
 
 def gains(runs, vectors, supply):
-    """DAC gain at every code, read with the ring stopped once each code has settled.
+    """DAC gain at every code from the codes held with the ring stopped.
 
-    An operating point of the whole macro does not converge, so each code is held in a
-    transient instead and its settling is checked.
+    An operating point of the whole macro does not converge, and holding all 64 codes
+    in a transient costs minutes, so zero and each bit are held and summed, and two
+    codes across the carries check the sums.
     """
     names = [name for name, _ in vectors]
     hold = HOLD_PERIODS / TARGET
-    waves, starts = runs.hold_codes(IREF_1MHZ, list(range(CODES)), hold, LEAD_PERIODS / TARGET, names, supply)
+    waves, starts = runs.hold_codes(IREF_1MHZ, list(HELD), hold, LEAD_PERIODS / TARGET, names, supply)
     current = sum(sign * waves[name] for name, sign in vectors)
     means, drifts = hold_means(waves.time, current, starts, hold)
     if drifts.max() > DAC_SETTLED:
-        worst = int(np.argmax(drifts))
-        raise RuntimeError(f"the DAC current at code {worst} still moves {100 * drifts[worst]:.3g}% at {supply} V")
-    return [float(mean / IREF_1MHZ) for mean in means]
+        worst = HELD[int(np.argmax(drifts))]
+        raise RuntimeError(f"the DAC current at code {worst} still moves {100 * np.max(drifts):.3g}% at {supply} V")
+    held = {code: float(mean / IREF_1MHZ) for code, mean in zip(HELD, means)}
+    table = gains_from_bits(held)
+    error = additivity_error(table, held)
+    print(f"trim: summed gains differ from the held codes {', '.join(map(str, CHECK_CODES))} "
+          f"by at most {100 * error:.3g}% at {supply} V")
+    if error > ADDITIVITY:
+        raise RuntimeError(f"summed gains miss a held code by {100 * error:.3g}%, more than {100 * ADDITIVITY:g}%")
+    return table
 
 
 def settled(runs, what):
@@ -60,12 +69,19 @@ def frequency_at(runs, code, supply):
     return settled(runs, f"code {code}, {supply} V")
 
 
-def characterise(runs, vectors, supply):
+def characterise(runs, vectors, supply, suffix=""):
     table = gains(runs, vectors, supply)
+    print(f"g32{suffix} = {table[32]:.6g}")
+    print(f"g0_rel{suffix} = {table[0] / table[32]:.6g}")
+    print(f"g63_rel{suffix} = {table[63] / table[32]:.6g}")
     runs.start(IREF_1MHZ, POINTS[0], TARGET, supply=supply, first_check=FIRST_CHECK)
-    measured = {POINTS[0]: settled(runs, f"code {POINTS[0]} after power-up, {supply} V")}
-    for code in POINTS[1:]:
-        measured[code] = frequency_at(runs, code, supply)
+    measured = {}
+    for code in POINTS:
+        if measured:
+            measured[code] = frequency_at(runs, code, supply)
+        else:
+            measured[code] = settled(runs, f"code {code} after power-up, {supply} V")
+        print(f"f{code}{suffix}_mhz = {measured[code] * 1e-6:.6g}")
     ordered = [measured[code] for code in POINTS]
     if any(b <= a for a, b in zip(ordered, ordered[1:])):
         raise RuntimeError(f"f does not rise with the code at {supply} V: " +
@@ -74,6 +90,8 @@ def characterise(runs, vectors, supply):
 
 
 def main():
+    # line by line, so that a run stopped late still shows the figures it reached
+    sys.stdout.reconfigure(line_buffering=True)
     if mismatch_sample() is not None:
         print(SAMPLES_NOT_RUN.format(minutes=10 * MINUTES_PER_SAMPLE))
         return 1
@@ -83,44 +101,38 @@ def main():
     runs = MacroRuns(folder, header, netlist, ROOT, vdd, iref=IREF_1MHZ)
     try:
         model = characterise(runs, vectors, vdd)
+        low, high = model.exponents()
+        print(f"law_exp_low = {low:.6g}")
+        print(f"law_exp_high = {high:.6g}")
+        print(f"spread_pct = {error_pct(model.frequencies[32]):.6g}")
         code, trials = search(model)
         for trial, count, kept in trials:
             print(f"trim: code {trial} predicts {model.frequency(trial) * 1e-6:.6g} MHz, count {count}, "
                   f"{'kept' if kept else 'dropped'}")
         verified = frequency_at(runs, code, vdd)
+        print(f"code = {code}")
+        print(f"f_pred_mhz = {model.frequency(code) * 1e-6:.6g}")
+        print(f"f_verify_mhz = {verified * 1e-6:.6g}")
+        print(f"pred_err_pct = {100 * (verified / model.frequency(code) - 1):.6g}")
+        print(f"freq_err_pct = {error_pct(verified):.6g}")
 
         # search again at the nominal supply, then run that code at both supply ends
         nominal, nominal_code = model, code
         if abs(vdd - NOMINAL) > 1e-9:
-            nominal = characterise(runs, vectors, NOMINAL)
+            nominal = characterise(runs, vectors, NOMINAL, suffix="_nominal")
             nominal_code, _ = search(nominal)
+        print(f"code_nominal = {nominal_code}")
+        print(f"f_nominal_pred_mhz = {nominal.frequency(nominal_code) * 1e-6:.6g}")
         ends = {}
         for supply in SUPPLIES:
             if abs(supply - vdd) < 1e-9 and nominal_code == code:
                 ends[supply] = verified
             else:
                 ends[supply] = frequency_at(runs, nominal_code, supply)
+            print(f"f_{round(supply * 100)}_mhz = {ends[supply] * 1e-6:.6g}")
     finally:
         runs.close()
 
-    low, high = model.exponents()
-    print(f"g32 = {model.gains[32]:.6g}")
-    print(f"g0_rel = {model.gains[0] / model.gains[32]:.6g}")
-    print(f"g63_rel = {model.gains[63] / model.gains[32]:.6g}")
-    for point in POINTS:
-        print(f"f{point}_mhz = {model.frequencies[point] * 1e-6:.6g}")
-    print(f"law_exp_low = {low:.6g}")
-    print(f"law_exp_high = {high:.6g}")
-    print(f"code = {code}")
-    print(f"f_pred_mhz = {model.frequency(code) * 1e-6:.6g}")
-    print(f"f_verify_mhz = {verified * 1e-6:.6g}")
-    print(f"pred_err_pct = {100 * (verified / model.frequency(code) - 1):.6g}")
-    print(f"freq_err_pct = {error_pct(verified):.6g}")
-    print(f"spread_pct = {error_pct(model.frequencies[32]):.6g}")
-    print(f"code_nominal = {nominal_code}")
-    print(f"f_nominal_pred_mhz = {nominal.frequency(nominal_code) * 1e-6:.6g}")
-    for supply, f in ends.items():
-        print(f"f_{round(supply * 100)}_mhz = {f * 1e-6:.6g}")
     print(f"supply_resid_pct = {supply_residual_pct(ends):.6g}")
     return 0
 

@@ -197,7 +197,8 @@ class MacroRuns:
             self.session.command(f"alter vt{bit} pwl = [ {text} ]")
         self.session.command("delete all")
         self.session.command("save " + " ".join(vectors))
-        end = starts[-1] + hold
+        # the run goes a little past the last hold so that its window is whole
+        end = starts[-1] + 1.02 * hold
         self.session.command(f"tran {hold / 100:.4g} {end:.6g} 0 {hold / 20:.4g}")
         self.count += 1
         name = f"run{self.count}.txt"

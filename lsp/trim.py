@@ -6,9 +6,15 @@ import numpy as np
 from .search import count_from_frequency, sar
 
 CODES = 64
+BITS = 6
 POINTS = (16, 32, 48)
 DAC_SETTLED = 1e-3
 TARGET = 1e6
+
+# codes held to read the DAC: zero, each bit alone, and two codes whose sums are checked
+BIT_CODES = (0,) + tuple(1 << bit for bit in range(BITS))
+CHECK_CODES = (31, 63)
+ADDITIVITY = 3e-3
 
 
 def _positive(value, what):
@@ -47,6 +53,32 @@ def hold_means(t, current, starts, hold, share=0.25):
         means.append(mean)
         drifts.append(abs(mean - previous) / abs(mean) if mean else math.inf)
     return np.array(means), np.array(drifts)
+
+
+def gains_from_bits(held):
+    """G at every code as G(0) plus the step of each bit that is set.
+
+    held maps codes to measured gains and must hold code 0 and each bit alone.
+    """
+    missing = [code for code in BIT_CODES if code not in held]
+    if missing:
+        raise ValueError("no gain held at code " + ", ".join(str(code) for code in missing))
+    base = _positive(held[0], "G(0)")
+    steps = [_positive(held[1 << bit], f"G({1 << bit})") - base for bit in range(BITS)]
+    return [base + sum(step for bit, step in enumerate(steps) if code >> bit & 1) for code in range(CODES)]
+
+
+def additivity_error(table, held):
+    """Largest relative difference between a summed gain and the gain held at the same code."""
+    checked = [code for code in held if code not in BIT_CODES]
+    if not checked:
+        raise ValueError("no held code beyond zero and the single bits to check the sums against")
+    worst = 0.0
+    for code in checked:
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+            raise ValueError(f"code {code!r} is not a trim code")
+        worst = max(worst, abs(table[code] / _positive(held[code], f"G({code})") - 1))
+    return worst
 
 
 @dataclass

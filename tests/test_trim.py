@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from lsp.trim import Characterisation, error_pct, hold_means, search, supply_residual_pct
+from lsp.trim import (Characterisation, additivity_error, error_pct, gains_from_bits, hold_means, search,
+                      supply_residual_pct)
 
 LSB = 0.0125
 
@@ -166,3 +167,50 @@ def test_supply_residual_takes_the_worst_end_in_either_order(low, high):
 def test_supply_residual_of_missing_or_garbled_frequencies_fails(bad):
     with pytest.raises(ValueError):
         supply_residual_pct(bad)
+
+
+def held_bits(table, codes=(0, 1, 2, 4, 8, 16, 32, 31, 63)):
+    return {code: table[code] for code in codes}
+
+
+def test_gains_from_bits_rebuild_a_binary_table():
+    table = gains(first=0.63, step=0.0117)
+    assert gains_from_bits(held_bits(table)) == pytest.approx(table, rel=1e-12)
+
+
+def test_gains_from_bits_carry_an_msb_error():
+    # a large MSB shows up at every code with bit 5 set, and only there
+    table = gains(carry=0.01)
+    rebuilt = gains_from_bits(held_bits(table))
+    assert rebuilt[31] == pytest.approx(0.6 + 31 * LSB)
+    assert rebuilt[32] - rebuilt[31] == pytest.approx(LSB + 0.01)
+    assert additivity_error(rebuilt, held_bits(table)) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("first, second", [(0.0, 0.006), (0.006, 0.0)])
+def test_additivity_takes_the_worse_check_in_either_order(first, second):
+    table = gains()
+    held = held_bits(table)
+    held[31] = table[31] * (1 + first)
+    held[63] = table[63] * (1 + second)
+    rebuilt = gains_from_bits(held)
+    assert additivity_error(rebuilt, held) == pytest.approx(0.006 / 1.006, rel=1e-9)
+
+
+@pytest.mark.parametrize("bad", [
+    lambda held: {code: g for code, g in held.items() if code != 8},
+    lambda held: held | {4: float("nan")},
+    lambda held: held | {16: -1.0},
+    lambda held: held | {0: None},
+])
+def test_gains_from_missing_or_garbled_bits_fail(bad):
+    with pytest.raises(ValueError):
+        gains_from_bits(bad(held_bits(gains())))
+
+
+def test_additivity_needs_a_check_code():
+    table = gains()
+    with pytest.raises(ValueError):
+        additivity_error(table, held_bits(table, codes=(0, 1, 2, 4, 8, 16, 32)))
+    with pytest.raises(ValueError):
+        additivity_error(table, held_bits(table) | {31: 0.0})
