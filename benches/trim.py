@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from lsp.bench import IREF_1MHZ, MacroRuns, environment, mismatch_sample
 from lsp.netlist import macro_devices, output_currents
-from lsp.trim import (ADDITIVITY, BIT_CODES, CHECK_CODES, DAC_SETTLED, POINTS, TARGET, Characterisation,
+from lsp.trim import (ADDITIVITY, BIT_CODES, CHECK_CODES, DAC_SETTLED, POINTS, TARGET, TOP, Characterisation,
                       additivity_error, error_pct, gains_from_bits, hold_means, search, supply_residual_pct)
 
 NOMINAL = 1.2
@@ -16,7 +16,7 @@ SUPPLIES = (1.08, 1.32)
 # dac hold per code and lead before the first, in periods of 1 MHz
 HOLD_PERIODS = 3
 LEAD_PERIODS = 8
-HELD = BIT_CODES + CHECK_CODES
+HELD = BIT_CODES + (TOP,) + CHECK_CODES
 
 # a clock is settled when its last three periods agree within 1%, checked every period
 SPREAD = 0.01
@@ -33,8 +33,8 @@ def gains(runs, vectors, supply):
     """DAC gain at every code from the codes held with the ring stopped.
 
     An operating point of the whole macro does not converge, and holding all 64 codes
-    in a transient costs minutes, so zero and each bit are held and summed, and two
-    codes across the carries check the sums.
+    in a transient costs minutes, so zero, each bit and the top code are held, and two
+    codes across the carries check the gains built from them.
     """
     names = [name for name, _ in vectors]
     hold = HOLD_PERIODS / TARGET
@@ -47,10 +47,10 @@ def gains(runs, vectors, supply):
     held = {code: float(mean / IREF_1MHZ) for code, mean in zip(HELD, means)}
     table = gains_from_bits(held)
     error = additivity_error(table, held)
-    print(f"trim: summed gains differ from the held codes {', '.join(map(str, CHECK_CODES))} "
+    print(f"trim: built gains differ from the held codes {', '.join(map(str, CHECK_CODES))} "
           f"by at most {100 * error:.3g}% at {supply} V")
     if error > ADDITIVITY:
-        raise RuntimeError(f"summed gains miss a held code by {100 * error:.3g}%, more than {100 * ADDITIVITY:g}%")
+        raise RuntimeError(f"built gains miss a held code by {100 * error:.3g}%, more than {100 * ADDITIVITY:g}%")
     return table
 
 

@@ -11,9 +11,11 @@ POINTS = (16, 32, 48)
 DAC_SETTLED = 1e-3
 TARGET = 1e6
 
-# codes held to read the DAC: zero, each bit alone, and two codes whose sums are checked
+# codes held to read the DAC: zero, each bit alone, the top code for the compression, and
+# two codes across carries that check the result
 BIT_CODES = (0,) + tuple(1 << bit for bit in range(BITS))
-CHECK_CODES = (31, 63)
+TOP = 63
+CHECK_CODES = (31, 47)
 ADDITIVITY = 3e-3
 
 
@@ -56,21 +58,40 @@ def hold_means(t, current, starts, hold, share=0.25):
 
 
 def gains_from_bits(held):
-    """G at every code as G(0) plus the step of each bit that is set.
+    """G at every code from G(0), each bit alone and G(63).
 
-    held maps codes to measured gains and must hold code 0 and each bit alone.
+    The array gives a little less than the sum of its bits, so G is taken as a linear sum
+    u of the bits less a square term k u^2. k and each bit's u are solved so that the
+    held codes come out exact.
     """
-    missing = [code for code in BIT_CODES if code not in held]
+    missing = [code for code in BIT_CODES + (TOP,) if code not in held]
     if missing:
         raise ValueError("no gain held at code " + ", ".join(str(code) for code in missing))
     base = _positive(held[0], "G(0)")
     steps = [_positive(held[1 << bit], f"G({1 << bit})") - base for bit in range(BITS)]
-    return [base + sum(step for bit, step in enumerate(steps) if code >> bit & 1) for code in range(CODES)]
+    top = _positive(held[TOP], f"G({TOP})") - base
+    if min(steps) <= 0 or top <= 0:
+        raise ValueError("a bit or the top code adds no gain over G(0)")
+
+    k = 0.0
+    for _ in range(100):
+        units = [step if k == 0 else (1 - math.sqrt(1 - 4 * k * step)) / (2 * k) for step in steps]
+        total = sum(units)
+        updated = (total - top) / total ** 2
+        if abs(updated - k) * total ** 2 < 1e-12 * top:
+            break
+        if 4 * updated * max(steps) >= 1:
+            raise ValueError(f"G({TOP}) is too far below the sum of the bits to be a compression")
+        k = updated
+    else:
+        raise ValueError("the compression of the DAC gain did not converge")
+    sums = [sum(unit for bit, unit in enumerate(units) if code >> bit & 1) for code in range(CODES)]
+    return [base + u - k * u * u for u in sums]
 
 
 def additivity_error(table, held):
     """Largest relative difference between a summed gain and the gain held at the same code."""
-    checked = [code for code in held if code not in BIT_CODES]
+    checked = [code for code in held if code not in BIT_CODES + (TOP,)]
     if not checked:
         raise ValueError("no held code beyond zero and the single bits to check the sums against")
     worst = 0.0

@@ -169,13 +169,29 @@ def test_supply_residual_of_missing_or_garbled_frequencies_fails(bad):
         supply_residual_pct(bad)
 
 
-def held_bits(table, codes=(0, 1, 2, 4, 8, 16, 32, 31, 63)):
+def held_bits(table, codes=(0, 1, 2, 4, 8, 16, 32, 63, 31, 47)):
     return {code: table[code] for code in codes}
+
+
+def compressed(table, k):
+    return [g - k * (g - table[0]) ** 2 for g in table]
 
 
 def test_gains_from_bits_rebuild_a_binary_table():
     table = gains(first=0.63, step=0.0117)
     assert gains_from_bits(held_bits(table)) == pytest.approx(table, rel=1e-12)
+
+
+def test_gains_from_bits_recover_a_compressed_array():
+    # 0.3% short at code 63 against the plain sums, as the macro's DAC reads at tt
+    table = compressed(gains(first=2.47, step=0.0527), 2.4e-3)
+    held = held_bits(table)
+    rebuilt = gains_from_bits(held)
+    assert rebuilt == pytest.approx(table, rel=1e-12)
+    plain = [held[0] + sum(held[1 << bit] - held[0] for bit in range(6) if code >> bit & 1) for code in range(64)]
+    assert plain[63] / table[63] - 1 == pytest.approx(0.003, abs=2e-4)
+    assert rebuilt[32] - rebuilt[31] > plain[32] - plain[31]
+    assert additivity_error(rebuilt, held) < 1e-12
 
 
 def test_gains_from_bits_carry_an_msb_error():
@@ -192,16 +208,18 @@ def test_additivity_takes_the_worse_check_in_either_order(first, second):
     table = gains()
     held = held_bits(table)
     held[31] = table[31] * (1 + first)
-    held[63] = table[63] * (1 + second)
+    held[47] = table[47] * (1 + second)
     rebuilt = gains_from_bits(held)
     assert additivity_error(rebuilt, held) == pytest.approx(0.006 / 1.006, rel=1e-9)
 
 
 @pytest.mark.parametrize("bad", [
     lambda held: {code: g for code, g in held.items() if code != 8},
+    lambda held: {code: g for code, g in held.items() if code != 63},
     lambda held: held | {4: float("nan")},
     lambda held: held | {16: -1.0},
     lambda held: held | {0: None},
+    lambda held: held | {code: 1.0 for code in (0, 1, 2, 4, 8, 16, 32)},
 ])
 def test_gains_from_missing_or_garbled_bits_fail(bad):
     with pytest.raises(ValueError):
@@ -211,6 +229,6 @@ def test_gains_from_missing_or_garbled_bits_fail(bad):
 def test_additivity_needs_a_check_code():
     table = gains()
     with pytest.raises(ValueError):
-        additivity_error(table, held_bits(table, codes=(0, 1, 2, 4, 8, 16, 32)))
+        additivity_error(table, held_bits(table, codes=(0, 1, 2, 4, 8, 16, 32, 63)))
     with pytest.raises(ValueError):
         additivity_error(table, held_bits(table) | {31: 0.0})
