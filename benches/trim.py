@@ -82,6 +82,8 @@ def characterise(runs, vectors, supply, suffix=""):
         else:
             measured[code] = settled(runs, f"code {code} after power-up, {supply} V")
         print(f"f{code}{suffix}_mhz = {measured[code] * 1e-6:.6g}")
+        if code == 32 and not suffix:
+            print(f"spread_pct = {error_pct(measured[code]):.6g}")
     ordered = [measured[code] for code in POINTS]
     if any(b <= a for a, b in zip(ordered, ordered[1:])):
         raise RuntimeError(f"f does not rise with the code at {supply} V: " +
@@ -104,7 +106,6 @@ def main():
         low, high = model.exponents()
         print(f"law_exp_low = {low:.6g}")
         print(f"law_exp_high = {high:.6g}")
-        print(f"spread_pct = {error_pct(model.frequencies[32]):.6g}")
         code, trials = search(model)
         for trial, count, kept in trials:
             print(f"trim: code {trial} predicts {model.frequency(trial) * 1e-6:.6g} MHz, count {count}, "
