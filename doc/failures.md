@@ -60,6 +60,6 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 **No operating point of the whole macro.** An `op` of lsp_top with EN low fails at tt in gmin stepping, source stepping and the transient operating point ("timestep too small", trouble with node vdd), with the present circuit and with that of commit 8731f4b alike. The trim bench therefore reads the DAC gain in a transient with the ring stopped. Each code is held for three periods of 1 MHz, and the bench fails if the current still moves by more than 0.1% between the last two quarters of a hold.
 
-**Trim DAC read at ten codes, not 64.** Holding all 64 codes for 1.5 us each took 130 s of the 4 minutes a corner that the trim bench may use, and the last quarter of each hold still moved by up to 0.13%. The bench now holds code 0, each bit alone, 63, 31 and 47 for 3 us each. The bit steps add up to 0.31% more than G(63) at tt, because the array gives a little less than the sum of its parts. G at every code is therefore built as a linear sum of bit units less a square term, solved so that the held codes come out exact, and the bench fails if the built gains miss code 31 or 47 by more than 0.3% (a quarter of an LSB). At tt the built G(31) is within 0.01% of the held one. The holds take 32 s.
+**Trim DAC read at ten codes, not 64.** Holding all 64 codes for 1.5 us each took 130 s of the 4 minutes a corner that the trim bench may use, and the last quarter of each hold still moved by up to 0.13%. The bench now holds code 0, each bit alone, 63, 31 and 47 for 3 us each. The bit steps add up to 0.31% more than G(63) at tt, because the array gives a little less than the sum of its parts. G at every code is therefore built as a linear sum of bit units less a square term, solved so that the held codes come out exact, and the bench fails if the built gains miss code 31 or 47 by more than 0.3% (a quarter of an LSB). At tt the built gains are within 0.05% of the held codes 31 and 47, and the holds take about half a minute.
 
-**Macro transients cost ten times their budget (open).** With the ring running at 1 MHz at tt the whole macro takes about 2 CPU minutes per microsecond: 12,600 timepoints in the first 2.5 us, with a median step of 33 ps once the ring runs, against about 300 timepoints a period in the budget. The macro deck (20.5 us) did not finish in 24.4 CPU minutes. The circuit of commit 8731f4b takes about 50 s per microsecond. With `reltol=1e-4` the run stops at 1.19 us with "timestep too small" at node vdd, and `trtol=7` saves only about a quarter of the time (51 s against 67 s from 1.0 us to 1.5 us). The largest step of T/200 is not what limits these runs.
+**Macro transients cost ten times their budget (open).** With the ring running at 1 MHz at tt the whole macro takes about 2 CPU minutes per microsecond: 12,600 timepoints in the first 2.5 us, with a median step of 33 ps once the ring runs, against about 300 timepoints a period in the budget. At 260 nA (about 5 MHz) it takes about 3.5 CPU minutes per microsecond, and at 1.2 nA the first 10 us took 8.6 CPU minutes (32,000 timepoints). The macro deck (20.5 us) did not finish in 24.4 CPU minutes, and the 10 kHz deck and the trim bench were stopped by the 30-minute time-out at tt. The circuit of commit 8731f4b takes about 50 s per microsecond at 1 MHz. With `reltol=1e-4` the run stops at 1.19 us with "timestep too small" at node vdd, and `trtol=7` saves only about a quarter of the time (51 s against 67 s from 1.0 us to 1.5 us). The largest step of T/200 is not what limits these runs.
