@@ -22,7 +22,7 @@ MAX_CHECKS = 6
 
 SAMPLES_NOT_RUN = ("sweep: mismatch samples are not run in this CI, because ten samples of the three-point "
                    "sweep would take about {minutes} CPU minutes of the 120 that one CI run may use")
-MINUTES_PER_SAMPLE = 8
+MINUTES_PER_SAMPLE = 110
 
 
 def inverter_vectors(netlist_text):

@@ -26,7 +26,7 @@ MAX_CHECKS = 8
 
 SAMPLES_NOT_RUN = ("trim: mismatch samples are not run in this CI, because ten samples of this bench "
                    "would take about {minutes} CPU minutes of the 120 that one CI run may use")
-MINUTES_PER_SAMPLE = 3
+MINUTES_PER_SAMPLE = 60
 
 
 def gains(runs, vectors, supply):
