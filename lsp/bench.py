@@ -39,16 +39,6 @@ def environment():
             Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
 
 
-def header_options(header_text):
-    """The simulator options of the header's .option lines, without the seed."""
-    options = []
-    for line in header_text.splitlines():
-        words = line.split()
-        if words and words[0].lower() in (".option", ".options"):
-            options += [word for word in words[1:] if not word.lower().startswith("seed=")]
-    return options
-
-
 def mismatch_sample():
     """The seed of a mismatch sample run, or None for a corner run."""
     seed = os.environ.get("SIGNOFF_SEED", "").strip()
@@ -110,18 +100,11 @@ class MacroRuns:
         self.code = None
         self.enabled = True
         self.changed = 0.0
-        self.options = header_options(Path(header).read_text())
         deck = self.folder / "bench.sp"
         deck.write_text(deck_text(header, netlist, root, iref))
         self.session = Session(deck, cwd=self.folder)
         self.session.command("set wr_singlescale")
         self.session.command("set wr_vecnames")
-
-    def _alter(self, **parameters):
-        # reset drops the options of the deck, so they are set again after it
-        self.session.alter(**parameters)
-        if self.options:
-            self.session.command("option " + " ".join(self.options))
 
     def start(self, iref, code, f_guess, supply=None, enabled=True, first_check=FIRST_CHECK):
         """A new transient from power-up, paused at its first check."""
@@ -129,7 +112,7 @@ class MacroRuns:
         self.code = code
         parameters = dict(iref=f"{iref:.6g}", supply=f"{self.supply:g}", **trim_parameters(code))
         self.session.command("destroy all")
-        self._alter(**parameters)
+        self.session.alter(**parameters)
         self.enabled = enabled
         if not enabled:
             self.session.command("alter ven = 0")
@@ -184,7 +167,7 @@ class MacroRuns:
         """
         self.supply = self.vdd if supply is None else supply
         self.session.command("destroy all")
-        self._alter(iref=f"{iref:.6g}", supply=f"{self.supply:g}", **trim_parameters(codes[0]))
+        self.session.alter(iref=f"{iref:.6g}", supply=f"{self.supply:g}", **trim_parameters(codes[0]))
         self.session.command("alter ven = 0")
         starts = [lead + index * hold for index in range(len(codes))]
         edge = hold / 1000

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lsp.bench import IREF_1MHZ, deck_text, environment, header_options, mismatch_sample, settled_frequency, trim_parameters
+from lsp.bench import IREF_1MHZ, deck_text, environment, mismatch_sample, settled_frequency, trim_parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -84,9 +84,3 @@ def test_mismatch_sample_from_the_seed(monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "seven")
     with pytest.raises(RuntimeError):
         mismatch_sample()
-
-
-def test_header_options_without_the_seed():
-    header = "* run at tt\n.lib models.lib mos_tt\n.option seed=3 method=gear reltol=1e-5 trtol=1\n.temp 27\n"
-    assert header_options(header) == ["method=gear", "reltol=1e-5", "trtol=1"]
-    assert header_options("* no options\n.temp 27\n") == []
