@@ -7,7 +7,7 @@ from lsp import measure
 from lsp.bench import IREF_1MHZ, MacroRuns, environment, mismatch_sample
 from lsp.crowbar import worst_crowbar_pct
 from lsp.devices import current_vector, halves
-from lsp.kick import kick_mv, line_capacitance, ripple_mv
+from lsp.kick import kick_mv, kicking_source, line_capacitance_at, ripple_mv
 from lsp.netlist import fixed_capacitance, gate_devices, macro_devices
 from lsp.search import secant
 
@@ -40,16 +40,11 @@ def kick_sources(devices):
     """For VBN and VBP: the kicking source of C1 in cell 0, its switch node, the line's gates and fixed capacitance."""
     lines = {}
     for line in ("vbn", "vbp"):
-        gates = gate_devices(devices, line)
-        sources = [(path, model) for path, model in gates if path.startswith(KICK_CELL + ".")]
-        if len(sources) != 1:
-            raise LookupError(f"{len(sources)} sources on {line} in {KICK_CELL}")
-        path, model = sources[0]
-        nets = next(nets for where, _, nets, _ in devices if where == path)
+        stack, node = kicking_source(devices, KICK_CELL, line)
         lines[line] = dict(
-            c_gs=f"@n.xdut.{path}.n{model}[cgs]",
-            node=f"v(xdut.{nets[2]})",
-            gates=[f"@n.xdut.{where}.n{kind}[cgg]" for where, kind in gates],
+            c_gs=[f"@n.xdut.{path}.n{model}[cgs]" for path, model in stack],
+            node=f"v(xdut.{node})",
+            gates=[f"@n.xdut.{where}.n{kind}[cgg]" for where, kind in gate_devices(devices, line)],
             fixed=fixed_capacitance(devices, line),
         )
     return lines
@@ -79,7 +74,7 @@ def main():
     lines = kick_sources(macro_devices(netlist, ROOT))
     extra = [vector for pair in vectors.values() for vector in pair]
     for line in lines.values():
-        extra += [line["c_gs"], line["node"]] + line["gates"]
+        extra += line["c_gs"] + [line["node"]]
     runs = MacroRuns(folder, header, netlist, ROOT, vdd, extra_vectors=extra)
     figures = {}
     failed = []
@@ -134,10 +129,15 @@ def main():
             # bias line ripple and the kick that one source's switch node leaves on its line
             for line, half in (("vbn", "n"), ("vbp", "p")):
                 source = lines[line]
-                capacitance = line_capacitance(t, [waves[name] for name in source["gates"]], source["fixed"], window)
+                # hundreds of stacked segments sit on each line, so their gate capacitance is read
+                # once at the pause that ends the search rather than saved through the run
+                capacitance = line_capacitance_at(lambda name: runs.session.values(name)[name],
+                                                  source["gates"], source["fixed"])
                 point[f"ripple_{line}_{label}_mv"] = ripple_mv(t, waves[f"v(xdut.{line})"], window)
-                point[f"kick_{half}_{label}_mv"] = kick_mv(t, waves[source["c_gs"]], waves[source["node"]],
-                                                          capacitance, window)
+                # the segments of a stack are summed, which bounds the kick from above because
+                # the inner nodes of the stack swing less than its switch node
+                c_gs = sum(waves[name] for name in source["c_gs"])
+                point[f"kick_{half}_{label}_mv"] = kick_mv(t, c_gs, waves[source["node"]], capacitance, window)
                 point[f"c_{line}_{label}_ff"] = capacitance * 1e15
             energy[label] = measure.energy_per_period(t, [waves["i(vdd)"]], vdd, waves["clk"], window)
             show(point)

@@ -28,15 +28,19 @@ def swing(t, y, window):
     return float(y.max() - y.min())
 
 
-def line_capacitance(t, gate_capacitances, fixed, window):
-    """Mean over the window of the summed gate capacitance on a line, plus its fixed capacitance."""
-    if not gate_capacitances:
+def line_capacitance_at(read, gates, fixed):
+    """Summed gate capacitance on a line at one instant, read by name, plus its fixed capacitance."""
+    if not gates:
         raise WaveError("no gate on the line")
-    total = sum(_inside(t, c, window, "gate capacitance").mean() for c in gate_capacitances)
-    total += float(fixed)
+    total = float(fixed)
+    for name in gates:
+        value = read(name)
+        if value is None or not (math.isfinite(value) and value >= 0):
+            raise WaveError(f"gate capacitance {name} is {value!r}")
+        total += value
     if not (math.isfinite(total) and total > 0):
         raise WaveError(f"line capacitance {total} F is not positive")
-    return float(total)
+    return total
 
 
 def kick_mv(t, c_gs, node, c_line, window):
@@ -50,3 +54,24 @@ def kick_mv(t, c_gs, node, c_line, window):
     if not (math.isfinite(c_line) and c_line > 0):
         raise WaveError(f"line capacitance {c_line} F is not positive")
     return float(c_gs.max()) * swing(t, node, window) / c_line * 1e3
+
+
+def kicking_source(devices, cell, line):
+    """The starving source of cell on line, as its devices and its switch node.
+
+    A source may be a series stack. Its switch node is the end of the chain that lies
+    inside cell, the other end being the cell's output.
+    """
+    stack = [(path, model, nets) for path, model, nets, _ in devices
+             if path.startswith(cell + ".") and model in ("sg13_lv_nmos", "sg13_lv_pmos") and nets[1] == line]
+    if not stack:
+        raise LookupError(f"no source on {line} in {cell}")
+    count = {}
+    for _, _, nets in stack:
+        for net in (nets[0], nets[2]):
+            count[net] = count.get(net, 0) + 1
+    ends = [net for net, seen in count.items() if seen == 1]
+    inner = [net for net in ends if net.startswith(cell + ".")]
+    if len(ends) != 2 or len(inner) != 1:
+        raise LookupError(f"the sources on {line} in {cell} do not form one chain from the output to a switch")
+    return [(path, model) for path, model, _ in stack], inner[0]
