@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {starving gate lines VBN and VBP, with a start aid while RST is high} 0 -160 0 0 0.3 0.3 {}
-T {Every n device is a stack of 20 segments of L = 0.25 um like the ring's sources, and the ratios are ratios of W, so the diodes track the ring over corners and currents.} 0 -120 0 0 0.2 0.2 {}
+T {Every n device is a stack of 20 segments of L = 0.25 um like the ring's sources. The kit's current per um depends on finger width, so each diode is one finger of half the width of a ring source finger (0.6 um n, 0.75 um p).} 0 -120 0 0 0.2 0.2 {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=IDAC}
 C {ipin.sym} -300 40 0 0 {name=p1 lab=RST}
 C {opin.sym} -300 80 0 0 {name=p2 lab=VBN}
@@ -24,19 +24,19 @@ C {lab_pin.sym} 300 0 0 0 {name=l5 lab=VBN}
 C {lab_pin.sym} 420 0 0 0 {name=l6 lab=VBN}
 C {lab_pin.sym} 420 20 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 40 0 0 {name=l8 lab=VSS}
-T {n diode, 0.45 um against the ring source's 4.8 um} 300 60 0 0 0.15 0.15 {}
+T {n diode, an eighth of a ring source, so each source carries 8 IDAC} 300 60 0 0 0.15 0.15 {}
 C {lsp_stack_narrow.sym} 660 0 0 0 {name=XPCOPY}
 C {lab_pin.sym} 600 0 0 0 {name=l9 lab=VBN}
 C {lab_pin.sym} 720 0 0 0 {name=l10 lab=VBP}
 C {lab_pin.sym} 720 20 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 720 40 0 0 {name=l12 lab=VSS}
-T {p branch at a third of IDAC, to save power} 600 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MPDIODE w=0.19u l=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {p branch at IDAC} 600 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MPDIODE w=0.75u l=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 30 0 0 {name=l17 lab=VBP}
 C {lab_pin.sym} 1240 0 0 0 {name=l18 lab=VBP}
 C {lab_pin.sym} 1280 -30 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 1280 0 0 0 {name=l20 lab=VDD}
-T {p diode, the ring's 6/2.4 um source at 1/32, so each ring p source carries what each n source does} 1240 45 0 0 0.15 0.15 {}
+T {p diode, an eighth of the ring's 6/2.4 um source, so each p source carries what each n source does} 1240 45 0 0 0.15 0.15 {}
 T {start aid: IDAC is steered to a replica diode on a small node, and copies of it drive both lines with four and seven times the g_m} 0 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MNSTART1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l21 lab=IDAC}
@@ -72,12 +72,12 @@ C {lab_pin.sym} 320 470 0 0 {name=l41 lab=PA}
 C {lab_pin.sym} 280 440 0 0 {name=l42 lab=PA}
 C {lab_pin.sym} 320 410 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 320 440 0 0 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 440 0 0 {name=MPAIDOUT w=4u l=2.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 440 0 0 {name=MPAIDOUT w=8u l=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 470 0 0 {name=l45 lab=VBN}
 C {lab_pin.sym} 540 440 0 0 {name=l46 lab=PA}
 C {lab_pin.sym} 580 410 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 580 440 0 0 {name=l48 lab=VDD}
-T {four IDAC into the line, for the diode and the three aid units} 540 485 0 0 0.15 0.15 {}
+T {eight IDAC into the line, for the diode and the seven aid units} 540 485 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 440 0 0 {name=MPAIDOFF w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 470 0 0 {name=l49 lab=PA}
 C {lab_pin.sym} 800 440 0 0 {name=l50 lab=RST}
@@ -100,25 +100,25 @@ C {lab_pin.sym} 540 640 0 0 {name=l61 lab=VBN}
 C {lab_pin.sym} 660 640 0 0 {name=l62 lab=AN}
 C {lab_pin.sym} 660 660 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 660 680 0 0 {name=l64 lab=VSS}
-T {three diodes beside the n diode} 540 700 0 0 0.15 0.15 {}
+T {seven diodes beside the n diode, so the line settles eight times faster while RST is high} 540 700 0 0 0.15 0.15 {}
 C {lsp_stack_paid.sym} 60 840 0 0 {name=XPAID}
 C {lab_pin.sym} 0 840 0 0 {name=l73 lab=VR}
 C {lab_pin.sym} 120 840 0 0 {name=l74 lab=VBP}
 C {lab_pin.sym} 120 860 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 120 880 0 0 {name=l76 lab=VSS}
 T {two IDAC into the p line while starting} 0 900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 840 0 0 {name=MPAIDDIODEP w=1.14u l=2.4u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 840 0 0 {name=MPAIDDIODEP w=4.5u l=2.4u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 870 0 0 {name=l85 lab=PD}
 C {lab_pin.sym} 940 840 0 0 {name=l86 lab=VBP}
 C {lab_pin.sym} 980 810 0 0 {name=l87 lab=VDD}
 C {lab_pin.sym} 980 840 0 0 {name=l88 lab=VDD}
 T {six p diodes beside the one, so the line holds its level} 940 885 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 840 0 0 {name=MPAIDSW w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 840 0 0 {name=MPAIDSW w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1240 870 0 0 {name=l89 lab=VBP}
 C {lab_pin.sym} 1200 840 0 0 {name=l90 lab=RSTB}
 C {lab_pin.sym} 1240 810 0 0 {name=l91 lab=PD}
 C {lab_pin.sym} 1240 840 0 0 {name=l92 lab=VDD}
-T {drain-side switch, long so its off current is small against the 1.2 nA branch at ff} 1200 885 0 0 0.15 0.15 {}
+T {drain-side switch, small so its channel charge barely moves VBP at the release, and long for a low off current at ff} 1200 885 0 0 0.15 0.15 {}
 T {RST inverse} 0 1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1080 0 0 {name=MPINV w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1110 0 0 {name=l93 lab=RSTB}

@@ -13,16 +13,27 @@ C {opin.sym} -300 120 0 0 {name=p3 lab=RUN}
 C {iopin.sym} -300 160 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 200 0 0 {name=p5 lab=VSS}
 T {release timer} 0 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPREPLICA w=0.6u l=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPREPLICA w=0.75u l=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=CS}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBP}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBPF}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {ring p source at 1/10, so the release time is a fixed share of the period} -20 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CS w=6.5e-6 l=6.5e-6 m=1 model=cap_cmim spiceprefix=X}
+T {an eighth of the ring's p source, so the release time is a fixed share of the period} -20 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CS w=5e-6 l=5e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l5 lab=CS}
 C {lab_pin.sym} 300 30 0 0 {name=l6 lab=VSS}
-T {about 0.4 T to the threshold} 280 45 0 0 0.15 0.15 {}
+T {about 0.3 T to the threshold} 280 45 0 0 0.15 0.15 {}
+T {slow copy of VBP for the timer} 0 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=MPFILT w=0.15u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -210 0 0 {name=l111 lab=VBPF}
+C {lab_pin.sym} -20 -240 0 0 {name=l112 lab=VSS}
+C {lab_pin.sym} 20 -270 0 0 {name=l113 lab=VBP}
+C {lab_pin.sym} 20 -240 0 0 {name=l114 lab=VDD}
+T {The DAC overshoots about tenfold at power-up and when IREF returns. The timer's gate follows VBP through this resistor, so it does not count the overshoot and RST falls after the lines have settled.} -20 -195 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -240 0 0 {name=CF w=8e-6 l=8e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 300 -270 0 0 {name=l115 lab=VDD}
+C {lab_pin.sym} 300 -210 0 0 {name=l116 lab=VBPF}
+T {to VDD, so the timer stays off while the supply ramps} 280 -195 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=MNREARM w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -30 0 0 {name=l7 lab=CS}
 C {lab_pin.sym} 540 0 0 0 {name=l8 lab=DROP}
@@ -94,17 +105,17 @@ C {lab_pin.sym} 800 530 0 0 {name=l55 lab=M3}
 C {lab_pin.sym} 760 560 0 0 {name=l56 lab=VDD}
 C {lab_pin.sym} 800 590 0 0 {name=l57 lab=M}
 C {lab_pin.sym} 800 560 0 0 {name=l58 lab=VSS}
-T {about 10 Mohm in triode, with CM a few us, so M lags a fast fall of VBN} -20 605 0 0 0.15 0.15 {}
+T {about 10 Mohm in triode, with CM a few us, so M lags a fast fall of VBN. CM must stay large against the gates of these devices, which couple the supply ramp into M.} -20 605 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 560 0 0 {name=CM w=12e-6 l=12e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1040 530 0 0 {name=l59 lab=M}
 C {lab_pin.sym} 1040 590 0 0 {name=l60 lab=VSS}
 T {fall detector: K falls when the present current is less than half the remembered one} 0 680 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 760 0 0 {name=MPNOW w=0.19u l=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 760 0 0 {name=MPNOW w=0.375u l=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 790 0 0 {name=l61 lab=K}
 C {lab_pin.sym} -20 760 0 0 {name=l62 lab=VBP}
 C {lab_pin.sym} 20 730 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 20 760 0 0 {name=l64 lab=VDD}
-T {IDAC / 3, the present current} -20 805 0 0 0.15 0.15 {}
+T {IDAC / 2, the present current} -20 805 0 0 0.15 0.15 {}
 C {lsp_stack_narrow.sym} 360 760 0 0 {name=XBEFORE1}
 C {lab_pin.sym} 300 760 0 0 {name=l65 lab=M}
 C {lab_pin.sym} 420 760 0 0 {name=l66 lab=K}
@@ -113,9 +124,19 @@ C {lab_pin.sym} 420 800 0 0 {name=l68 lab=VSS}
 C {lsp_stack_narrow.sym} 660 760 0 0 {name=XBEFORE2}
 C {lab_pin.sym} 600 760 0 0 {name=l69 lab=M}
 C {lab_pin.sym} 720 760 0 0 {name=l70 lab=KS}
-C {lab_pin.sym} 720 780 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 720 780 0 0 {name=l71 lab=KS2}
 C {lab_pin.sym} 720 800 0 0 {name=l72 lab=VSS}
-T {IDAC / 6, the remembered current, two narrow stacks in series} 300 820 0 0 0.15 0.15 {}
+C {lsp_stack_narrow.sym} 960 760 0 0 {name=XBEFORE3}
+C {lab_pin.sym} 900 760 0 0 {name=l117 lab=M}
+C {lab_pin.sym} 1020 760 0 0 {name=l118 lab=KS2}
+C {lab_pin.sym} 1020 780 0 0 {name=l119 lab=KS3}
+C {lab_pin.sym} 1020 800 0 0 {name=l120 lab=VSS}
+C {lsp_stack_narrow.sym} 1260 760 0 0 {name=XBEFORE4}
+C {lab_pin.sym} 1200 760 0 0 {name=l121 lab=M}
+C {lab_pin.sym} 1320 760 0 0 {name=l122 lab=KS3}
+C {lab_pin.sym} 1320 780 0 0 {name=l123 lab=VSS}
+C {lab_pin.sym} 1320 800 0 0 {name=l124 lab=VSS}
+T {IDAC / 4, the remembered current, four diode copies in series. K is high while the present current is above half the remembered one.} 300 820 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 920 0 0 {name=MPK1 w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 950 0 0 {name=l73 lab=KP}
 C {lab_pin.sym} -20 920 0 0 {name=l74 lab=K}
@@ -157,3 +178,13 @@ C {lab_pin.sym} 160 1150 0 0 {name=l100 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 320 1120 0 0 {name=CWK C=1f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 320 1090 0 0 {name=l101 lab=K}
 C {lab_pin.sym} 320 1150 0 0 {name=l102 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 480 1120 0 0 {name=CWDROP C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 480 1090 0 0 {name=l103 lab=DROP}
+C {lab_pin.sym} 480 1150 0 0 {name=l104 lab=VSS}
+T {The drop line needs its wire load in the netlist. Without it the regenerative switch of the Schmitt trigger on K stops the transient with a time step of 1e-20 s.} 460 1165 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 640 1120 0 0 {name=CWCS C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 640 1090 0 0 {name=l105 lab=CS}
+C {lab_pin.sym} 640 1150 0 0 {name=l106 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 1120 0 0 {name=CWVBPF C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 800 1090 0 0 {name=l107 lab=VBPF}
+C {lab_pin.sym} 800 1150 0 0 {name=l108 lab=VSS}

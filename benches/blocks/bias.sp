@@ -1,142 +1,114 @@
-* LargeSpanPulser trim DAC and bias block, power-up with trim and reference steps
+* LargeSpanPulser trim DAC, bias and start on the ring's load: power-up, then IREF removed and restored
 
 .param ramp=1u
-.param iref_nom=33n
-.param iref_low=1.65n
-.param iref_high=165n
-.param edge=1n
+.param iref_nom=20n
+.param removed=8u
+.param restored=28u
+.param edge=10n
 
-* supplies, with one of their own for the dummy ring devices
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vring vdd_ring 0 pwl(0 0 {ramp} {vdd})
 vmid mid 0 pwl(0 0 {ramp} {vdd/2})
 
-* reference current through a source impedance, ramped with the supply
-iref src 0 pwl(0 0 {ramp} {iref_nom} 8.5u {iref_nom} {8.5u+edge} {iref_low}
-+ 10.5u {iref_low} {10.5u+edge} {iref_high} 11.5u {iref_high} {11.5u+edge} {iref_nom})
+* reference through a source impedance, removed for 20 us
+iref src 0 pwl(0 0 {ramp} {iref_nom} {removed} {iref_nom} {removed+edge} 0 {restored} 0 {restored+edge} {iref_nom})
 rsrc iref src 10meg
 * The source has a capacitance of its own, because without it the solver stalls whenever the
 * pin briefly cannot supply the forced current.
 csrc src 0 10f
 
-* trim word 32, stepped to 0 and back while the bias runs
-vt5 t5src 0 pwl(0 0 {ramp} {vdd} 6.5u {vdd} {6.5u+edge} 0 7.5u 0 {7.5u+edge} {vdd})
-rt5 t5src t5 1k
-vrest rest 0 0
-
+vt5 t5 0 pwl(0 0 {ramp} {vdd})
 xdac iref 0 0 0 0 0 t5 idac vdd 0 lsp_dac
-xbias idac rest vbn vbp bias_ok vdd 0 lsp_bias
+xbias idac rst vbn vbp vdd 0 lsp_bias
+xstart vbn vbp rst run vdd 0 lsp_start
 
-* ring load on VBN, 8 starving and 4 delay-stage devices with drains at mid-supply
-vsensen sensen mid 0
-xn0 sensen vbn 0 0 sg13_lv_nmos w=4.8u l=5u ng=1 m=1
-xn1 mid vbn 0 0 sg13_lv_nmos w=4.8u l=5u ng=1 m=1
-xn2 mid vbn 0 0 sg13_lv_nmos w=4.8u l=5u ng=1 m=1
-xn3 mid vbn 0 0 sg13_lv_nmos w=4.8u l=5u ng=1 m=1
-xn4 mid vbn 0 0 sg13_lv_nmos w=4.8u l=5u ng=1 m=1
-xn5 mid vbn 0 0 sg13_lv_nmos w=4.8u l=5u ng=1 m=1
-xn6 mid vbn 0 0 sg13_lv_nmos w=4.8u l=5u ng=1 m=1
-xn7 mid vbn 0 0 sg13_lv_nmos w=4.8u l=5u ng=1 m=1
-xn8 mid vbn 0 0 sg13_lv_nmos w=2.4u l=5u ng=1 m=1
-xn9 mid vbn 0 0 sg13_lv_nmos w=2.4u l=5u ng=1 m=1
-xn10 mid vbn 0 0 sg13_lv_nmos w=2.4u l=5u ng=1 m=1
-xn11 mid vbn 0 0 sg13_lv_nmos w=2.4u l=5u ng=1 m=1
+* ring load on VBN: eight sources and four delay-stage sources, merged by fingers, drains at mid-supply
+vsensen mid nd 0
+xn1 nd vbn n1 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn2 n1 vbn n2 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn3 n2 vbn n3 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn4 n3 vbn n4 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn5 n4 vbn n5 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn6 n5 vbn n6 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn7 n6 vbn n7 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn8 n7 vbn n8 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn9 n8 vbn n9 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn10 n9 vbn n10 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn11 n10 vbn n11 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn12 n11 vbn n12 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn13 n12 vbn n13 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn14 n13 vbn n14 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn15 n14 vbn n15 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn16 n15 vbn n16 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn17 n16 vbn n17 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn18 n17 vbn n18 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn19 n18 vbn n19 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
+xn20 n19 vbn 0 0 sg13_lv_nmos w=48u l=0.25u ng=40 m=1
 
 * ring load on VBP
-vsensep mid sensep 0
-xp0 sensep vbp vdd_ring vdd_ring sg13_lv_pmos w=6u l=2.4u ng=1 m=1
-xp1 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=6u l=2.4u ng=1 m=1
-xp2 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=6u l=2.4u ng=1 m=1
-xp3 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=6u l=2.4u ng=1 m=1
-xp4 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=6u l=2.4u ng=1 m=1
-xp5 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=6u l=2.4u ng=1 m=1
-xp6 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=6u l=2.4u ng=1 m=1
-xp7 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=6u l=2.4u ng=1 m=1
-xp8 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=3u l=2.4u ng=1 m=1
-xp9 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=3u l=2.4u ng=1 m=1
-xp10 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=3u l=2.4u ng=1 m=1
-xp11 mid vbp vdd_ring vdd_ring sg13_lv_pmos w=3u l=2.4u ng=1 m=1
-
-.option method=gear reltol=1e-4 chgtol=1e-16
+vsensep ps mid 0
+xp ps vbp vdd vdd sg13_lv_pmos w=60u l=2.4u ng=40 m=1
 
 .control
 set num_threads=1
-save v(vdd) v(bias_ok) i(vsensen) i(vsensep) i(vdd)
-tran 5n 12.5u 0 10n
+save v(vdd) v(rst) i(vsensen) i(vsensep) i(vdd)
+tran 10n 40u 0 20n
 
-* comparisons use gt and ge, since a bare greater-than sign redirects output in ngspice
 let isn = abs(i(vsensen))
 let isp = abs(i(vsensep))
 let supply = -i(vdd)
-let ok = v(bias_ok)
+let reset = v(rst)
 let supplyv = v(vdd)
-linearize supplyv ok isn isp supply
+linearize supplyv reset isn isp supply
 
 * A failed meas keeps its old value, so every value is preset and checked, and a run that
 * stopped early prints no figure.
-let complete = time[length(time) - 1] ge 12.4u
+let complete = time[length(time) - 1] ge 39.9u
 let vfinal = supplyv[length(supplyv) - 1]
 let t90 = -1
-let tok = -1
+let release = -1
+let rearm = -1
+let again = -1
 let nsettled = -1
 let psettled = -1
 let supplysettled = -1
+let natrelease = -1
 if complete
   meas tran t90 when supplyv=0.9*vfinal rise=1
-  meas tran tok when ok=0.5*vfinal rise=1
-  meas tran nsettled avg isn from=6u to=6.5u
-  meas tran psettled avg isp from=6u to=6.5u
-  meas tran supplysettled avg supply from=6u to=6.5u
+  meas tran release when reset=0.5*vfinal fall=1
+  meas tran rearm when reset=0.5*vfinal rise=1 from=8u
+  meas tran again when reset=0.5*vfinal fall=1 from=28u
+  meas tran nsettled avg isn from=7u to=8u
+  meas tran psettled avg isp from=7u to=8u
+  meas tran supplysettled avg supply from=7u to=8u
 end
-let valid = complete * (t90 gt 0) * (nsettled gt 0) * (psettled gt 0) * (supplysettled gt 0)
+let valid = complete * (t90 gt 0) * (release gt t90) * (nsettled gt 0) * (psettled gt 0)
 
 if valid
-  * last moment before the steps with a starving current more than 10% off
-  * The currents are averaged over 50 ns, which keeps the displacement current of the ns-long
-  * switching kicks out of the test.
-  let samples = length(time)
-  let span = samples - 10
-  let navg = isn[0, span - 1]
-  let pavg = isp[0, span - 1]
-  let shift = 1
-  repeat 9
-    let navg = navg + isn[shift, span - 1 + shift]
-    let pavg = pavg + isp[shift, span - 1 + shift]
-    let shift = shift + 1
-  end
-  let navg = navg / 10
-  let pavg = pavg / 10
-  let mid = time[5, span + 4]
-  let early = mid lt 6.5u
-  let outn = early * (abs(navg - nsettled) gt 0.1 * nsettled)
-  let outp = early * (abs(pavg - psettled) gt 0.1 * psettled)
-  let nlast = vecmax(outn * mid)
-  let plast = vecmax(outp * mid)
-
-  * falling edges of BIAS_OK after its first rise
-  let high = ok gt 0.5 * vfinal
-  let before = high[0, samples - 2]
-  let after = high[1, samples - 1]
-  let late = time[1, samples - 1] gt tok
-  let falls = mean(before * (1 - after) * late) * (samples - 1)
-
-  if tok gt 0
-    let oktime = (tok - t90) * 1e6
-    let oklow = (tok ge nlast) * (tok ge plast)
-    echo "ok_time_us = $&oktime"
-    echo "ok_low_at_start = $&oklow"
-    echo "step_glitches = $&falls"
-  else
-    echo "bias_ok never rose, so ok_time_us, ok_low_at_start and step_glitches are not printed"
-  end
+  meas tran natrelease find isn at=release
+  let releaseus = (release - t90) * 1e6
+  let errorpct = 100 * (natrelease - nsettled) / nsettled
   let nna = nsettled * 1e9
   let pna = psettled * 1e9
   let supplyna = supplysettled * 1e9
+  echo "release_us = $&releaseus"
+  echo "n_error_at_release_pct = $&errorpct"
   echo "is_n_na = $&nna"
   echo "is_p_na = $&pna"
   echo "supply_na = $&supplyna"
+  if (rearm gt 8u) * (rearm lt 28u)
+    let rearmus = (rearm - 8u) * 1e6
+    echo "rearm_us = $&rearmus"
+  else
+    echo "RST did not rise while IREF was removed, so rearm_us is not printed"
+  end
+  if again gt 28u
+    let againus = (again - 28u) * 1e6
+    echo "restart_release_us = $&againus"
+  else
+    echo "RST did not fall after IREF returned, so restart_release_us is not printed"
+  end
 else
-  echo "the transient did not complete or a settled value is missing, so no figure is printed"
+  echo "the transient did not complete or RST was never released, so no figure is printed"
 end
 .endc
 .end

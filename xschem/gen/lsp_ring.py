@@ -8,10 +8,12 @@ SOURCE = "xschem/gen/lsp_ring.py"
 SUPPLY = [("inout", "VDD"), ("inout", "VSS")]
 
 # starving devices, sized for the asymmetry budget (n 24 um2, p 14 um2)
+# The kit's current per um depends on finger width, so the sources use 1.2 um n and 1.5 um p
+# fingers, close to the bias block's 0.6 um and 0.75 um diodes, and mirror by finger count.
 # A single long nmos leaks about its whole 50 kHz current at ff and 70 C, because the kit's long
 # channel has the lower threshold. Twenty short segments in series leak about 30 times less.
-STARVE_N = dict(w=4.8, l=0.25)
-STARVE_P = dict(w=6, l=2.4)
+STARVE_N = dict(w=4.8, l=0.25, ng=4)
+STARVE_P = dict(w=6, l=2.4, ng=4)
 SEGMENTS = 20
 
 # edge-ending inputs, at least 0.4 um2 each for threshold matching
@@ -22,10 +24,10 @@ SENSE_P = dict(w=1.15, l=0.35)
 TIMING_CAP = dict(w=2, l=2)
 
 
-def nmos_stack(cell, name, top, gate, bottom, w, l, note):
+def nmos_stack(cell, name, top, gate, bottom, w, l, note, ng=1):
     nodes = [top] + [f"{name}_{index}" for index in range(1, SEGMENTS)] + [bottom]
     for index in range(SEGMENTS):
-        cell.nmos(f"{name}{index + 1}", d=nodes[index], g=gate, s=nodes[index + 1], w=w, l=l,
+        cell.nmos(f"{name}{index + 1}", d=nodes[index], g=gate, s=nodes[index + 1], w=w, l=l, ng=ng,
                   note=note if index == 0 else "stack segment")
 
 
@@ -90,8 +92,8 @@ def delay_stage():
     cell = Cell("lsp_delay", [("in", "IN"), ("in", "S"), ("in", "VBN"), ("in", "VBP"),
                               ("in", "OK"), ("out", "OUT")] + SUPPLY, SOURCE)
     cell.pmos("MPS", d="PS", g="IN", s="VDD", w=0.3, l=0.13, note="switch")
-    cell.pmos("MPC", d="D", g="VBP", s="PS", w=3, l=2.4, note="half current, gap near 20% of a slot")
-    nmos_stack(cell, "MNC", "D", "VBN", "NS", w=2.4, l=0.25,
+    cell.pmos("MPC", d="D", g="VBP", s="PS", w=3, l=2.4, ng=2, note="half current, gap near 20% of a slot")
+    nmos_stack(cell, "MNC", "D", "VBN", "NS", w=2.4, l=0.25, ng=2,
                note="half current, gap near 20% of a slot, 20 segments")
     cell.nmos("MNS", d="NS", g="IN", s="VSS", w=0.3, l=0.13, note="switch")
     cell.pmos("MPR", d="D", g="OK", s="VDD", w=0.3, l=0.5, note="rest state, long l for low leakage")
