@@ -37,7 +37,7 @@ C {lab_pin.sym} 1240 0 0 0 {name=l18 lab=VBP}
 C {lab_pin.sym} 1280 -30 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 1280 0 0 0 {name=l20 lab=VDD}
 T {p diode, an eighth of the ring's 6/2.4 um source, so each p source carries what each n source does} 1240 45 0 0 0.15 0.15 {}
-T {start aid: IDAC is steered to a replica diode on a small node, and copies of it drive both lines with four and seven times the g_m} 0 160 0 0 0.25 0.25 {}
+T {start aid: IDAC is steered to a replica diode on a small node, and copies of it drive both lines with eight and seven times the g_m} 0 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MNSTART1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l21 lab=IDAC}
 C {lab_pin.sym} -20 240 0 0 {name=l22 lab=RST}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 0 840 0 0 {name=l73 lab=VR}
 C {lab_pin.sym} 120 840 0 0 {name=l74 lab=VBP}
 C {lab_pin.sym} 120 860 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 120 880 0 0 {name=l76 lab=VSS}
-T {two IDAC into the p line while starting} 0 900 0 0 0.15 0.15 {}
+T {six IDAC into the p line while starting} 0 900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 840 0 0 {name=MPAIDDIODEP w=4.5u l=2.4u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 870 0 0 {name=l85 lab=PD}
 C {lab_pin.sym} 940 840 0 0 {name=l86 lab=VBP}

@@ -136,7 +136,7 @@ C {lab_pin.sym} 1200 760 0 0 {name=l121 lab=M}
 C {lab_pin.sym} 1320 760 0 0 {name=l122 lab=KS3}
 C {lab_pin.sym} 1320 780 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} 1320 800 0 0 {name=l124 lab=VSS}
-T {IDAC / 4, the remembered current, four diode copies in series. K is high while the present current is above half the remembered one.} 300 820 0 0 0.15 0.15 {}
+T {IDAC / 4, the remembered current, four diode copies in series} 300 820 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 920 0 0 {name=MPK1 w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 950 0 0 {name=l73 lab=KP}
 C {lab_pin.sym} -20 920 0 0 {name=l74 lab=K}
