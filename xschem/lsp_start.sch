@@ -28,8 +28,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=MPFILT w=0.15u l=40u ng=1 m=1 mo
 C {lab_pin.sym} 20 -210 0 0 {name=l111 lab=VBPF}
 C {lab_pin.sym} -20 -240 0 0 {name=l112 lab=VSS}
 C {lab_pin.sym} 20 -270 0 0 {name=l113 lab=VBP}
-C {lab_pin.sym} 20 -240 0 0 {name=l114 lab=VDD}
-T {The DAC overshoots about tenfold at power-up and when IREF returns. The timer's gate follows VBP through this resistor, so it does not count the overshoot and RST falls after the lines have settled.} -20 -195 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -240 0 0 {name=l114 lab=VBP}
+T {The DAC overshoots about tenfold at power-up and when IREF returns. The timer's gate follows VBP through this resistor, so it does not count the overshoot and RST falls after the lines have settled. Its well is tied to VBP to keep the resistance from rising too far at ss.} -20 -195 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -240 0 0 {name=CF w=8e-6 l=8e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 300 -270 0 0 {name=l115 lab=VDD}
 C {lab_pin.sym} 300 -210 0 0 {name=l116 lab=VBPF}

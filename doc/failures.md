@@ -57,3 +57,21 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 **Output edges 15% too long with ngspice's default time-step control.** The pulse former's 10 fF edges read 0.294 ns against 0.252 ns with a 50 ps step. trtol = 1 is set for every run, and again after each reset, because reset clears it.
 
 **A failed meas keeps its old value.** The pulse former's bench presets every time to -1 s and checks the order of the edges before it prints a figure.
+
+## Bias chain and start
+
+**Mirror ratios set by width ran the ring sources 1.6 times too hot.** The kit's current per um at a fixed gate voltage depends on the finger width. A 20-segment stack of 0.25 um segments passes 0.64 nA/um at W = 0.45 um and 1.17 nA/um at W = 4.8 um (tt, V_GS = 0.2 V, V_DS = 0.6 V), and the ratio drifts from 1.8 to 1.4 between V_GS = 0.2 V and 0.5 V. With the 0.45 um diode and 4.8 um sources each source carried 17 times I_DAC instead of 10.7 times, and the macro ran near 6 MHz at the old IREF. The ring's n sources are now four fingers of 1.2 um and its p sources four fingers of 1.5 um, the n diode is one 0.6 um finger and the p diode one 0.75 um finger, so every ratio is a count of fingers (8). At tt near 1 MHz a source carries 8.6 times I_DAC (plain deck of DAC, bias and start on a merged ring load).
+
+**RST released during the DAC's power-up overshoot.** I_DAC peaks at about 1.4 uA, fifteen times its settled value, 1 us into the power-up and settles by about 1.3 us. The start aid copied the overshoot onto VBN and VBP, and the release timer counted its charge (four times the charge of a whole release), so RST fell at 1.05 us with VBN 40 mV high. After the release the line settles only through the one n diode, with C / g_m of about 0.6 us at 1 MHz. The timer's gate now follows VBP through a 0.15/40 um PMOS onto an 8 um MIM tied to VDD, and the n aid has eight diodes against four. RST then falls 1.2 us after VDD reaches 90% at tt with the n current within 9% of its final value (plain deck of DAC, bias and start on a merged ring load, 29 nA). The filter's resistance rises at ss, where the release comes at about 3.1 us after 90% (macro at ss). The PMOS well is now tied to VBP, which moves the release to 2.5 us after 90% at ss and 0.9 us at tt in the same plain deck, with the n current 19% high at the release at tt.
+
+**Start from power-up over three periods (open).** The macro reaches 4.30 periods at tt and 3.64 at ss against at most 3 (macro bench, schematic, IREF 29 nA, timer without the VBP well tie). At tt the periods after the release are 1.33, 1.17, 1.10 and 1.07 us before the first stop and 1.03 us at the end, because the mean of VBN creeps up by 25 mV over about 4 us once the ring runs and its edges shift the line's mean level. From the creep of the periods, the lines' C / g_m after the release is about 1.4 T, since the diodes carry only I_DAC. Meeting 0.15 T would take about ten times the diode current, which the power row does not allow. Start from enable is 2.34 periods at tt and 2.33 at ss, where the bias stays on.
+
+**Source kicks on VBN are larger than n U_T (open).** A ring source stack has 181 fF to 184 fF of C_gs towards its switch node, the switch node swings about 0.5 V, and VBN carries about 2.25 pF, so each edge moves VBN by about 41 mV at 260 nA at ss and 43 mV at 5 MHz at tt (operating point and small-signal capacitances of the ring source and the line in a plain deck). In the macro at tt near 1 MHz VBN carries 42 mV to 51 mV peak to peak and VBP 31 mV to 41 mV. A local filter capacitor would have to be about ten times the line's capacitance, so a clamp on the switch node's swing or current steering is the remaining choice. Neither is built yet.
+
+**Re-arm misses a slow removal of IREF (open).** The fall detector compares the present bias current with a memory of VBN (M, about 2 us) and re-arms when the present current falls below half. With the harness's IREF source the pin current decays over more than 20 us after the source is stopped, slower than the memory, so RST stays low during a 20 us removal and the lines return through their own slow settling. A faster memory draws current from VBN while it follows a rise, and a memory node with less capacitance is pumped by the supply ramp through the gates of its resistors.
+
+**Transient stalled at the Schmitt trigger on K.** The drop line had no wire load, and its regenerative switch stopped ngspice with a time step of 1e-20 s. A 2 fF wire load on DROP removes the stall.
+
+**Fall detector balanced at rest.** With the present branch at I_DAC / 2 and two diode copies in series as the remembered branch, both sides carried I_DAC / 2 and K drifted to its threshold during steady running. The remembered branch is now four copies in series (I_DAC / 4).
+
+**Supply power over 1.5 uW at 1 MHz (open).** The macro draws 1.92 uW at 0.97 MHz at tt (macro bench, schematic, IREF 29 nA). The bias chain takes about 7.4 IREF (pin, n diode, p branch and the fall detector's I_DAC / 4), about 0.3 uW, and the ring, pulse former and buffers take about 1.7 pJ a period.
