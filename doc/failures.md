@@ -64,7 +64,7 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 **RST released during the DAC's power-up overshoot.** I_DAC peaks at about 1.4 uA, fifteen times its settled value, 1 us into the power-up and settles by about 1.3 us. The start aid copied the overshoot onto VBN and VBP, and the release timer counted its charge (four times the charge of a whole release), so RST fell at 1.05 us with VBN 40 mV high. After the release the line settles only through the one n diode, with C / g_m of about 0.6 us at 1 MHz. The timer's gate now follows VBP through a 0.15/40 um PMOS onto an 8 um MIM tied to VDD, and the n aid has eight diodes against four. RST then falls 1.2 us after VDD reaches 90% at tt with the n current within 9% of its final value (plain deck of DAC, bias and start on a merged ring load, 29 nA). The filter's resistance rises at ss, where the release comes at about 3.1 us after 90% (macro at ss). The PMOS well is now tied to VBP, which moves the release to 2.5 us after 90% at ss and 0.9 us at tt in the same plain deck, with the n current 19% high at the release at tt.
 
-**Start from power-up over three periods (open).** The macro reaches 4.30 periods at tt and 3.64 at ss against at most 3 (macro bench, schematic, IREF 29 nA, timer without the VBP well tie). At tt the periods after the release are 1.33, 1.17, 1.10 and 1.07 us before the first stop and 1.03 us at the end, because the mean of VBN creeps up by 25 mV over about 4 us once the ring runs and its edges shift the line's mean level. From the creep of the periods, the lines' C / g_m after the release is about 1.4 T, since the diodes carry only I_DAC. Meeting 0.15 T would take about ten times the diode current, which the power row does not allow. Start from enable is 2.34 periods at tt and 2.33 at ss, where the bias stays on.
+**Start from power-up over three periods (open).** The macro reaches 4.30 periods at tt and 3.64 at ss against at most 3 (macro bench, schematic, IREF 29 nA, timer without the VBP well tie). At tt the periods after the release are 1.33, 1.17, 1.10 and 1.07 us before the first stop and 1.03 us at the end, because the mean of VBN creeps up by 25 mV over about 4 us once the ring runs and its edges shift the line's mean level. From the creep of the periods, the lines' C / g_m after the release is about 1.4 T, since the diodes carry only I_DAC. Meeting 0.15 T would take about ten times the diode current, which the power row does not allow. With the well of the timer's filter tied to VBP, ss reaches 3.93 periods: RST falls 2.5 us after 90%, the first periods are 8% short (1.12 us against 1.22 us) and converge over five periods. At ff (timer without the well tie) RST falls at 1.08 us, inside the DAC's overshoot, and the period creeps from 0.45 us to 0.80 us over eight periods, which gives 4.30 periods. Start from enable is 2.34 periods at tt and 2.27 at ss, and 3.41 at ff, where the line is still creeping when EN rises.
 
 **Source kicks on VBN are larger than n U_T (open).** A ring source stack has 181 fF to 184 fF of C_gs towards its switch node, the switch node swings about 0.5 V, and VBN carries about 2.25 pF, so each edge moves VBN by about 41 mV at 260 nA at ss and 43 mV at 5 MHz at tt (operating point and small-signal capacitances of the ring source and the line in a plain deck). In the macro at tt near 1 MHz VBN carries 42 mV to 51 mV peak to peak and VBP 31 mV to 41 mV. A local filter capacitor would have to be about ten times the line's capacitance, so a clamp on the switch node's swing or current steering is the remaining choice. Neither is built yet.
 
