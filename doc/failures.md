@@ -68,7 +68,7 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 **Source kicks on VBN are larger than n U_T (open).** A ring source stack has 181 fF to 184 fF of C_gs towards its switch node, the switch node swings about 0.5 V, and VBN carries about 2.25 pF, so each edge moves VBN by about 41 mV at 260 nA at ss and 43 mV at 5 MHz at tt (operating point and small-signal capacitances of the ring source and the line in a plain deck). In the macro at tt near 1 MHz VBN carries 42 mV to 51 mV peak to peak and VBP 31 mV to 41 mV. A local filter capacitor would have to be about ten times the line's capacitance, so a clamp on the switch node's swing or current steering is the remaining choice. Neither is built yet.
 
-**Re-arm misses a slow removal of IREF (open).** The fall detector compares the present bias current with a memory of VBN (M, about 2 us) and re-arms when the present current falls below half. With the harness's IREF source the pin current decays over more than 20 us after the source is stopped, slower than the memory, so RST stays low during a 20 us removal and the lines return through their own slow settling. A faster memory draws current from VBN while it follows a rise, and a memory node with less capacitance is pumped by the supply ramp through the gates of its resistors.
+**Re-arm misses a slow removal of IREF (open).** The fall detector compares the present bias current with a memory of VBN (M, about 2 us) and re-arms when the present current falls below half. After IREF is stopped, I_DAC decays over more than 20 us, slower than the memory, both with the harness's mirror and with the bias block bench's source through 10 Mohm. RST therefore stays low during a 20 us removal (rearm and again are not printed by the bias block bench at tt), and the lines return through their own slow settling. A faster memory draws current from VBN while it follows a rise, and a memory node with less capacitance is pumped by the supply ramp through the gates of its resistors.
 
 **Transient stalled at the Schmitt trigger on K.** The drop line had no wire load, and its regenerative switch stopped ngspice with a time step of 1e-20 s. A 2 fF wire load on DROP removes the stall.
 
