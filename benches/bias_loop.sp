@@ -1,4 +1,8 @@
 * LargeSpanPulser bias loop gain: the DAC's IREF pin loop by Middlebrook's double injection
+* the pin loop is the only linear loop of the bias chain. lsp_bias holds mirrors and diodes, and
+* its start aid is switched off by RST in the run state. lsp_start closes positive feedback in its
+* two Schmitt triggers and a switched loop through RST and lsp_bias, both of which toggle rather
+* than regulate, so they are run as transients in the macro and steps benches.
 .include $ROOT/benches/lsp_dac_open.spice
 
 .param iref=1.2n b0=0 b1=0 b2=0 b3=0 b4=0 b5=1
@@ -25,65 +29,52 @@ iin PIN VSS {iref}
 cref PIN VSS 100f
 .ends ideal
 
-* input diode of the bias block, 20 segments in series
-.subckt load IN VSS
-xs1 IN IN n1 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs2 n1 IN n2 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs3 n2 IN n3 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs4 n3 IN n4 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs5 n4 IN n5 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs6 n5 IN n6 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs7 n6 IN n7 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs8 n7 IN n8 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs9 n8 IN n9 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs10 n9 IN n10 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs11 n10 IN n11 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs12 n11 IN n12 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs13 n12 IN n13 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs14 n13 IN n14 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs15 n14 IN n15 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs16 n15 IN n16 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs17 n16 IN n17 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs18 n17 IN n18 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs19 n18 IN n19 VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-xs20 n19 IN VSS VSS sg13_lv_nmos w=1.2u l=0.25u ng=1 m=1
-.ends load
+* the bias block in its run state loads the DAC output
+vrst rst_source 0 0
+rrst rst_source rst 10k
 
 * voltage injection: the source lifts the gate side above the pin
 xdacv pinv t0 t1 t2 t3 t4 t5 outv vdd 0 gatev lsp_dac_open
 vinj gatev pinv dc 0 ac 1
 vrefv pinv refv 0
 xrefv refv 0 reference
-xloadv outv 0 load
+xbiasv outv rst vbnv vbpv vdd 0 lsp_bias
 
 * current injection into the gate side, the wire current read by a zero source
 xdaci pini t0 t1 t2 t3 t4 t5 outi vdd 0 gatei lsp_dac_open
 vwire pini gatei dc 0
 iinj 0 gatei dc 0 ac 1
 xrefi pini 0 reference
-xloadi outi 0 load
+xbiasi outi rst vbni vbpi vdd 0 lsp_bias
 
 * the same two injections with the ideal source
 xdacv2 pinv2 t0 t1 t2 t3 t4 t5 outv2 vdd 0 gatev2 lsp_dac_open
 vinj2 gatev2 pinv2 dc 0 ac 1
 xrefv2 pinv2 0 ideal
-xloadv2 outv2 0 load
+vdacv2 outv2 idacv2 0
+xbiasv2 idacv2 rst vbnv2 vbpv2 vdd 0 lsp_bias
 xdaci2 pini2 t0 t1 t2 t3 t4 t5 outi2 vdd 0 gatei2 lsp_dac_open
 vwire2 pini2 gatei2 dc 0
 iinj2 0 gatei2 dc 0 ac 1
 xrefi2 pini2 0 ideal
-xloadi2 outi2 0 load
+xbiasi2 outi2 rst vbni2 vbpi2 vdd 0 lsp_bias
 
 .control
 set wr_singlescale
 set wr_vecnames
-foreach point 1n2 260n
+* a word such as 1n2 compares equal to any other in ngspice, so the loop runs on numbers
+foreach current 1.2e-9 35e-9 260e-9
+  if $current eq 1.2e-9
+    set point = "1n2"
+  end
+  if $current eq 35e-9
+    set point = "35n"
+  end
+  if $current eq 260e-9
+    set point = "260n"
+  end
   foreach code 0 32 63
-    if $point eq 1n2
-      alterparam iref=1.2n
-    else
-      alterparam iref=260n
-    end
+    alterparam iref=$current
     if $code eq 0
       alterparam b5=0
       alterparam b4=0
@@ -112,6 +103,10 @@ foreach point 1n2 260n
     op
     let pin_current = 1e9 * i(vrefv)
     echo "pin_current_{$point}_code{$code}_na = $&pin_current"
+    if $code eq 32
+      let gain = i(vdacv2) / $current
+      echo "g32_{$point} = $&gain"
+    end
     ac dec 40 1 10g
     let tv = -v(pinv) / v(gatev)
     let ti = -i(vwire) / (i(vwire) + 1)

@@ -1,0 +1,226 @@
+* LargeSpanPulser bias law: starving current over IREF at TRIM = 32, and the leakage floor
+
+.param iref=35n
+
+vdd vdd 0 {vdd}
+
+* reference current through its source impedance
+iin src 0 {iref}
+rin iref src 10meg
+csrc src 0 100f
+
+* trim word 32 through its drivers' resistance
+vt0 t0_source 0 0
+rt0 t0_source t0 10k
+vt1 t1_source 0 0
+rt1 t1_source t1 10k
+vt2 t2_source 0 0
+rt2 t2_source t2 10k
+vt3 t3_source 0 0
+rt3 t3_source t3 10k
+vt4 t4_source 0 0
+rt4 t4_source t4 10k
+vt5 t5_source 0 {vdd}
+rt5 t5_source t5 10k
+
+* bias chain as wired in lsp_top
+xdac iref t0 t1 t2 t3 t4 t5 idac vdd 0 lsp_dac
+xbias idac rst vbn vbp vdd 0 lsp_bias
+xstart vbn vbp rst run vdd 0 lsp_start
+crun run 0 10f
+
+* the latches of lsp_start start in their run state. A plain operating point finds no solution
+* at ff, so each point is a transient of two periods: the law is read at its start and the
+* latches are checked at its end.
+.ic v(xstart.cs)={vdd} v(rst)=0 v(run)={vdd} v(xstart.k)={vdd} v(xstart.drop)=0
+
+* c1 of a ring cell with its output held at mid-supply, n half and p half conducting
+xcn vdd vbn vbp vdd outn vdd vssn lsp_cinv
+vmidn outn 0 {vdd/2}
+vsn vssn 0 0
+xcp 0 vbn vbp vdd outp vddp 0 lsp_cinv
+vmidp outp 0 {vdd/2}
+vdp vdd vddp 0
+
+* c2 of a ring cell, n half conducting
+xgn vdd vdd vbn vbp 0 outg vdd vssg lsp_cinv_gated
+vmidg outg 0 {vdd/2}
+vsg vssg 0 0
+
+* chains with RST held by the bench: low for the run-state bias of the copies below, which
+* must not hang on whether lsp_start holds its run state, and high for the start aid's currents
+vrstr rstr 0 0
+iinr srcr 0 {iref}
+rinr irefr srcr 10meg
+csrcr srcr 0 100f
+xdacr irefr t0 t1 t2 t3 t4 t5 idacr vdd 0 lsp_dac
+xbiasr idacr rstr vbnr vbpr vdd 0 lsp_bias
+vrsta rsta 0 {vdd}
+iina srca 0 {iref}
+rina irefa srca 10meg
+csrca srca 0 100f
+xdaca irefa t0 t1 t2 t3 t4 t5 idaca vdd 0 lsp_dac
+xbiasa idaca rsta vbna vbpa vdd 0 lsp_bias
+
+* on and off copies of every iref-scaled nmos, drains and gates set from the 1.2 nA point
+
+* ring c1 and c2 n sources on the run-state bias and with their gate line at VSS. The delay
+* stage's source is not copied because its timed node is inside lsp_delay, and its segments
+* are those of c1 at half the width, so it has c1's ratio.
+xcr vdd vbnr vbpr vdd outr vdd vssr lsp_cinv
+vmidr outr 0 {vdd/2}
+vsr vssr 0 0
+xgr vdd vdd vbnr vbpr 0 outgr vdd vssgr lsp_cinv_gated
+vmidgr outgr 0 {vdd/2}
+vsgr vssgr 0 0
+xcl vdd 0 vbpr vdd outl vdd vssl lsp_cinv
+vmidl outl 0 {vdd/2}
+vsl vssl 0 0
+xgl vdd vdd 0 vbpr 0 outgl vdd vssgl lsp_cinv_gated
+vmidgl outgl 0 {vdd/2}
+vsgl vssgl 0 0
+
+* lsp_bias input diode and p copy
+xondiode vbnr ondiode 0 0 lsp_stack_diode
+vondiode ondiode 0 0.3
+xoffdiode 0 offdiode 0 0 lsp_stack_diode
+voffdiode offdiode 0 0.3
+xonpcopy vbnr onpcopy 0 0 lsp_stack_narrow
+vonpcopy onpcopy 0 0.9
+xoffpcopy 0 offpcopy 0 0 lsp_stack_narrow
+voffpcopy offpcopy 0 0.9
+
+* lsp_start current memory pair, gate at VBN as its memory node holds it and drain at VDD as K
+xonbefore1 vbnr onbefore onbefores 0 lsp_stack_narrow
+xonbefore2 vbnr onbefores 0 0 lsp_stack_narrow
+vonbefore onbefore 0 {vdd}
+xoffbefore1 0 offbefore offbefores 0 lsp_stack_narrow
+xoffbefore2 0 offbefores 0 0 lsp_stack_narrow
+voffbefore offbefore 0 {vdd}
+* the node between two stacks has almost no conductance at ss, so it gets a starting value
+.nodeset v(onbefores)=0.05 v(offbefores)=0.05
+
+* start aid stacks, on copies biased as in the chain with RST high
+vgvr gvr 0 0.3
+vgvbna gvbna 0 0.3
+xonreplica gvr onreplica 0 0 lsp_stack_diode
+vonreplica onreplica 0 0.3
+xoffreplica 0 offreplica 0 0 lsp_stack_diode
+voffreplica offreplica 0 0.3
+xonnaid gvr onnaid 0 0 lsp_stack_diode
+vonnaid onnaid 0 0.9
+xoffnaid 0 offnaid 0 0 lsp_stack_diode
+voffnaid offnaid 0 0.9
+xonaiddiode gvbna onaiddiode 0 0 lsp_stack_aid
+vonaiddiode onaiddiode 0 0.3
+xoffaiddiode 0 offaiddiode 0 0 lsp_stack_aid
+voffaiddiode offaiddiode 0 0.3
+xonpaid gvr onpaid 0 0 lsp_stack_paid
+vonpaid onpaid 0 0.9
+xoffpaid 0 offpaid 0 0 lsp_stack_paid
+voffpaid offpaid 0 0.9
+
+* the aid stacks that hang on VBN and VBP in the run state, gate at VSS as VR is parked there
+xstealpaid 0 stealpaid 0 0 lsp_stack_paid
+vstealpaid stealpaid 0 0.9
+xstealaid 0 stealaid 0 0 lsp_stack_aid
+vstealaid stealaid 0 0.3
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach current 1.2e-9 3e-9 10e-9 35e-9 100e-9 260e-9
+  if $current eq 1.2e-9
+    set point = "1n2"
+  end
+  if $current eq 3e-9
+    set point = "3n"
+  end
+  if $current eq 10e-9
+    set point = "10n"
+  end
+  if $current eq 35e-9
+    set point = "35n"
+  end
+  if $current eq 100e-9
+    set point = "100n"
+  end
+  if $current eq 260e-9
+    set point = "260n"
+  end
+  alter iin = $current
+  alter iinr = $current
+  alter iina = $current
+  let period = 35e-15 / $current
+  let stop = 2 * period
+  let step = period / 50
+  tran $&step $&stop 0 $&step
+  let iref = $current + 0 * time
+  let n_current = i(vsn)
+  let p_current = i(vdp)
+  let c2_current = i(vsg)
+  wrdata law_{$point}.txt iref n_current p_current c2_current v(vbn) v(vbp) v(idac) v(iref) v(rst) v(run) v(xstart.cs) v(xstart.k) v(xstart.drop)
+
+  * bias of the copies from the 1.2 nA point
+  if $current eq 1.2e-9
+    let value = v(vbnr)[0]
+    set dvbn = "$&value"
+    let value = v(vbpr)[0]
+    set dvbp = "$&value"
+    let value = v(xbiasa.vr)[0]
+    set dvr = "$&value"
+    let value = v(xbiasa.pa)[0]
+    set dpa = "$&value"
+    let value = v(vbna)[0]
+    set dvbna = "$&value"
+    let value = v(vbpa)[0]
+    set dvbpa = "$&value"
+    echo "copies biased at VBN $dvbn V and VBP $dvbp V with RST low, VR $dvr V with RST high"
+  end
+  destroy all
+end
+
+* copies at 1.2 nA, drain currents read from their drain sources at the start
+alter iin = 1.2e-9
+alter iinr = 1.2e-9
+alter iina = 1.2e-9
+alter vondiode = $dvbn
+alter voffdiode = $dvbn
+alter vstealaid = $dvbn
+alter vonpcopy = $dvbp
+alter voffpcopy = $dvbp
+alter vstealpaid = $dvbp
+alter vonreplica = $dvr
+alter voffreplica = $dvr
+alter vgvr = $dvr
+alter vonnaid = $dpa
+alter voffnaid = $dpa
+alter vonaiddiode = $dvbna
+alter voffaiddiode = $dvbna
+alter vgvbna = $dvbna
+alter vonpaid = $dvbpa
+alter voffpaid = $dvbpa
+tran 0.1u 0.2u 0 0.1u
+let c1_on = i(vsr)
+let c1_off = i(vsl)
+let c2_on = i(vsgr)
+let c2_off = i(vsgl)
+let diode_on = -i(vondiode)
+let diode_off = -i(voffdiode)
+let pcopy_on = -i(vonpcopy)
+let pcopy_off = -i(voffpcopy)
+let before_on = -i(vonbefore)
+let before_off = -i(voffbefore)
+let replica_on = -i(vonreplica)
+let replica_off = -i(voffreplica)
+let naid_on = -i(vonnaid)
+let naid_off = -i(voffnaid)
+let aiddiode_on = -i(vonaiddiode)
+let aiddiode_off = -i(voffaiddiode)
+let paid_on = -i(vonpaid)
+let paid_off = -i(voffpaid)
+let steal_vbp = -i(vstealpaid)
+let steal_vbn = -i(vstealaid)
+wrdata leak.txt c1_on c1_off c2_on c2_off diode_on diode_off pcopy_on pcopy_off before_on before_off replica_on replica_off naid_on naid_off aiddiode_on aiddiode_off paid_on paid_off steal_vbp steal_vbn v(rstr)
+.endc
+.end
