@@ -34,16 +34,21 @@ crun run 0 10f
 * latches are checked at its end.
 .ic v(xstart.cs)={vdd} v(rst)=0 v(run)={vdd} v(xstart.k)={vdd} v(xstart.drop)=0
 
-* c1 of a ring cell with its output held at mid-supply, n half and p half conducting
-xcn vdd vbn vbp vdd outn vdd vssn lsp_cinv
+* c1 of a ring cell with its output held at mid-supply, n half and p half conducting. The
+* switch gates are fed through their own zero sources, because their gate current ends in
+* the measured supply pin (about 2 nA at ff) and is taken off the source current.
+xcn inn vbn vbp vdd outn vdd vssn lsp_cinv
+vinn vdd inn 0
 vmidn outn 0 {vdd/2}
 vsn vssn 0 0
-xcp 0 vbn vbp vdd outp vddp 0 lsp_cinv
+xcp inp vbn vbp vdd outp vddp 0 lsp_cinv
+vinp inp 0 0
 vmidp outp 0 {vdd/2}
 vdp vdd vddp 0
 
 * c2 of a ring cell, n half conducting
-xgn vdd vdd vbn vbp 0 outg vdd vssg lsp_cinv_gated
+xgn ing ing vbn vbp 0 outg vdd vssg lsp_cinv_gated
+ving vdd ing 0
 vmidg outg 0 {vdd/2}
 vsg vssg 0 0
 
@@ -67,16 +72,20 @@ xbiasa idaca rsta vbna vbpa vdd 0 lsp_bias
 * ring c1 and c2 n sources on the run-state bias and with their gate line at VSS. The delay
 * stage's source is not copied because its timed node is inside lsp_delay, and its segments
 * are those of c1 at half the width, so it has c1's ratio.
-xcr vdd vbnr vbpr vdd outr vdd vssr lsp_cinv
+xcr inr vbnr vbpr vdd outr vdd vssr lsp_cinv
+vinr vdd inr 0
 vmidr outr 0 {vdd/2}
 vsr vssr 0 0
-xgr vdd vdd vbnr vbpr 0 outgr vdd vssgr lsp_cinv_gated
+xgr ingr ingr vbnr vbpr 0 outgr vdd vssgr lsp_cinv_gated
+vingr vdd ingr 0
 vmidgr outgr 0 {vdd/2}
 vsgr vssgr 0 0
-xcl vdd 0 vbpr vdd outl vdd vssl lsp_cinv
+xcl inl 0 vbpr vdd outl vdd vssl lsp_cinv
+vinl vdd inl 0
 vmidl outl 0 {vdd/2}
 vsl vssl 0 0
-xgl vdd vdd 0 vbpr 0 outgl vdd vssgl lsp_cinv_gated
+xgl ingl ingl 0 vbpr 0 outgl vdd vssgl lsp_cinv_gated
+vingl vdd ingl 0
 vmidgl outgl 0 {vdd/2}
 vsgl vssgl 0 0
 
@@ -156,9 +165,9 @@ foreach current 1.2e-9 3e-9 10e-9 35e-9 100e-9 260e-9
   let step = period / 50
   tran $&step $&stop 0 $&step
   let iref = $current + 0 * time
-  let n_current = i(vsn)
-  let p_current = i(vdp)
-  let c2_current = i(vsg)
+  let n_current = i(vsn) - i(vinn)
+  let p_current = i(vdp) - i(vinp)
+  let c2_current = i(vsg) - i(ving)
   wrdata law_{$point}.txt iref n_current p_current c2_current v(vbn) v(vbp) v(idac) v(iref) v(rst) v(run) v(xstart.cs) v(xstart.k) v(xstart.drop)
 
   * bias of the copies from the 1.2 nA point
@@ -201,10 +210,10 @@ alter vgvbna = $dvbna
 alter vonpaid = $dvbpa
 alter voffpaid = $dvbpa
 tran 0.1u 0.2u 0 0.1u
-let c1_on = i(vsr)
-let c1_off = i(vsl)
-let c2_on = i(vsgr)
-let c2_off = i(vsgl)
+let c1_on = i(vsr) - i(vinr)
+let c1_off = i(vsl) - i(vinl)
+let c2_on = i(vsgr) - i(vingr)
+let c2_off = i(vsgl) - i(vingl)
 let diode_on = -i(vondiode)
 let diode_off = -i(voffdiode)
 let pcopy_on = -i(vonpcopy)

@@ -79,29 +79,33 @@ def law_figures(folder, vdd, points=POINTS):
     """Starving current over IREF at every point, and the spread of each half.
 
     Each file is a short transient that starts in the run state. The currents are read
-    at its start, and a point whose latches have left the run state by its end gives no
-    figure. Returns the figures and the failures."""
+    at its start. A point whose latches have left the run state by its end is a miss: it
+    gives no ratio and counts in run_state_misses. A file that cannot be read is a failure.
+    Returns the figures, the misses and the failures."""
     folder = Path(folder)
     names = ["iref", "n_current", "p_current"] + [name for name, _, _ in RUN_STATE]
-    figures, failures, ratios = {}, [], {"n": [], "p": []}
+    figures, misses, failures, ratios = {}, [], [], {"n": [], "p": []}
     for label, iref in points:
         try:
             duration = PERIODS_RUN * NA_PER_MHZ / iref * 1e-6
             start, end = _rows(folder / f"law_{label}.txt", names, duration)
-            problems = run_state_problems(start, vdd) + run_state_problems(end, vdd)
-            if problems:
-                raise LawError("latches leave the run state: " + "; ".join(problems))
             point = starving_ratios(start, iref)
         except LawError as error:
             failures.append(f"{label}: {error}")
+            continue
+        problems = run_state_problems(start, vdd) + run_state_problems(end, vdd)
+        if problems:
+            misses.append(f"{label}: latches leave the run state: " + "; ".join(problems))
             continue
         for half, ratio in point.items():
             figures[f"starve_{half}_{label}"] = ratio
             ratios[half].append(ratio)
     if not failures:
+        figures["run_state_misses"] = len(misses)
+    if not failures and not misses:
         for half, values in ratios.items():
             figures[f"starve_{half}_spread_pct"] = 100 * (max(values) / min(values) - 1)
-    return figures, failures
+    return figures, misses, failures
 
 
 def leak_figures(path, vdd, devices=DEVICES, steals=STEALS):

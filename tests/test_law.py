@@ -28,8 +28,9 @@ def write_law(folder, ratio_n, ratio_p=None, state=None, end=None):
 
 def test_flat_law_reads_back_its_ratio(tmp_path):
     write_law(tmp_path, lambda iref: 30.0, lambda iref: 15.0)
-    figures, failures = law_figures(tmp_path, VDD)
-    assert failures == []
+    figures, misses, failures = law_figures(tmp_path, VDD)
+    assert failures == [] and misses == []
+    assert figures["run_state_misses"] == 0
     assert figures["starve_n_35n"] == pytest.approx(30.0)
     assert figures["starve_p_260n"] == pytest.approx(15.0)
     assert figures["starve_n_spread_pct"] == pytest.approx(0.0, abs=1e-9)
@@ -41,7 +42,7 @@ def test_spread_is_the_same_whichever_end_is_high(tmp_path):
     rising = {iref: 20.0 + 20.0 * index / 5 for index, (_, iref) in enumerate(POINTS)}
     for law in (falling, rising):
         write_law(tmp_path, law.get)
-        figures, failures = law_figures(tmp_path, VDD)
+        figures, misses, failures = law_figures(tmp_path, VDD)
         assert failures == []
         assert figures["starve_n_spread_pct"] == pytest.approx(100.0)
     assert figures["starve_n_1n2"] == pytest.approx(20.0)
@@ -49,7 +50,7 @@ def test_spread_is_the_same_whichever_end_is_high(tmp_path):
 
 def test_swapped_sign_of_a_current_fails(tmp_path):
     write_law(tmp_path, lambda iref: -30.0, lambda iref: 15.0)
-    figures, failures = law_figures(tmp_path, VDD)
+    figures, misses, failures = law_figures(tmp_path, VDD)
     assert len(failures) == len(POINTS)
     assert "sign" in failures[0]
     assert "starve_n_spread_pct" not in figures
@@ -57,17 +58,18 @@ def test_swapped_sign_of_a_current_fails(tmp_path):
 
 def test_latch_out_of_its_run_state_fails(tmp_path):
     write_law(tmp_path, lambda iref: 30.0, state={"v(rst)": 0.6})
-    figures, failures = law_figures(tmp_path, VDD)
-    assert len(failures) == len(POINTS)
-    assert "v(rst)" in failures[0] and "run state" in failures[0]
+    figures, misses, failures = law_figures(tmp_path, VDD)
+    assert failures == [] and len(misses) == len(POINTS)
+    assert "v(rst)" in misses[0] and "run state" in misses[0]
+    assert figures["run_state_misses"] == len(POINTS)
     assert not any(name.startswith("starve") for name in figures)
 
 
 def test_latch_leaving_its_run_state_by_the_end_fails(tmp_path):
     write_law(tmp_path, lambda iref: 30.0, end={"v(xstart.drop)": 1.1})
-    figures, failures = law_figures(tmp_path, VDD)
-    assert len(failures) == len(POINTS) and "v(xstart.drop)" in failures[0]
-    assert "starve_n_1n2" not in figures
+    figures, misses, failures = law_figures(tmp_path, VDD)
+    assert len(misses) == len(POINTS) and "v(xstart.drop)" in misses[0]
+    assert "starve_n_1n2" not in figures and "starve_n_spread_pct" not in figures
 
 
 def test_transient_cut_short_fails(tmp_path):
@@ -75,7 +77,7 @@ def test_transient_cut_short_fails(tmp_path):
     values = {"iref": 1.2e-9, "n_current": 36e-9, "p_current": 36e-9}
     values.update({name: RUN_LEVELS[level] for name, level, _ in RUN_STATE})
     write_row(tmp_path / "law_1n2.txt", values, stop=0.3e-6)
-    _, failures = law_figures(tmp_path, VDD)
+    _, misses, failures = law_figures(tmp_path, VDD)
     assert len(failures) == 1 and "before" in failures[0]
 
 
@@ -83,17 +85,17 @@ def test_single_operating_point_is_refused(tmp_path):
     write_law(tmp_path, lambda iref: 30.0)
     path = tmp_path / "law_35n.txt"
     path.write_text("\n".join(path.read_text().splitlines()[:2]) + "\n")
-    _, failures = law_figures(tmp_path, VDD)
+    _, misses, failures = law_figures(tmp_path, VDD)
     assert len(failures) == 1 and "transient" in failures[0]
 
 
 def test_comparator_node_needs_only_its_side_of_mid_supply(tmp_path):
     write_law(tmp_path, lambda iref: 30.0, state={"v(xstart.k)": 0.7})
-    _, failures = law_figures(tmp_path, VDD)
+    _, misses, failures = law_figures(tmp_path, VDD)
     assert failures == []
     write_law(tmp_path, lambda iref: 30.0, state={"v(xstart.k)": 0.5})
-    _, failures = law_figures(tmp_path, VDD)
-    assert len(failures) == len(POINTS) and "v(xstart.k)" in failures[0]
+    _, misses, failures = law_figures(tmp_path, VDD)
+    assert len(misses) == len(POINTS) and "v(xstart.k)" in misses[0]
 
 
 def test_wrong_reference_current_in_a_file_fails(tmp_path):
@@ -101,7 +103,7 @@ def test_wrong_reference_current_in_a_file_fails(tmp_path):
     values = {"iref": 2.4e-9, "n_current": 72e-9, "p_current": 72e-9}
     values.update({name: RUN_LEVELS[level] for name, level, _ in RUN_STATE})
     write_row(tmp_path / "law_1n2.txt", values)
-    _, failures = law_figures(tmp_path, VDD)
+    _, misses, failures = law_figures(tmp_path, VDD)
     assert len(failures) == 1 and "1n2" in failures[0]
 
 
@@ -109,9 +111,9 @@ def test_missing_and_garbled_points_fail(tmp_path):
     write_law(tmp_path, lambda iref: 30.0)
     (tmp_path / "law_3n.txt").unlink()
     (tmp_path / "law_100n.txt").write_text(" time iref n_current\n 0 x 3\n 1e-6 1 3\n")
-    figures, failures = law_figures(tmp_path, VDD)
+    figures, misses, failures = law_figures(tmp_path, VDD)
     assert len(failures) == 2
-    assert "starve_n_spread_pct" not in figures
+    assert "starve_n_spread_pct" not in figures and "run_state_misses" not in figures
 
 
 def write_leak(path, off_share, rst=0.001):
