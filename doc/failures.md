@@ -57,3 +57,36 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 **Output edges 15% too long with ngspice's default time-step control.** The pulse former's 10 fF edges read 0.294 ns against 0.252 ns with a 50 ps step. trtol = 1 is set for every run, and again after each reset, because reset clears it.
 
 **A failed meas keeps its old value.** The pulse former's bench presets every time to -1 s and checks the order of the edges before it prints a figure.
+
+## Bias law, loop and steps benches
+
+**Trim DAC out of regulation behind lsp_bias at the top of the range (open).** The DAC's output has to reach VBN plus the drop across MNRUN of lsp_bias. At ss and 260 nA with TRIM = 32 that is 0.74 V (VBN 0.54 V and 0.19 V across MNRUN), above the unit array's gate line, so G(32) falls to 0.59 and the pin collapses. With the harness mirror as the source the pin loop's gain is below 1 at every code at 260 nA (3.7e-4 at TRIM = 0) and at TRIM = 63 at 35 nA. At tt the same happens at TRIM = 63 and 260 nA, where the pin falls to 0.18 V with an ideal source and the mirror's loop gain is 0.034. `bias_loop.phase_margin_deg` therefore has no value at tt and ss, while ff gives 60.6 degrees (bias_loop bench, schematic). A PMOS array cannot pull its output above its own gate line, so the input of lsp_bias has to come down, for example with a wider input stack or a lower drop across MNRUN.
+
+**G(32) over the IREF range.** With lsp_bias as the load and an ideal source, G(32) is printed by the bias_loop bench (schematic):
+
+| corner | 1.2 nA | 35 nA | 260 nA |
+|---|---|---|---|
+| tt | 2.742 | 2.830 | 2.823 |
+| ss | 2.822 | 2.844 | 0.585 |
+| ff | 3.914 | 2.829 | 2.814 |
+
+The ss value at 260 nA is the headroom fault above, and the ff value at 1.2 nA is the leakage floor of the DAC described earlier.
+
+**Gate current of lsp_start's memory devices lifts VBN (open).** The four 0.15 um by 40 um NMOS between VBN and the memory node M have their gates at VDD, and each tunnels about 1.1 nA into its channel at tt. About 4.4 nA reaches VBN, more than the DAC's 3.3 nA at IREF = 1.2 nA, so the input diode of lsp_bias carries 7.7 nA there and the starving current over IREF rises at the bottom of the range (law bench, table below). At ff the law bench finds lsp_start leaving its run state within two periods at 1.2, 3 and 10 nA: K falls, DROP rises and RST is asserted (`law.run_state_misses` = 3), so the ring would be held in reset there. The likely cause is the same current, which holds M above VBN so that the memory pair outruns the present-current copy. That link was inferred from an operating point and not isolated by a run.
+
+**Starving current over IREF (open).** The n and p source currents of C1 over IREF at TRIM = 32, with the output held at mid-supply, from the law bench (schematic). A dash is a point at which lsp_start left its run state.
+
+| corner | half | 1.2 nA | 3 nA | 10 nA | 35 nA | 100 nA | 260 nA |
+|---|---|---|---|---|---|---|---|
+| tt | n | 118.1 | 73.9 | 52.6 | 43.8 | 38.9 | 34.9 |
+| tt | p | 115.2 | 70.9 | 48.3 | 37.6 | 31.8 | 27.7 |
+| ss | n | 89.5 | 77.8 | 64.7 | 52.7 | 26.3 | 10.1 |
+| ss | p | 46.2 | 42.0 | 36.9 | 31.4 | 15.9 | 6.09 |
+| ff | n | - | - | - | 44.4 | 35.7 | 32.0 |
+| ff | p | - | - | - | 47.9 | 36.0 | 30.6 |
+
+The gate current above accounts for most of the rise below 35 nA at tt. The fall above 35 nA at ss is the DAC losing regulation behind lsp_bias. The leakage floor itself is met, with `law.leak_pct` of 0.033% at tt, 0.0044% at ss and 1.1% at ff (C2's n source at ff).
+
+**Operating points of the law bench.** The copy of the memory pair has a node between two stacks that conducts almost nothing at ss, and every operating point failed until that node got a nodeset. At ff no operating point holds lsp_start in its run state at low IREF, so each point is a transient of two periods from initial conditions on the latches, read at its start and checked at its end. The gate current of the ring cells' switch devices ends in the VSS pin that measures the n source, about 2 nA at ff, and first read C2 at 4.0% instead of 1.1%. The switch gates are now fed through their own zero sources and that current is subtracted.
+
+**Words compared in ngspice control loops.** `if $point eq 35n` is true when point holds 1n2, so the loop bench first ran its 1.2 nA point at 260 nA. Its loop now runs on numbers.
