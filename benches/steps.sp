@@ -66,11 +66,6 @@ rpace3 pace3 0 1k
 vpace4 pace4 0 pulse(0 1 {(t_on-1)*1e-6} 12.5n 12.5n 12.5n 50n 200)
 rpace4 pace4 0 1k
 
-* reltol is relaxed to 1e-4 for this run because the macro needs about half the time points
-* there (17875 against 36494 for the first 6 us). Over that start the phase edges moved by
-* at most 4.3 ns, the drift of a free-running ring over five periods.
-.option reltol=1e-4
-
 .control
 set wr_singlescale
 set wr_vecnames
