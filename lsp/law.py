@@ -3,7 +3,6 @@ from pathlib import Path
 from .wave import WaveError, read_wrdata
 
 POINTS = (("1n2", 1.2e-9), ("3n", 3e-9), ("10n", 10e-9), ("35n", 35e-9), ("100n", 100e-9), ("260n", 260e-9))
-LEAK_LIMIT_PCT = 5.0
 
 # each point runs two periods at 35 nA per MHz
 PERIODS_RUN = 2
