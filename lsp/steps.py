@@ -51,6 +51,8 @@ def problems(waves, vdd, timeline):
     once the wave in flight has ended."""
     t = check_time(waves.time)
     vdd = check_supply(vdd)
+    if t[-1] < timeline.end - 1e-9:
+        raise WaveError(f"the record ends at {t[-1] * 1e6:.3f} us, before {timeline.end * 1e6:.3f} us")
     phases = [waves[name] for name in PHASES]
     clk = waves["clk"]
 

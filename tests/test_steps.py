@@ -7,7 +7,7 @@ from lsp.steps import Timeline, figures, problems, timeline_from_deck
 from lsp.wave import Waves, WaveError
 
 VDD = 1.2
-TIME = np.arange(0, 78e-6, 2e-9)
+TIME = np.arange(0, 78e-6 + 1e-9, 2e-9)
 TIMELINE = Timeline(supply_ready=0.9e-6,
                     changes=(("low", 8e-6), ("high", 20e-6), ("back", 26e-6), ("run", 38e-6),
                              ("trim0", 44e-6), ("trim32", 54e-6)),
@@ -114,6 +114,14 @@ def test_missing_clock_fails():
     broken = Waves(names, np.column_stack([clean[name] for name in names]))
     with pytest.raises(WaveError):
         figures(broken, VDD, TIMELINE)
+
+
+def test_record_cut_short_fails():
+    clean = waves(ring(CLEAN), CLEAN)
+    keep = clean.time < 70e-6
+    short = Waves(clean.names, np.column_stack([clean[name][keep] for name in clean.names]))
+    with pytest.raises(WaveError, match="ends"):
+        figures(short, VDD, TIMELINE)
 
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "steps.sp"
