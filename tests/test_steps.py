@@ -50,7 +50,8 @@ def waves(rows, spans, extra=()):
         toggles = sorted(end for phase, start, end in rows if phase == 0 and first <= start < last)
         for index, time in enumerate(toggles):
             clk[TIME >= time] = VDD if index % 2 == 0 else 0.0
-        clk[TIME >= last] = 0.0
+        if last < TIME[-1]:
+            clk[TIME >= last] = 0.0
     names = ["time", "v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)", "v(clk)"]
     return Waves(names, np.column_stack([TIME, *phases, clk]))
 
