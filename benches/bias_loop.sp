@@ -2,7 +2,8 @@
 * the pin loop is the only linear loop of the bias chain. lsp_bias holds mirrors and diodes, and
 * its start aid is switched off by RST in the run state. lsp_start closes positive feedback in its
 * two Schmitt triggers and a switched loop through RST and lsp_bias, both of which toggle rather
-* than regulate, so they are run as transients in the macro and steps benches.
+* than regulate, so they are run as transients in the macro and steps benches, and the law bench
+* checks that lsp_start holds its run state at each IREF.
 .include $ROOT/benches/lsp_dac_open.spice
 
 .param iref=1.2n b0=0 b1=0 b2=0 b3=0 b4=0 b5=1
