@@ -4,7 +4,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from lsp import measure
-from lsp.bench import IREF_1MHZ, MacroRuns, environment, mismatch_sample
+from lsp.bench import IREF_1MHZ, MacroRuns, environment, long_runs, mismatch_sample, refusal
 from lsp.crowbar import worst_crowbar_pct
 from lsp.devices import current_vector, halves
 from lsp.kick import kick_mv, kicking_source, line_capacitance_at, ripple_mv
@@ -67,6 +67,9 @@ def main():
     sys.stdout.reconfigure(line_buffering=True)
     if mismatch_sample() is not None:
         print(SAMPLES_NOT_RUN.format(minutes=10 * MINUTES_PER_SAMPLE))
+        return 1
+    if not long_runs():
+        print(refusal("sweep", "about 110 CPU minutes (stopped at the limit at tt before its first point)"))
         return 1
 
     folder, header, netlist, vdd = environment()

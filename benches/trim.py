@@ -5,7 +5,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from lsp.bench import IREF_1MHZ, MacroRuns, environment, mismatch_sample
+from lsp.bench import IREF_1MHZ, MacroRuns, environment, long_runs, mismatch_sample, refusal
 from lsp.netlist import macro_devices, output_currents
 from lsp.trim import (ADDITIVITY, BIT_CODES, CHECK_CODES, DAC_SETTLED, POINTS, TARGET, TOP, Characterisation,
                       additivity_error, error_pct, gains_from_bits, hold_means, search, supply_residual_pct)
@@ -96,6 +96,9 @@ def main():
     sys.stdout.reconfigure(line_buffering=True)
     if mismatch_sample() is not None:
         print(SAMPLES_NOT_RUN.format(minutes=10 * MINUTES_PER_SAMPLE))
+        return 1
+    if not long_runs():
+        print(refusal("trim", "about 65 CPU minutes (stopped at the limit at tt after f32)"))
         return 1
 
     folder, header, netlist, vdd = environment()
