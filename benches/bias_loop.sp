@@ -1,7 +1,7 @@
 * LargeSpanPulser bias loop gain: the DAC's IREF pin loop by Middlebrook's double injection
 * the pin loop is the only linear loop of the bias chain. lsp_bias holds mirrors and diodes, and
-* its start aid is switched off by RST in the run state. lsp_start closes positive feedback in its
-* two Schmitt triggers and a switched loop through RST and lsp_bias, both of which toggle rather
+* its start aid is switched off by AID in the run state. lsp_start closes positive feedback in its
+* two Schmitt triggers and a switched loop through AID and lsp_bias, both of which toggle rather
 * than regulate, so they are run as transients in the macro and steps benches, and the law bench
 * checks that lsp_start holds its run state at each IREF.
 .include $ROOT/benches/lsp_dac_open.spice
@@ -16,49 +16,49 @@ vt3 t3 0 {vdd*b3}
 vt4 t4 0 {vdd*b4}
 vt5 t5 0 {vdd*b5}
 
-* reference source as in the macro harness: nmos mirror and the pin's wire
+* reference source as in the macro harness: a bench source with its compliance near 0 V and the
+* pin's wire
 .subckt reference PIN VSS
-iin VSS gate {iref}
-xrefd gate gate VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
-xrefo PIN gate VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
+bref PIN VSS i={iref}*(1-exp(-v(PIN)/20m))
+rref PIN VSS 1T
 cref PIN VSS 100f
 .ends reference
 
-* ideal source with the same wire, where the mirror cannot reach the current (ff, 1.2 nA)
+* ideal source with the same wire
 .subckt ideal PIN VSS
 iin PIN VSS {iref}
 cref PIN VSS 100f
 .ends ideal
 
 * the bias block in its run state loads the DAC output
-vrst rst_source 0 0
-rrst rst_source rst 10k
+vaid aid_source 0 0
+raid aid_source aid 10k
 
 * voltage injection: the source lifts the gate side above the pin
 xdacv pinv t0 t1 t2 t3 t4 t5 outv vdd 0 gatev lsp_dac_open
 vinj gatev pinv dc 0 ac 1
 vrefv pinv refv 0
 xrefv refv 0 reference
-xbiasv outv rst vbnv vbpv vdd 0 lsp_bias
+xbiasv outv aid vbnv vbpv vdd 0 lsp_bias
 
 * current injection into the gate side, the wire current read by a zero source
 xdaci pini t0 t1 t2 t3 t4 t5 outi vdd 0 gatei lsp_dac_open
 vwire pini gatei dc 0
 iinj 0 gatei dc 0 ac 1
 xrefi pini 0 reference
-xbiasi outi rst vbni vbpi vdd 0 lsp_bias
+xbiasi outi aid vbni vbpi vdd 0 lsp_bias
 
 * the same two injections with the ideal source
 xdacv2 pinv2 t0 t1 t2 t3 t4 t5 outv2 vdd 0 gatev2 lsp_dac_open
 vinj2 gatev2 pinv2 dc 0 ac 1
 xrefv2 pinv2 0 ideal
 vdacv2 outv2 idacv2 0
-xbiasv2 idacv2 rst vbnv2 vbpv2 vdd 0 lsp_bias
+xbiasv2 idacv2 aid vbnv2 vbpv2 vdd 0 lsp_bias
 xdaci2 pini2 t0 t1 t2 t3 t4 t5 outi2 vdd 0 gatei2 lsp_dac_open
 vwire2 pini2 gatei2 dc 0
 iinj2 0 gatei2 dc 0 ac 1
 xrefi2 pini2 0 ideal
-xbiasi2 outi2 rst vbni2 vbpi2 vdd 0 lsp_bias
+xbiasi2 outi2 aid vbni2 vbpi2 vdd 0 lsp_bias
 
 .control
 set wr_singlescale

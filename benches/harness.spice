@@ -10,10 +10,9 @@
 vdd vdd_source 0 pwl(0 0 1u {supply})
 rdd vdd_source vdd 1
 
-* reference current from an nmos mirror, with the pin's wire
-iref 0 iref_gate {iref}
-xrefd iref_gate iref_gate 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
-xrefo iref iref_gate 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+* reference current from a bench source with its compliance near 0 V, and the pin's wire
+bref iref 0 i={iref}*(1-exp(-v(iref)/20m))
+rref iref 0 1T
 cref iref 0 100f
 
 * trim word through its drivers' resistance

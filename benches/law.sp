@@ -25,14 +25,14 @@ rt5 t5_source t5 10k
 
 * bias chain as wired in lsp_top
 xdac iref t0 t1 t2 t3 t4 t5 idac vdd 0 lsp_dac
-xbias idac rst vbn vbp vdd 0 lsp_bias
-xstart vbn vbp rst run vdd 0 lsp_start
+xbias idac aid vbn vbp vdd 0 lsp_bias
+xstart vbp aid run vdd 0 lsp_start
 crun run 0 10f
 
 * the latches of lsp_start start in their run state. A plain operating point finds no solution
 * at ff, so each point is a transient of two periods: the law is read at its start and the
 * latches are checked at its end.
-.ic v(xstart.cs)={vdd} v(rst)=0 v(run)={vdd} v(xstart.k)={vdd} v(xstart.drop)=0
+.ic v(xstart.cs)={vdd} v(xstart.ca)={vdd} v(xstart.rst)=0 v(aid)=0 v(run)={vdd}
 
 * c1 of a ring cell with its output held at mid-supply, n half and p half conducting. The
 * switch gates are fed through their own zero sources, because their gate current ends in
@@ -52,7 +52,7 @@ ving vdd ing 0
 vmidg outg 0 {vdd/2}
 vsg vssg 0 0
 
-* chains with RST held by the bench: low for the run-state bias of the copies below, which
+* chains with AID held by the bench: low for the run-state bias of the copies below, which
 * must not hang on whether lsp_start holds its run state, and high for the start aid's currents
 vrstr rstr 0 0
 iinr srcr 0 {iref}
@@ -99,17 +99,7 @@ vonpcopy onpcopy 0 0.9
 xoffpcopy 0 offpcopy 0 0 lsp_stack_narrow
 voffpcopy offpcopy 0 0.9
 
-* lsp_start current memory pair, gate at VBN as its memory node holds it and drain at VDD as K
-xonbefore1 vbnr onbefore onbefores 0 lsp_stack_narrow
-xonbefore2 vbnr onbefores 0 0 lsp_stack_narrow
-vonbefore onbefore 0 {vdd}
-xoffbefore1 0 offbefore offbefores 0 lsp_stack_narrow
-xoffbefore2 0 offbefores 0 0 lsp_stack_narrow
-voffbefore offbefore 0 {vdd}
-* the node between two stacks has almost no conductance at ss, so it gets a starting value
-.nodeset v(onbefores)=0.05 v(offbefores)=0.05
-
-* start aid stacks, on copies biased as in the chain with RST high
+* start aid stacks, on copies biased as in the chain with AID high
 vgvr gvr 0 0.3
 vgvbna gvbna 0 0.3
 xonreplica gvr onreplica 0 0 lsp_stack_diode
@@ -168,7 +158,7 @@ foreach current 1.2e-9 3e-9 10e-9 35e-9 100e-9 260e-9
   let n_current = i(vsn) - i(vinn)
   let p_current = i(vdp) - i(vinp)
   let c2_current = i(vsg) - i(ving)
-  wrdata law_{$point}.txt iref n_current p_current c2_current v(vbn) v(vbp) v(idac) v(iref) v(rst) v(run) v(xstart.cs) v(xstart.k) v(xstart.drop)
+  wrdata law_{$point}.txt iref n_current p_current c2_current v(vbn) v(vbp) v(idac) v(iref) v(aid) v(run) v(xstart.cs) v(xstart.ca)
 
   * bias of the copies from the 1.2 nA point
   if $current eq 1.2e-9
@@ -184,7 +174,7 @@ foreach current 1.2e-9 3e-9 10e-9 35e-9 100e-9 260e-9
     set dvbna = "$&value"
     let value = v(vbpa)[0]
     set dvbpa = "$&value"
-    echo "copies biased at VBN $dvbn V and VBP $dvbp V with RST low, VR $dvr V with RST high"
+    echo "copies biased at VBN $dvbn V and VBP $dvbp V with AID low, VR $dvr V with AID high"
   end
   destroy all
 end
@@ -218,8 +208,6 @@ let diode_on = -i(vondiode)
 let diode_off = -i(voffdiode)
 let pcopy_on = -i(vonpcopy)
 let pcopy_off = -i(voffpcopy)
-let before_on = -i(vonbefore)
-let before_off = -i(voffbefore)
 let replica_on = -i(vonreplica)
 let replica_off = -i(voffreplica)
 let naid_on = -i(vonnaid)
@@ -230,6 +218,6 @@ let paid_on = -i(vonpaid)
 let paid_off = -i(voffpaid)
 let steal_vbp = -i(vstealpaid)
 let steal_vbn = -i(vstealaid)
-wrdata leak.txt c1_on c1_off c2_on c2_off diode_on diode_off pcopy_on pcopy_off before_on before_off replica_on replica_off naid_on naid_off aiddiode_on aiddiode_off paid_on paid_off steal_vbp steal_vbn v(rstr)
+wrdata leak.txt c1_on c1_off c2_on c2_off diode_on diode_off pcopy_on pcopy_off replica_on replica_off naid_on naid_off aiddiode_on aiddiode_off paid_on paid_off steal_vbp steal_vbn v(rstr)
 .endc
 .end

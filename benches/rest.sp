@@ -1,7 +1,7 @@
 * LargeSpanPulser stopped for 1 ms with the bias on: the ring must stay at rest
 .include $ROOT/benches/harness.spice
 
-.param iref=29n
+.param iref=30n
 ven en_source 0 pwl(0 0 1u {vdd} 4.31u {vdd} 4.312u 0)
 ren en_source en 5k
 

@@ -1,33 +1,34 @@
 * LargeSpanPulser ring core alone at about 1 MHz on a kit-device bias
-.param supply={vdd} in_bias=130n ip_bias=130n
+.param supply={vdd} in_bias=85n ip_bias=42.5n
 
 vdd vdd_source 0 pwl(0 0 1u {supply})
 rdd vdd_source vdd 1
 
-* bias: bench currents into copies of the bias block's diodes, each an eighth of a ring source
+* bias: bench currents into copies of the bias block's diodes, a quarter and an eighth of a ring
+* source, at the diode currents of the macro near 1 MHz
 * The signoff netlist holds only the ring's own cells, so the n stack is written out here.
 ibn vdd vbn {in_bias}
 rbn vdd vbn 1g
-xn1 vbn vbn n1 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn2 n1 vbn n2 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn3 n2 vbn n3 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn4 n3 vbn n4 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn5 n4 vbn n5 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn6 n5 vbn n6 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn7 n6 vbn n7 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn8 n7 vbn n8 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn9 n8 vbn n9 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn10 n9 vbn n10 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn11 n10 vbn n11 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn12 n11 vbn n12 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn13 n12 vbn n13 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn14 n13 vbn n14 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn15 n14 vbn n15 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn16 n15 vbn n16 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn17 n16 vbn n17 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn18 n17 vbn n18 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn19 n18 vbn n19 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
-xn20 n19 vbn 0 0 sg13_lv_nmos w=0.6u l=0.25u ng=1 m=1
+xn1 vbn vbn n1 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn2 n1 vbn n2 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn3 n2 vbn n3 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn4 n3 vbn n4 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn5 n4 vbn n5 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn6 n5 vbn n6 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn7 n6 vbn n7 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn8 n7 vbn n8 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn9 n8 vbn n9 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn10 n9 vbn n10 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn11 n10 vbn n11 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn12 n11 vbn n12 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn13 n12 vbn n13 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn14 n13 vbn n14 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn15 n14 vbn n15 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn16 n15 vbn n16 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn17 n16 vbn n17 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn18 n17 vbn n18 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn19 n18 vbn n19 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
+xn20 n19 vbn 0 0 sg13_lv_nmos w=1.2u l=0.25u ng=2 m=1
 ibp vbp 0 {ip_bias}
 rbp vbp 0 1g
 xp vbp vbp vdd vdd sg13_lv_pmos w=0.75u l=2.4u ng=1 m=1

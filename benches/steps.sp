@@ -5,7 +5,7 @@
 .include $ROOT/spice/lsp_top.spice
 
 * times in us, currents in nA
-.param iref_run=34 iref_low=1.65 iref_high=165
+.param iref_run=30 iref_low=1.65 iref_high=165
 .param t_low=8 t_high=108 t_back=110 t_run=210 t_trim0=215 t_trim32=223
 .param t_stop=229 t_off=230 t_on=250 t_start=251
 .param edge=0.02
@@ -14,16 +14,17 @@
 vdd vdd_source 0 pwl(0 0 1u {vdd})
 rdd vdd_source vdd 1
 
-* reference current from an nmos mirror, with the pin's wire
-iref 0 iref_gate pwl(0 {iref_run*1e-9}
-+ {t_low*1e-6} {iref_run*1e-9} {(t_low+edge)*1e-6} {iref_low*1e-9}
-+ {t_high*1e-6} {iref_low*1e-9} {(t_high+edge)*1e-6} {iref_high*1e-9}
-+ {t_back*1e-6} {iref_high*1e-9} {(t_back+edge)*1e-6} {iref_low*1e-9}
-+ {t_run*1e-6} {iref_low*1e-9} {(t_run+edge)*1e-6} {iref_run*1e-9}
-+ {t_off*1e-6} {iref_run*1e-9} {(t_off+edge)*1e-6} 0
-+ {t_on*1e-6} 0 {(t_on+edge)*1e-6} {iref_run*1e-9})
-xrefd iref_gate iref_gate 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
-xrefo iref iref_gate 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+* reference current from a bench source with its compliance near 0 V, set in nA by iref_set,
+* and the pin's wire
+vset iref_set 0 pwl(0 {iref_run}
++ {t_low*1e-6} {iref_run} {(t_low+edge)*1e-6} {iref_low}
++ {t_high*1e-6} {iref_low} {(t_high+edge)*1e-6} {iref_high}
++ {t_back*1e-6} {iref_high} {(t_back+edge)*1e-6} {iref_low}
++ {t_run*1e-6} {iref_low} {(t_run+edge)*1e-6} {iref_run}
++ {t_off*1e-6} {iref_run} {(t_off+edge)*1e-6} 0
++ {t_on*1e-6} 0 {(t_on+edge)*1e-6} {iref_run})
+bref iref 0 i=v(iref_set)*1e-9*(1-exp(-v(iref)/20m))
+rref iref 0 1T
 cref iref 0 100f
 
 * trim word 32, then 0, then 32 again through its drivers' resistance
@@ -69,8 +70,8 @@ rpace4 pace4 0 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ph0) v(ph1) v(ph2) v(ph3) v(clk) v(en) v(iref) v(t5) v(xdut.rst) v(xdut.vbn) v(xdut.vbp)
+save v(ph0) v(ph1) v(ph2) v(ph3) v(clk) v(en) v(iref) v(t5) v(xdut.aid) v(xdut.run) v(xdut.vbn) v(xdut.vbp)
 tran 100n 259u 0 100n
-wrdata steps.txt v(ph0) v(ph1) v(ph2) v(ph3) v(clk) v(en) v(iref) v(t5) v(xdut.rst) v(xdut.vbn) v(xdut.vbp)
+wrdata steps.txt v(ph0) v(ph1) v(ph2) v(ph3) v(clk) v(en) v(iref) v(t5) v(xdut.aid) v(xdut.run) v(xdut.vbn) v(xdut.vbp)
 .endc
 .end

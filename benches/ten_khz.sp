@@ -1,7 +1,7 @@
 * LargeSpanPulser at 10 kHz, typical
 .include $ROOT/benches/harness.spice
 
-.param iref=0.29n
+.param iref=0.3n
 ven en_source 0 pwl(0 0 1u {vdd})
 ren en_source en 5k
 

@@ -10,7 +10,7 @@ from .wave import crossings, read_wrdata
 OUTPUTS = ("v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)", "v(clk)", "i(vdd)")
 BIAS_LINES = ("v(xdut.vbn)", "v(xdut.vbp)")
 TRIM_BITS = 6
-IREF_1MHZ = 29e-9
+IREF_1MHZ = 30e-9
 STEADY_SPREAD = 0.03
 RAMP = 1e-6
 FIRST_CHECK = 4

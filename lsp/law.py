@@ -8,17 +8,22 @@ POINTS = (("1n2", 1.2e-9), ("3n", 3e-9), ("10n", 10e-9), ("35n", 35e-9), ("100n"
 PERIODS_RUN = 2
 NA_PER_MHZ = 35e-9
 
-# lsp_start nodes, the level each holds in the run state and its margin as a share of VDD;
-# K is the comparator node ahead of a Schmitt trigger, so only its side of mid-supply counts
-RUN_STATE = (("v(rst)", "low", 0.1), ("v(run)", "high", 0.1), ("v(xstart.cs)", "high", 0.1),
-             ("v(xstart.k)", "high", 0.5), ("v(xstart.drop)", "low", 0.1))
+# lsp_start nodes, the level each holds in the run state and its margin as a share of VDD
+RUN_STATE = (("v(aid)", "low", 0.1), ("v(run)", "high", 0.1), ("v(xstart.cs)", "high", 0.1),
+             ("v(xstart.ca)", "high", 0.1))
 LOGIC_MARGIN = 0.1
 
 # on and off copies of every iref-scaled nmos
-DEVICES = ("c1", "c2", "diode", "pcopy", "before", "replica", "naid", "aiddiode", "paid")
+DEVICES = ("c1", "c2", "diode", "pcopy", "replica", "naid", "aiddiode", "paid")
 
 # aid stacks left on VBN and VBP in the run state, each against the diode of its line
 STEALS = (("steal_vbn", "diode_on"), ("steal_vbp", "pcopy_on"))
+
+
+# A ring source's off current is its supply pin's current less the gate current of its switches.
+# At ss it is a few fA, and that difference can come out a few tens of fA below zero. Anything
+# above -1 pA reads as no current, and a larger negative value is a sign fault.
+OFF_RESOLUTION = 1e-12
 
 
 class LawError(ValueError):
@@ -122,10 +127,10 @@ def leak_figures(path, vdd, devices=DEVICES, steals=STEALS):
         if not on > 0:
             failures.append(f"{device}: current at 1.2 nA is {on:g} A, not positive")
             continue
-        if off < 0:
+        if off < -OFF_RESOLUTION:
             failures.append(f"{device}: gate-at-VSS current is {off:g} A, negative")
             continue
-        figures[f"leak_{device}_pct"] = 100 * off / on
+        figures[f"leak_{device}_pct"] = 100 * max(off, 0.0) / on
     for name, line in steals:
         if values[line] > 0 and values[name] >= 0:
             figures[f"{name}_pct"] = 100 * values[name] / values[line]

@@ -57,18 +57,18 @@ def test_swapped_sign_of_a_current_fails(tmp_path):
 
 
 def test_latch_out_of_its_run_state_fails(tmp_path):
-    write_law(tmp_path, lambda iref: 30.0, state={"v(rst)": 0.6})
+    write_law(tmp_path, lambda iref: 30.0, state={"v(aid)": 0.6})
     figures, misses, failures = law_figures(tmp_path, VDD)
     assert failures == [] and len(misses) == len(POINTS)
-    assert "v(rst)" in misses[0] and "run state" in misses[0]
+    assert "v(aid)" in misses[0] and "run state" in misses[0]
     assert figures["run_state_misses"] == len(POINTS)
     assert not any(name.startswith("starve") for name in figures)
 
 
 def test_latch_leaving_its_run_state_by_the_end_fails(tmp_path):
-    write_law(tmp_path, lambda iref: 30.0, end={"v(xstart.drop)": 1.1})
+    write_law(tmp_path, lambda iref: 30.0, end={"v(xstart.cs)": 0.1})
     figures, misses, failures = law_figures(tmp_path, VDD)
-    assert len(misses) == len(POINTS) and "v(xstart.drop)" in misses[0]
+    assert len(misses) == len(POINTS) and "v(xstart.cs)" in misses[0]
     assert "starve_n_1n2" not in figures and "starve_n_spread_pct" not in figures
 
 
@@ -89,13 +89,13 @@ def test_single_operating_point_is_refused(tmp_path):
     assert len(failures) == 1 and "transient" in failures[0]
 
 
-def test_comparator_node_needs_only_its_side_of_mid_supply(tmp_path):
-    write_law(tmp_path, lambda iref: 30.0, state={"v(xstart.k)": 0.7})
+def test_timer_node_is_judged_against_its_margin(tmp_path):
+    write_law(tmp_path, lambda iref: 30.0, state={"v(xstart.cs)": 1.09})
     _, misses, failures = law_figures(tmp_path, VDD)
-    assert failures == []
-    write_law(tmp_path, lambda iref: 30.0, state={"v(xstart.k)": 0.5})
+    assert failures == [] and misses == []
+    write_law(tmp_path, lambda iref: 30.0, state={"v(xstart.cs)": 1.07})
     _, misses, failures = law_figures(tmp_path, VDD)
-    assert len(misses) == len(POINTS) and "v(xstart.k)" in misses[0]
+    assert len(misses) == len(POINTS) and "v(xstart.cs)" in misses[0]
 
 
 def test_wrong_reference_current_in_a_file_fails(tmp_path):
@@ -155,6 +155,16 @@ def test_leak_without_on_current_gives_no_worst(tmp_path):
     figures, failures = leak_figures(path, VDD)
     assert "leak_pct" not in figures
     assert "diode" in failures[0]
+
+
+def test_off_current_below_resolution_reads_zero_and_a_negative_one_fails(tmp_path):
+    path = tmp_path / "leak.txt"
+    write_leak(path, {"c1": -4e-14 / 1e-9})
+    figures, failures = leak_figures(path, VDD)
+    assert failures == [] and figures["leak_c1_pct"] == 0.0
+    write_leak(path, {"c1": -1e-10 / 1e-9})
+    figures, failures = leak_figures(path, VDD)
+    assert "leak_pct" not in figures and "c1" in failures[0] and "negative" in failures[0]
 
 
 def test_leak_run_with_rst_high_fails(tmp_path):

@@ -11,8 +11,8 @@ B 4 -60 -10 60 70 {}
 T {@symname} -55 75 0 0 0.2 0.2 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=IDAC dir=in}
 T {IDAC} -55 -5 0 0 0.15 0.15 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=RST dir=in}
-T {RST} -55 15 0 0 0.15 0.15 {}
+B 5 -62.5 17.5 -57.5 22.5 {name=AID dir=in}
+T {AID} -55 15 0 0 0.15 0.15 {}
 B 5 57.5 -2.5 62.5 2.5 {name=VBN dir=out}
 T {VBN} 55 -5 0 1 0.15 0.15 {}
 B 5 57.5 17.5 62.5 22.5 {name=VBP dir=out}

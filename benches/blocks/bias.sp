@@ -1,4 +1,5 @@
 * LargeSpanPulser trim DAC, bias and start on the ring's load: power-up, then IREF removed and restored
+* lsp_start does not re-arm, so RUN stays high after IREF returns
 
 .param ramp=1u
 .param iref_nom=20n
@@ -18,8 +19,8 @@ csrc src 0 10f
 
 vt5 t5 0 pwl(0 0 {ramp} {vdd})
 xdac iref 0 0 0 0 0 t5 idac vdd 0 lsp_dac
-xbias idac rst vbn vbp vdd 0 lsp_bias
-xstart vbn vbp rst run vdd 0 lsp_start
+xbias idac aid vbn vbp vdd 0 lsp_bias
+xstart vbp aid run vdd 0 lsp_start
 
 * ring load on VBN: eight sources and four delay-stage sources, merged by fingers, drains at mid-supply
 vsensen mid nd 0
@@ -50,15 +51,16 @@ xp ps vbp vdd vdd sg13_lv_pmos w=60u l=2.4u ng=40 m=1
 
 .control
 set num_threads=1
-save v(vdd) v(rst) i(vsensen) i(vsensep) i(vdd)
+save v(vdd) v(run) v(aid) i(vsensen) i(vsensep) i(vdd)
 tran 10n 40u 0 20n
 
 let isn = abs(i(vsensen))
 let isp = abs(i(vsensep))
 let supply = -i(vdd)
-let reset = v(rst)
+let running = v(run)
+let aiding = v(aid)
 let supplyv = v(vdd)
-linearize supplyv reset isn isp supply
+linearize supplyv running aiding isn isp supply
 
 * A failed meas keeps its old value, so every value is preset and checked, and a run that
 * stopped early prints no figure.
@@ -66,22 +68,20 @@ let complete = time[length(time) - 1] ge 39.9u
 let vfinal = supplyv[length(supplyv) - 1]
 let t90 = -1
 let release = -1
-let rearm = -1
-let again = -1
+let aidend = -1
 let nsettled = -1
 let psettled = -1
 let supplysettled = -1
 let natrelease = -1
 if complete
   meas tran t90 when supplyv=0.9*vfinal rise=1
-  meas tran release when reset=0.5*vfinal fall=1
-  meas tran rearm when reset=0.5*vfinal rise=1 from=8u
-  meas tran again when reset=0.5*vfinal fall=1 from=28u
+  meas tran release when running=0.5*vfinal rise=1
+  meas tran aidend when aiding=0.5*vfinal fall=1
   meas tran nsettled avg isn from=7u to=8u
   meas tran psettled avg isp from=7u to=8u
   meas tran supplysettled avg supply from=7u to=8u
 end
-let valid = complete * (t90 gt 0) * (release gt t90) * (nsettled gt 0) * (psettled gt 0)
+let valid = complete * (t90 gt 0) * (release gt t90) * (aidend gt release) * (nsettled gt 0) * (psettled gt 0)
 
 if valid
   meas tran natrelease find isn at=release
@@ -90,25 +90,15 @@ if valid
   let nna = nsettled * 1e9
   let pna = psettled * 1e9
   let supplyna = supplysettled * 1e9
+  let aidus = (aidend - t90) * 1e6
   echo "release_us = $&releaseus"
+  echo "aid_end_us = $&aidus"
   echo "n_error_at_release_pct = $&errorpct"
   echo "is_n_na = $&nna"
   echo "is_p_na = $&pna"
   echo "supply_na = $&supplyna"
-  if (rearm gt 8u) * (rearm lt 28u)
-    let rearmus = (rearm - 8u) * 1e6
-    echo "rearm_us = $&rearmus"
-  else
-    echo "RST did not rise while IREF was removed, so rearm_us is not printed"
-  end
-  if again gt 28u
-    let againus = (again - 28u) * 1e6
-    echo "restart_release_us = $&againus"
-  else
-    echo "RST did not fall after IREF returned, so restart_release_us is not printed"
-  end
 else
-  echo "the transient did not complete or RST was never released, so no figure is printed"
+  echo "the transient did not complete, or RUN or AID never moved, so no figure is printed"
 end
 .endc
 .end

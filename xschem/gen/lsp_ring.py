@@ -24,18 +24,22 @@ SENSE_P = dict(w=1.15, l=0.35)
 TIMING_CAP = dict(w=2, l=2)
 
 
-def nmos_stack(cell, name, top, gate, bottom, w, l, note, ng=1):
-    nodes = [top] + [f"{name}_{index}" for index in range(1, SEGMENTS)] + [bottom]
-    for index in range(SEGMENTS):
-        cell.nmos(f"{name}{index + 1}", d=nodes[index], g=gate, s=nodes[index + 1], w=w, l=l, ng=ng,
-                  note=note if index == 0 else "stack segment")
+def nmos_source(cell, name, top, gate, head, tail, w, l, note, ng=1):
+    # The head segment sits at the timed node and the other segments below the switches on VSS.
+    # Only the head's source floats while the switch is off, so the tail's inner nodes neither
+    # take charge from the timed node on each edge nor kick the gate line.
+    cell.nmos(f"{name}1", d=top, g=gate, s=head, w=w, l=l, ng=ng, note=note)
+    nodes = [tail] + [f"{name}_{index}" for index in range(2, SEGMENTS)] + ["VSS"]
+    for index in range(SEGMENTS - 1):
+        cell.nmos(f"{name}{index + 2}", d=nodes[index], g=gate, s=nodes[index + 1], w=w, l=l, ng=ng,
+                  note="tail segment")
 
 
 def mid_stack_sources(cell):
     cell.pmos("MPC", d="OUT", g="VBP", s="PS", **STARVE_P,
               note="mid-stack source, 14 um2 for matching")
-    nmos_stack(cell, "MNC", "OUT", "VBN", "NS", **STARVE_N,
-               note="mid-stack source, 20 segments, 24 um2 for matching and a low leakage floor")
+    nmos_source(cell, "MNC", "OUT", "VBN", "NS", "NT", **STARVE_N,
+                note="mid-stack source head, 20 segments in all, 24 um2 for matching and a low leakage floor")
 
 
 def timing_node(cell, wire):
@@ -48,7 +52,7 @@ def controlled_inverter():
                              ("out", "OUT")] + SUPPLY, SOURCE)
     cell.pmos("MPS", d="PS", g="IN", s="VDD", w=1.0, l=0.13, note="switch, small drop at 5 uA")
     mid_stack_sources(cell)
-    cell.nmos("MNS", d="NS", g="IN", s="VSS", w=0.5, l=0.13, note="switch, fast input edge")
+    cell.nmos("MNS", d="NS", g="IN", s="NT", w=0.5, l=0.13, note="switch, fast input edge")
     cell.pmos("MPR", d="OUT", g="OK", s="VDD", w=0.3, l=0.5, note="rest state, long l for low leakage")
     timing_node(cell, "wire to the next stage")
     return cell
@@ -61,7 +65,7 @@ def gated_inverter():
     cell.pmos("MPS", d="PS", g="IN", s="PG", **SENSE_P, note="sensing input, 0.4 um2, short for a small drop")
     mid_stack_sources(cell)
     cell.nmos("MNS", d="NS", g="IN", s="NG", **SENSE_N, note="sensing input, 0.4 um2, short for a small drop")
-    cell.nmos("MNG", d="NG", g="S", s="VSS", w=0.5, l=0.13, note="break-before-make gate")
+    cell.nmos("MNG", d="NG", g="S", s="NT", w=0.5, l=0.13, note="break-before-make gate")
     cell.nmos("MNR", d="OUT", g="RST", s="VSS", w=0.15, l=0.13, note="rest state, short l leaks least here")
     timing_node(cell, "wire to the regenerator")
     return cell
@@ -93,9 +97,9 @@ def delay_stage():
                               ("in", "OK"), ("out", "OUT")] + SUPPLY, SOURCE)
     cell.pmos("MPS", d="PS", g="IN", s="VDD", w=0.3, l=0.13, note="switch")
     cell.pmos("MPC", d="D", g="VBP", s="PS", w=3, l=2.4, ng=2, note="half current, gap near 20% of a slot")
-    nmos_stack(cell, "MNC", "D", "VBN", "NS", w=2.4, l=0.25, ng=2,
+    nmos_source(cell, "MNC", "D", "VBN", "NS", "NT", w=2.4, l=0.25, ng=2,
                note="half current, gap near 20% of a slot, 20 segments")
-    cell.nmos("MNS", d="NS", g="IN", s="VSS", w=0.3, l=0.13, note="switch")
+    cell.nmos("MNS", d="NS", g="IN", s="NT", w=0.3, l=0.13, note="switch")
     cell.pmos("MPR", d="D", g="OK", s="VDD", w=0.3, l=0.5, note="rest state, long l for low leakage")
     cell.pmos("MPG", d="PG", g="S", s="VDD", w=0.6, l=0.13, note="break-before-make gate")
     cell.pmos("MPI", d="OUT", g="D", s="PG", w=0.6, l=0.13, note="small, so the delay node stays small")

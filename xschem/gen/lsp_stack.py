@@ -20,10 +20,10 @@ def stack(name, width, fingers, note):
 
 # each stack is a number of 0.6 um fingers, half of a ring source finger
 STACKS = [
-    ("lsp_stack_diode", 0.6, 1, "n diode, an eighth of a ring source"),
-    ("lsp_stack_narrow", 0.6, 1, "copy of the diode, for the p branch and sensing"),
-    ("lsp_stack_aid", 4.2, 7, "seven diodes, the n line's start aid"),
-    ("lsp_stack_paid", 3.6, 6, "six copies of the diode, the p line's start aid"),
+    ("lsp_stack_diode", 1.2, 2, "n diode, a quarter of a ring source"),
+    ("lsp_stack_narrow", 0.6, 1, "one diode finger, for the p branch and sensing"),
+    ("lsp_stack_aid", 8.4, 14, "fourteen diode fingers, the n line's start aid"),
+    ("lsp_stack_paid", 3.6, 6, "six diode fingers, the p line's start aid"),
 ]
 
 if __name__ == "__main__":
