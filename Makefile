@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # the ring core's own configuration simulates it with its leaf cells
 RING_LEAVES := lsp_cinv lsp_cinv_gated lsp_regen lsp_delay lsp_loop
 
-.PHONY: all schematics netlist macro test pytest signoff clean
+.PHONY: all schematics netlist macro long test pytest signoff clean
 
 all: netlist
 
@@ -29,6 +29,12 @@ macro: netlist
 	signoff sim signoff/lsp.toml macro --corner tt
 	cp build/signoff/lsp.sim.macro/spec/macro/tt/macro_phases.png build/macro_phases.png
 	@echo "phases plotted in build/macro_phases.png"
+
+# benches that one CI run cannot afford, one corner after another (they share a run folder)
+LONG_BENCHES := sweep trim
+long: netlist
+	@status=0; for bench in $(LONG_BENCHES); do for corner in tt ss ff; do \
+	  LSP_LONG_RUNS=1 signoff sim signoff/lsp.toml $$bench --corner $$corner || status=1; done; done; exit $$status
 
 pytest: netlist
 	$(PYTHON) -m pytest -q tests

@@ -5,7 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from lsp import measure
-from lsp.bench import IREF_1MHZ, MacroRuns, environment
+from lsp.bench import IREF_1MHZ, MacroRuns, environment, long_runs, refusal
 from lsp.crowbar import worst_crowbar_pct
 from lsp.devices import current_vector, halves
 from lsp.search import secant
@@ -38,6 +38,9 @@ def last_periods(waves, vdd, count=3):
 
 
 def main():
+    if not long_runs():
+        print(refusal("sweep", "over 30 CPU minutes on the schematic (the last CI run stopped it at the limit at tt)"))
+        return 1
     folder, header, netlist, vdd = environment()
 
     # a mismatch sample skips 50 kHz, the longest point, so its figures carry another name

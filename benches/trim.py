@@ -4,7 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from lsp.bench import IREF_1MHZ, MacroRuns, environment
+from lsp.bench import IREF_1MHZ, MacroRuns, environment, long_runs, refusal
 from lsp.search import count_from_frequency, sar
 
 TARGET = 1e6
@@ -46,6 +46,9 @@ def search(runs):
 
 
 def main():
+    if not long_runs():
+        print(refusal("trim", "about 28 CPU minutes on the schematic (the search on transistors)"))
+        return 1
     folder, header, netlist, vdd = environment()
 
     # about 55 us of the whole macro, 28 minutes a run, waits for the model for the samples

@@ -29,6 +29,19 @@ def environment():
             Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
 
 
+def long_runs():
+    """True where LSP_LONG_RUNS=1 asks for the benches that one CI run cannot afford."""
+    value = os.environ.get("LSP_LONG_RUNS", "").strip()
+    if value not in ("", "0", "1"):
+        raise RuntimeError(f"LSP_LONG_RUNS is '{value}', not 0 or 1")
+    return value == "1"
+
+
+def refusal(name, cost):
+    """The plain line that a long bench prints instead of running in CI."""
+    return f"{name}: not run in CI, because one corner costs {cost}; make long runs it with LSP_LONG_RUNS=1"
+
+
 def deck_text(header, netlist, root, iref):
     """The harness of the deck benches, with the enable tied high through its driver."""
     harness = (Path(root) / "benches" / "harness.spice").read_text()
