@@ -11,7 +11,9 @@ ren en_source en 5k
 
 set wr_singlescale
 set wr_vecnames
-tran 2n 20.5u 0 2n
+* largest step T/200 of the 1 us period
+let step = 1u / 200
+tran $&step 20.5u 0 $&step
 wrdata macro.txt v(ph0) v(ph1) v(ph2) v(ph3) v(clk) v(en) i(vdd) v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.r0) v(xdut.r1) v(xdut.r2) v(xdut.r3) v(xdut.xring.a4) v(xdut.xring.s0c) v(xdut.xring.s0r) v(xdut.xring.xcell0.x) v(xdut.xring.xcell0.xdel.d) v(xdut.xring.xcell0.z) v(xdut.xring.xcell1.x) v(xdut.xring.xcell1.xdel.d) v(xdut.xring.xcell1.z) v(xdut.xring.xcell2.x) v(xdut.xring.xcell2.xdel.d) v(xdut.xring.xcell2.z) v(xdut.xring.xcell3.x) v(xdut.xring.xcell3.xdel.d) v(xdut.xring.xcell3.z) v(xdut.xring.y0) v(xdut.xring.y1) v(xdut.xring.y2) v(xdut.xring.y3)
 .endc
 .end

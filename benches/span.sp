@@ -9,11 +9,14 @@ ren en_source en 5k
 set wr_singlescale
 set wr_vecnames
 save v(ph0) v(ph1) v(ph2) v(ph3) v(clk)
-tran 0.5n 6u 0 0.5n
+* largest step T/200 of each point's period, 5 MHz and 50 kHz
+let step = 200n / 200
+tran $&step 6u 0 $&step
 wrdata span_high.txt v(ph0) v(ph1) v(ph2) v(ph3) v(clk)
 alterparam iref=1.2n
 reset
-tran 100n 160u 0 100n
+let step = 20u / 200
+tran $&step 160u 0 $&step
 wrdata span_low.txt v(ph0) v(ph1) v(ph2) v(ph3) v(clk)
 .endc
 .end

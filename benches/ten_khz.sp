@@ -9,7 +9,9 @@ ren en_source en 5k
 set wr_singlescale
 set wr_vecnames
 save v(ph0) v(ph1) v(ph2) v(ph3) v(clk)
-tran 200n 400u 0 200n
+* largest step T/200 of the 100 us period
+let step = 100u / 200
+tran $&step 400u 0 $&step
 wrdata ten_khz.txt v(ph0) v(ph1) v(ph2) v(ph3) v(clk)
 .endc
 .end

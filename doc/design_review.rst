@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed before design by working concrete cases through it, and it was
 corrected where a case failed. A second review of the corrected plan added cases C1 to C4.
+The first circuit was then read as netlists and waveforms and measured (D1 to D7), and the
+plan's second version was reviewed by reading (V1 to V6).
 Each row gives the case, its severity, the fix and the run that covers it, with its result
 on the schematic at typical unless a corner is named. Runs that have not been made yet are
 marked so and stand in ``signoff/pending``.
@@ -81,3 +83,68 @@ marked so and stand in ``signoff/pending``.
      - serious
      - The start figures are the elapsed time over the final period, unrounded.
      - ``tests/test_measure.py`` and ``tests/test_macro.py`` read a start of 3.25 periods as 3.25.
+   * - D1
+     - Starving current over IREF is 30 at 1.2 nA, 21 at 29.5 nA and 15 at 260 nA, because G(32) follows the sense device's V_SD and the NMOS diode stack sits at V_DS = V_GS against ring devices at 0.6 V.
+     - serious
+     - Cascoded DAC, V_DS-matched mirrors, bias law within 5% at every corner.
+     - Not built in this circuit. The law bench (DC sweep of IREF at every corner) is not in the configuration yet.
+   * - D2
+     - Frequency over starving current falls from 3.4 kHz per nA at 36 nA to 0.74 at 3.9 uA, because the 4.8/5 um source's C_gs grows with current against a 36 fF timing node. With D1 the span is 124 kHz to 2.88 MHz.
+     - serious
+     - Sources in weak inversion at the 260 nA point at ss, law flat within 12% at each corner.
+     - ``span`` at every corner: 124 kHz and 2.88 MHz at tt, and ss stops with "timestep too small". Not fixed yet.
+   * - D3
+     - The first circuit sits at 29.5 nA per MHz at typical, so a flat law still misses 50 kHz at ff with a +25% corner spread.
+     - serious
+     - 35 nA per MHz at typical, corner spread within -20% and +25%.
+     - ``span`` at ss and ff. Not fixed yet.
+   * - D4
+     - The BIAS_OK window comparator never rises at ss, the start takes 4.5 periods at tt because VBN carries 3.5 pF against 1.7 uS, and removing and restoring IREF makes the flag chatter.
+     - serious
+     - Current-timed start replica instead of the comparator, C / g_m at most 0.3 T.
+     - ``macro`` start figures at every corner: 4.50 periods at tt and 4.95 at ff, no start at ss. Not fixed yet.
+   * - D5
+     - Systematic asymmetry of 11.2% at 1 MHz with the real bias against 3.6% on ideal bias lines, from the source nodes kicking VBN and VBP.
+     - serious
+     - Sources in weak inversion, ripple printed, systematic asymmetry at most 3% at typical.
+     - ``sweep`` at tt, now under ``make long`` only: 11.2% at 1 MHz when it last ran. Not fixed yet.
+   * - D6
+     - CI took 58 to 77 minutes on 8 cores (262 CPU minutes), with the macro at a fixed 2 ns step and the trim search on transistors at 28 minutes a corner.
+     - serious
+     - Largest step a share of the period, trim by characterisation and one verifying run, CI within 30 minutes on 8 cores and 120 CPU minutes.
+     - ``sweep`` and ``trim`` refuse in CI and run under ``make long``, and ``.ci/run`` prints its times: 31.8 minutes wall and 82.9 CPU minutes on 8 cores on a clean clone, with the span run at ff stopped at the 30-minute limit, so the wall time is still over 30 minutes. The characterisation flow of ``trim`` is not built yet.
+   * - D7
+     - The DAC's sense copy closes a loop on the IREF pin, and no run shows its stability.
+     - moderate
+     - Phase margin of at least 45 degrees at 1.2 nA and 260 nA at every corner, as the locked row ``bias_loop_stability``.
+     - No loop bench in the configuration yet, so the row stands in ``signoff/pending``.
+   * - V1
+     - At ff and 70 C a long-L NMOS passes about 14 nA with its gate at VSS, about the whole 50 kHz source current, in the ring and in every IREF-scaled bias leg.
+     - serious
+     - Every IREF-scaled NMOS passes at most 5% of its 1.2 nA current with its gate at VSS at ff, for example as series stacks of short segments.
+     - Not built in this circuit. A plain deck measured 13.7 nA for the 4.8/5 um source and 0.49 nA for 20 segments of 4.8/0.25 um (ff, 70 C, V_DS 0.6 V).
+   * - V2
+     - At 260 nA at ss and 5 MHz at tt the source's C_gs stays near 75 fF to 98 fF against a 40 fF node, and V1 forbids the W/L that would cut it.
+     - serious
+     - Size the sources from the kick they leave and from V1 together, or add a local filter capacitor or a clamp.
+     - Not built yet. ``sweep`` does not print the kick and ripple in this circuit.
+   * - V3
+     - The sensing level moves by 0.19 V over the IREF range, so K(1.2 nA) over K(1 MHz) is 1.3 to 1.65.
+     - serious
+     - Law budget set on both span rows at every corner, bias law may offset it.
+     - ``span`` at every corner. Not fixed yet.
+   * - V4
+     - The DNL-sized DAC gate line driven from IREF gives C / g_m of 0.3 T to 0.8 T, so power-up at 1 MHz at ff takes 2.1 to 2.4 periods before the release.
+     - serious
+     - C / g_m near 0.15 T per node, a buffered gate line or a start aid while RST is high.
+     - ``macro`` start figures. Not built in this circuit.
+   * - V5
+     - EN low, IREF removed and restored, EN high one period later restarts from collapsed lines without blanking.
+     - moderate
+     - lsp_start re-arms when the bias current stops.
+     - The steps bench is not built yet. The case stands in ``signoff/pending`` as ``bias_ok_steps``.
+   * - V6
+     - Scaling f(32) by G ignores the law's local slope of 0.88 to 0.92, so the prediction at ss and ff is 1.8% to 2.7% off.
+     - moderate
+     - f characterised at codes 16, 32 and 48 and interpolated in G.
+     - Not built yet. ``trim`` still searches on the transistors.

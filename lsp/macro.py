@@ -115,12 +115,8 @@ def quiet_pulses(waves, vdd, stop, settle, names=PHASES + ("clk",)):
     return sum(1 for name in names for start, _ in pulses(t, waves[name], vdd) if start > stop + settle)
 
 
-def order_at(waves, vdd, target, tolerance, periods=2):
-    """Order errors over the last periods, and the frequency there.
-
-    The errors are None unless the clock runs within tolerance of target, because clean
-    pulses at another frequency say nothing of the target.
-    """
+def order_at_end(waves, vdd, periods=2):
+    """Order errors over the last whole periods and the frequency there, or (None, None) if the ring did not run."""
     t = waves.time
     rising, _ = measure.periods(t, waves["clk"], vdd)
     if len(rising) < periods + 1:
@@ -128,6 +124,4 @@ def order_at(waves, vdd, target, tolerance, periods=2):
     window = (float(rising[-(periods + 1)]), float(rising[-1]))
     f = measure.frequency(t, waves["clk"], vdd, window)
     errors = measure.order_errors(t, [waves[name] for name in PHASES], waves["clk"], vdd, [window])
-    if f is None or abs(f / target - 1) > tolerance:
-        return None, f
     return errors, f

@@ -92,19 +92,22 @@ def test_quiet_needs_a_run_before_the_stop():
     assert quiet_pulses(synthetic([(9.0e-6, 2)]), VDD, stop=4.31e-6, settle=2e-6) is None
 
 
-def test_order_only_at_the_target_frequency():
-    from lsp.macro import order_at
-    waves = synthetic([(1.2e-6, 8)])
-    errors, f = order_at(waves, VDD, target=1e6, tolerance=0.3)
+def test_order_at_end_at_any_frequency():
+    from lsp.macro import order_at_end
+    errors, f = order_at_end(synthetic([(1.2e-6, 8)]), VDD)
     assert errors == 0
     assert f == pytest.approx(1e6, rel=1e-3)
-    errors, f = order_at(waves, VDD, target=2e6, tolerance=0.3)
-    assert errors is None
-    assert f == pytest.approx(1e6, rel=1e-3)
-    errors, f = order_at(waves, VDD, target=0.5e6, tolerance=0.3)
-    assert errors is None
 
 
-def test_order_with_too_few_edges():
-    from lsp.macro import order_at
-    assert order_at(synthetic([(1.2e-6, 1)]), VDD, target=1e6, tolerance=0.3) == (None, None)
+def test_order_at_end_counts_an_overlap_in_the_last_periods():
+    from lsp.macro import order_at_end
+    overlap = (2, 1.2e-6 + 14 * PERIOD / 8 * 4 + 1.5 * SLOT, 1.2e-6 + 14 * PERIOD / 8 * 4 + 1.7 * SLOT)
+    clean, _ = order_at_end(synthetic([(1.2e-6, 8)]), VDD)
+    errors, _ = order_at_end(synthetic([(1.2e-6, 8)], extra=[overlap]), VDD)
+    assert clean == 0
+    assert errors >= 1
+
+
+def test_order_at_end_with_too_few_edges():
+    from lsp.macro import order_at_end
+    assert order_at_end(synthetic([(1.2e-6, 1)]), VDD) == (None, None)

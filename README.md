@@ -47,19 +47,30 @@ them. The SPICE levels in `spice/` and the benches are hand-written.
 ## Results
 
 Every figure below comes from the schematic (transistors with estimated wire loads; nothing
-is drawn yet) at typical (tt, 1.2 V, 27 C), from the run named beside it. Only SIGNOFF PASS
-from `signoff run` signs anything off, and the run is not there yet: the rows that are not
-met or not built stand in `signoff/pending`.
+is drawn yet). The corner figures come from a clean-clone run of `.ci/run`, which took 31.8
+minutes wall and 82.9 CPU minutes on 8 cores. The rest come from the run named beside them.
+Only SIGNOFF PASS from `signoff run` signs anything off, and the run is not there yet: the
+rows that are not met or not built stand in `signoff/pending`.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| order errors at 1 MHz (`macro.order_errors`) | 0 | 9 | 0 | 0 |
+| supply power (`macro.power_uw`) | 1.50 uW | 0.94 uW | 2.45 uW | at most 1.5 uW at 1 MHz, tt |
+| frequency at IREF = 29.5 nA, TRIM = 32 (`macro.f_mhz`) | 1.03 MHz | 0.81 MHz | 1.29 MHz | |
+| start from power-up (`macro.start_pu_periods`) | 4.50 periods | no start | 4.95 periods | at most 3 |
+| start from enable (`macro.start_en_periods`) | 0.09 periods | 0.20 periods | 0.09 periods | at most 3 |
+| gated input edges not led by their gating signal (`macro.gating_errors`) | 0 | 3 | 0 | 0 |
+| pulses while stopped for 1 ms (`rest.extra_pulses`) | 0 | no value | 0 | 0 |
+| frequency at IREF = 260 nA (`span.f_high_mhz`) | 2.88 MHz | "timestep too small" | stopped at 30 min | at least 5 MHz |
+| frequency at IREF = 1.2 nA (`span.f_low_khz`) | 124 kHz | "timestep too small" | stopped at 30 min | at most 50 kHz |
+| frequency at IREF = 0.295 nA (`ten_khz.f_khz`) | 50.7 kHz | | | 10 kHz by the 1 MHz law |
+| ring core alone, order errors (`ring.order_errors`, `signoff/lsp_ring.toml`) | 0 | 0 | 20 at 0.587 MHz | 0 |
+
+At ss the ring does not start after power-up (BIAS_OK stays low until EN is cycled), so
+every row judged at ss is missed there.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| order errors at 1 MHz (`macro.order_errors`) | 0 | 0 | macro bench, tt |
-| supply power at 1.03 MHz (`macro.power_uw`) | 1.50 uW | at most 1.5 uW at 1 MHz | macro bench, tt |
-| frequency at IREF = 29.5 nA, TRIM = 32 (`macro.f_mhz`) | 1.03 MHz | | macro bench, tt |
-| start from power-up (`macro.start_pu_periods`) | 4.50 periods | at most 3 | macro bench, tt |
-| start from enable (`macro.start_en_periods`) | 0.09 periods | at most 3 | macro bench, tt |
-| gated input edges not led by their gating signal (`macro.gating_errors`) | 0 | 0 | macro bench, tt |
-| pulses while stopped for 1 ms (`rest.extra_pulses`) | 0 | 0 | rest bench, tt |
 | worst pulse asymmetry, 1 MHz point (`sweep`) | 11.2% | at most 10% | sweep bench, tt |
 | least gap between phases, 1 MHz point (`sweep.gap_ns`) | 30.7 ns | at least 2 ns | sweep bench, tt |
 | crowbar over switched charge, 1 MHz point (`sweep.crowbar_pct`) | 0.78% | at most 5% | sweep bench, tt |
@@ -67,23 +78,16 @@ met or not built stand in `signoff/pending`.
 | frequency after the trim search, code 30 (`trim.freq_err_pct`) | 2.27% off 1 MHz | at most 3% | trim bench, tt, `signoff sim` |
 | spread before trim, code 32 (`trim.spread_pct`) | 2.95% | printed | trim bench, tt, `signoff sim` |
 | residual at 1.08 V and 1.32 V after trim at 1.2 V (`trim.supply_resid_pct`) | 12.7% | printed | trim bench, tt, `signoff sim` |
-| frequency at IREF = 1.2 nA (`span.f_low_khz`) | 124 kHz | at most 50 kHz | span bench, tt |
-| frequency at IREF = 260 nA (`span.f_high_mhz`) | 2.88 MHz | at least 5 MHz | span bench, tt |
-| frequency at IREF = 0.295 nA (`ten_khz.f_khz`) | 52 kHz | 10 kHz by the 1 MHz law | ten_khz bench, tt |
 | trim DAC gain at code 32 (`dac.g32`) | 2.88 | | dac block bench, tt |
 | trim DAC G(0) and G(63) over G(32) | 0.599 and 1.389 | at most 0.63, at least 1.37 | dac block bench, tt |
 | trim DAC LSB and MSB carry step | 1.25% and 1.00 LSB | | dac block bench, tt |
 | pulse former and buffers, energy a 1 MHz period with loads (`pulse.energy_pj`) | 0.254 pJ | | pulse block bench, tt |
 | pulse former skew, A to R (`pulse.skew_ns`) | 0.148 ns | | pulse block bench, tt |
 
-The figures come from `signoff run signoff/lsp.toml` as `.ci/run` runs it on a clean clone,
-and the rest and ten_khz figures, where noted, from `signoff sim signoff/lsp.toml BENCH
---corner tt` on the same netlists. `doc/macro_phases_tt.png` shows the phases and CLK of the
-macro run at tt (schematic): power-up, the two EN stops, the restart and the single period
-after the 20 ns EN pulse. At ss the ring does not start after power-up
-(BIAS_OK stays low until EN is cycled), so every row judged at ss is missed there. The current
-state of every row is printed by `make test`, and `signoff/pending` gives the reason for each
-row that is not met.
+The sweep and trim figures come from `signoff run` before those benches moved to
+`make long`. `doc/macro_phases_tt.png` shows the phases and CLK of the macro run at tt
+(schematic): power-up, the two EN stops, the restart and the single period after the 20 ns
+EN pulse.
 
 ## Use
 
@@ -95,10 +99,14 @@ make macro        # the whole macro at typical: figures, and build/macro_phases.
 bash .ci/run      # installs what the tests use, then make test
 ```
 
-`make test` takes about an hour on 8 cores, most of it in the transistor-level `trim` and
-`sweep` benches. It builds the netlists from the generators, runs the Python tests, runs
-`signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It fails when
-a committed schematic differs from its generator's output.
+`make test` builds the netlists from the generators, runs the Python tests, runs `signoff run`
+on every configuration in `signoff/` and prints `signoff/pending`. It fails when a committed
+schematic differs from its generator's output. `.ci/run` prints its wall and CPU time at the
+end. The clean-clone run is given under Results.
+
+`make long` runs the benches that one CI run cannot afford, `sweep` and `trim`, at tt, ss
+and ff one after another, with `LSP_LONG_RUNS=1`. Without it both benches print why they are
+not run and exit 1, so their rows fail plainly and stay in `signoff/pending`.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -110,20 +118,25 @@ failed is on the pending list.
 |---|---|---|---|
 | macro | deck | 1 MHz, VDD ramped with EN high, EN stopped in two slots, restart, one 20 ns EN pulse | 7 min |
 | span | deck | TRIM = 32 at IREF of 260 nA, then 1.2 nA | 9 min |
-| sweep | command | secant search to 1 MHz, 5 MHz and 50 kHz in one ngspice process, asymmetry, gap, crowbar and energy at each | about 20 min |
-| trim | command | the 6-bit successive-approximation search run on the transistors, then a check at the chosen code, and at 1.08 V and 1.32 V after a search at 1.2 V | about 20 min |
+| sweep | command | secant search to 1 MHz, 5 MHz and 50 kHz in one ngspice process, asymmetry, gap, crowbar and energy at each; `make long` only | over 30 min |
+| trim | command | the 6-bit successive-approximation search run on the transistors, then a check at the chosen code, and at 1.08 V and 1.32 V after a search at 1.2 V; `make long` only | about 28 min |
 | ten_khz | deck | IREF for 10 kHz by the 1 MHz law | 9 min |
 | rest | deck | EN low for 1 ms with the bias on, counting pulses | 1.3 min |
+| ring | deck | lsp_ring alone in `signoff/lsp_ring.toml`, on kit-device diodes fed by bench currents, phases formed from A_k and R_k | 1.5 min |
 | dac, bias, pulse | deck | block benches of the trim DAC, the bias and the pulse former with buffers; no row uses them, so `signoff run` leaves them out and `signoff sim` runs them | 2 s, 8 s, 66 s |
 
 Until the real-number model and the SystemVerilog search exist, `trim` runs the search
 directly on the transistors, in one ngspice run whose trim word is altered while it is
 paused. The start must settle within 1%, and each trial code is read over the last three
 of six periods at that code. Its count is the frequency times 512 us, as the tester-clock
-count would be. This takes about 55 us of the whole macro, so the search runs at the three
-corners, and the mismatch samples of `trim` end with a plain message until the model can
-stand in. The mismatch samples of `sweep` run 1 MHz and 5 MHz only and print their figures
-with the suffix `_1m5m`.
+count would be. This takes about 55 us of the whole macro, so it runs under `make long`
+only, and its mismatch samples end with a plain message until the model can stand in. The
+mismatch samples of `sweep` run 1 MHz and 5 MHz only and print their figures with the
+suffix `_1m5m`.
+
+The ring core has its own configuration of kind analog, `signoff/lsp_ring.toml`, with the
+locked row `ring_function`. Its row fails as "no layout yet" until lsp_ring is drawn, and
+the schematic is judged beside it.
 
 Every transient runs with `reltol=1e-5` and `trtol=1`, because the kit's gate-current model
 stops some runs with "timestep too small" at the default tolerances (see
