@@ -48,9 +48,11 @@ them. The SPICE levels in `spice/` and the benches are hand-written.
 
 Every figure below comes from the schematic (transistors with estimated wire loads; nothing
 is drawn yet). The corner figures come from a clean-clone run of `.ci/run`, which took 31.8
-minutes wall and 82.9 CPU minutes on 8 cores. The rest come from the run named beside them.
-Only SIGNOFF PASS from `signoff run` signs anything off, and the run is not there yet: the
-rows that are not met or not built stand in `signoff/pending`.
+minutes wall and 83.2 CPU minutes on 8 cores, over the 30 minutes that CI aims at because
+the span run at ff stopped at the 30-minute limit. Since then `span` runs under `make long`
+only. The rest come from the run named beside them. Only SIGNOFF PASS from `signoff run`
+signs anything off, and the run is not there yet: the rows that are not met or not built
+stand in `signoff/pending`.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -64,6 +66,7 @@ rows that are not met or not built stand in `signoff/pending`.
 | frequency at IREF = 260 nA (`span.f_high_mhz`) | 2.88 MHz | "timestep too small" | stopped at 30 min | at least 5 MHz |
 | frequency at IREF = 1.2 nA (`span.f_low_khz`) | 124 kHz | "timestep too small" | stopped at 30 min | at most 50 kHz |
 | frequency at IREF = 0.295 nA (`ten_khz.f_khz`) | 50.7 kHz | | | 10 kHz by the 1 MHz law |
+| order errors over the last two periods there (`ten_khz.order_errors`) | 0 | | | 0 (stretch) |
 | ring core alone, order errors (`ring.order_errors`, `signoff/lsp_ring.toml`) | 0 | 0 | 20 at 0.587 MHz | 0 |
 
 At ss the ring does not start after power-up (BIAS_OK stays low until EN is cycled), so
@@ -104,9 +107,9 @@ on every configuration in `signoff/` and prints `signoff/pending`. It fails when
 schematic differs from its generator's output. `.ci/run` prints its wall and CPU time at the
 end. The clean-clone run is given under Results.
 
-`make long` runs the benches that one CI run cannot afford, `sweep` and `trim`, at tt, ss
-and ff one after another, with `LSP_LONG_RUNS=1`. Without it both benches print why they are
-not run and exit 1, so their rows fail plainly and stay in `signoff/pending`.
+`make long` runs the benches that one CI run cannot afford, `span`, `sweep` and `trim`, at
+tt, ss and ff one after another, with `LSP_LONG_RUNS=1`. Without it these benches print why
+they are not run and exit 1, so their rows fail plainly and stay in `signoff/pending`.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -117,7 +120,7 @@ failed is on the pending list.
 | bench | form | what it does | time at tt |
 |---|---|---|---|
 | macro | deck | 1 MHz, VDD ramped with EN high, EN stopped in two slots, restart, one 20 ns EN pulse | 7 min |
-| span | deck | TRIM = 32 at IREF of 260 nA, then 1.2 nA | 9 min |
+| span | deck run by `benches/long.py` | TRIM = 32 at IREF of 260 nA, then 1.2 nA; `make long` only | about 18 min |
 | sweep | command | secant search to 1 MHz, 5 MHz and 50 kHz in one ngspice process, asymmetry, gap, crowbar and energy at each; `make long` only | over 30 min |
 | trim | command | the 6-bit successive-approximation search run on the transistors, then a check at the chosen code, and at 1.08 V and 1.32 V after a search at 1.2 V; `make long` only | about 28 min |
 | ten_khz | deck | IREF for 10 kHz by the 1 MHz law | 9 min |
