@@ -50,7 +50,8 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 is drawn yet). The corner figures come from a clean-clone run of `.ci/run`, which took 31.8
 minutes wall and 83.2 CPU minutes on 8 cores, over the 30 minutes that CI aims at because
 the span run at ff stopped at the 30-minute limit. Since then `span` runs under `make long`
-only. The rest come from the run named beside them. Only SIGNOFF PASS from `signoff run`
+only, and the next clean-clone run of `.ci/run` took 11.0 minutes wall and 38.6 CPU minutes
+with the same macro, rest, ten_khz and ring figures. The rest come from the run named beside them. Only SIGNOFF PASS from `signoff run`
 signs anything off, and the run is not there yet: the rows that are not met or not built
 stand in `signoff/pending`.
 

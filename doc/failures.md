@@ -48,4 +48,4 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 **A failed meas keeps its old value.** The pulse former's bench presets every time to -1 s and checks the order of the edges before it prints a figure.
 
-**CI over its time.** A clean-clone run of `.ci/run` took 58 to 77 minutes on 8 cores and about 262 CPU minutes, and `sweep` and `trim` stopped at the 30-minute limit at tt, so they gave no value. The whole macro costs about 50 CPU seconds per simulated microsecond at 1 MHz, and each edge takes about 200 time points at `reltol = 1e-5` and `trtol = 1`, whatever the largest step. Looser tolerances were tried on a version of the macro with stacked starving sources: `reltol = 1e-4` and `chgtol = 1e-13` stop with "timestep too small" within 3 us, `trtol = 7` stops at 1.8 us, and a larger transient iteration limit (`itl4 = 50`) changes nothing. `sweep` and `trim` therefore print why they are not run and fail in CI, and `make long` runs them. The clean-clone run then took 31.8 minutes wall and 83.2 CPU minutes, with the span run at ff stopped at the 30-minute limit (open).
+**CI over its time.** A clean-clone run of `.ci/run` took 58 to 77 minutes on 8 cores and about 262 CPU minutes, and `sweep` and `trim` stopped at the 30-minute limit at tt, so they gave no value. The whole macro costs about 50 CPU seconds per simulated microsecond at 1 MHz, and each edge takes about 200 time points at `reltol = 1e-5` and `trtol = 1`, whatever the largest step. Looser tolerances were tried on a version of the macro with stacked starving sources: `reltol = 1e-4` and `chgtol = 1e-13` stop with "timestep too small" within 3 us, `trtol = 7` stops at 1.8 us, and a larger transient iteration limit (`itl4 = 50`) changes nothing. `sweep` and `trim` therefore print why they are not run and fail in CI, and `make long` runs them. The clean-clone run then took 31.8 minutes wall and 83.2 CPU minutes, with the span run at ff stopped at the 30-minute limit, so `span` moved to `make long` as well, and the next run took 11.0 minutes wall and 38.6 CPU minutes. The benches that moved still cannot run in CI (open).
