@@ -89,7 +89,7 @@ C {lab_pin.sym} 580 470 0 0 {name=l45 lab=VBN}
 C {lab_pin.sym} 540 440 0 0 {name=l46 lab=PA}
 C {lab_pin.sym} 580 410 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 580 440 0 0 {name=l48 lab=VDD}
-T {eight IDAC into the line, for the diode's two fingers and the aid's fourteen} 540 485 0 0 0.15 0.15 {}
+T {eight IDAC into the line, for the diode and the aid} 540 485 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 440 0 0 {name=MPAIDOFF w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 470 0 0 {name=l49 lab=PA}
 C {lab_pin.sym} 800 440 0 0 {name=l50 lab=AID}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 540 640 0 0 {name=l61 lab=VBN}
 C {lab_pin.sym} 660 640 0 0 {name=l62 lab=AN}
 C {lab_pin.sym} 660 660 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 660 680 0 0 {name=l64 lab=VSS}
-T {fourteen fingers beside the n diode's two, so the line settles eight times faster while AID is high} 540 700 0 0 0.15 0.15 {}
+T {fifteen narrow fingers beside the n diode's two. With 0.58 um fingers the line sits within 0.3 mV of its running level at tt, ss and ff, so nothing moves when the aid ends, and it settles about eight times faster while AID is high.} 540 700 0 0 0.15 0.15 {}
 C {lsp_stack_paid.sym} 60 840 0 0 {name=XPAID}
 C {lab_pin.sym} 0 840 0 0 {name=l73 lab=VR}
 C {lab_pin.sym} 120 840 0 0 {name=l74 lab=VBP}

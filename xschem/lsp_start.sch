@@ -4,7 +4,7 @@ K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
 V {}
 S {}
 E {}
-T {current-timed start: RUN rises when a replica of the ring's p source has charged CS to the Schmitt threshold, and the start aid ends when a second replica has charged CA, three times CS} 0 -160 0 0 0.3 0.3 {}
+T {current-timed start: RUN rises when a replica of the ring's p source has charged CS to the Schmitt threshold, and the start aid ends when a weaker second replica has charged CA} 0 -160 0 0 0.3 0.3 {}
 C {ipin.sym} -300 40 0 0 {name=p1 lab=VBP}
 C {opin.sym} -300 80 0 0 {name=p2 lab=AID}
 C {opin.sym} -300 120 0 0 {name=p3 lab=RUN}
@@ -77,16 +77,16 @@ C {lab_pin.sym} 280 390 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 280 360 0 0 {name=l42 lab=VSS}
 T {drives the ring's rest devices and the blanking} -20 405 0 0 0.15 0.15 {}
 T {aid timer} 0 440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPREPLICA2 w=0.75u l=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPREPLICA2 w=0.15u l=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 0 {name=l300 lab=CA}
 C {lab_pin.sym} -20 520 0 0 {name=l301 lab=VBPF}
 C {lab_pin.sym} 20 490 0 0 {name=l302 lab=VDD}
 C {lab_pin.sym} 20 520 0 0 {name=l303 lab=VDD}
-T {as MPREPLICA} -20 565 0 0 0.15 0.15 {}
+T {a fifth of MPREPLICA's width at twice its length} -20 565 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 300 520 0 0 {name=CA w=5.5e-6 l=5.5e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 300 490 0 0 {name=l304 lab=CA}
 C {lab_pin.sym} 300 550 0 0 {name=l305 lab=VSS}
-T {three times CS, so the aid holds the lines through the DAC's settling and the first periods} 280 565 0 0 0.15 0.15 {}
+T {The aid holds the lines until the DAC has settled from its power-up overshoot, about 2.6 us at ff and 9 us at tt with IREF for 1 MHz. The DAC overshoots most at ff, where the replicas also run hardest.} 280 565 0 0 0.15 0.15 {}
 T {Schmitt trigger on the aid timer, as on CS} 0 620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 680 0 0 {name=MPA1 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 710 0 0 {name=l306 lab=AP}

@@ -22,7 +22,7 @@ def stack(name, width, fingers, note):
 STACKS = [
     ("lsp_stack_diode", 1.2, 2, "n diode, a quarter of a ring source"),
     ("lsp_stack_narrow", 0.6, 1, "one diode finger, for the p branch and sensing"),
-    ("lsp_stack_aid", 8.4, 14, "fourteen diode fingers, the n line's start aid"),
+    ("lsp_stack_aid", 8.7, 15, "the n line's start aid, fifteen fingers of 0.58 um so that its level matches the running line"),
     ("lsp_stack_paid", 3.6, 6, "six diode fingers, the p line's start aid"),
 ]
 
