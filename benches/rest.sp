@@ -9,7 +9,7 @@ ren en_source en 5k
 set wr_singlescale
 set wr_vecnames
 save v(ph0) v(ph1) v(ph2) v(ph3) v(clk)
-tran 2n 1.006m 0 100n
+tran 5n 1.006m 0 100n
 wrdata rest.txt v(ph0) v(ph1) v(ph2) v(ph3) v(clk)
 .endc
 .end

@@ -8,9 +8,11 @@ POINTS = (("1n2", 1.2e-9), ("3n", 3e-9), ("10n", 10e-9), ("35n", 35e-9), ("100n"
 PERIODS_RUN = 2
 NA_PER_MHZ = 35e-9
 
-# lsp_start nodes, the level each holds in the run state and its margin as a share of VDD
+# lsp_start nodes, the level each holds in the run state and its margin as a share of VDD. The aid
+# timer only has to stay above its Schmitt trigger's upper threshold, and its weak replica leaves
+# it about 0.16 V below VDD at ff and 1.2 nA.
 RUN_STATE = (("v(aid)", "low", 0.1), ("v(run)", "high", 0.1), ("v(xstart.cs)", "high", 0.1),
-             ("v(xstart.ca)", "high", 0.1))
+             ("v(xstart.ca)", "high", 0.25))
 LOGIC_MARGIN = 0.1
 
 # on and off copies of every iref-scaled nmos

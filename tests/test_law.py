@@ -180,3 +180,12 @@ def test_missing_or_short_leak_file_fails(tmp_path):
     (tmp_path / "leak.txt").write_text(" time c1_on c1_off\n 0 1e-9 1e-12\n 1e-7 1e-9 1e-12\n")
     with pytest.raises(LawError, match="c2_on"):
         leak_figures(tmp_path / "leak.txt", VDD)
+
+
+def test_aid_timer_needs_only_to_stay_above_its_trigger(tmp_path):
+    write_law(tmp_path, lambda iref: 30.0, end={"v(xstart.ca)": 0.95})
+    _, misses, failures = law_figures(tmp_path, VDD)
+    assert failures == [] and misses == []
+    write_law(tmp_path, lambda iref: 30.0, end={"v(xstart.ca)": 0.85})
+    _, misses, failures = law_figures(tmp_path, VDD)
+    assert len(misses) == len(POINTS) and "v(xstart.ca)" in misses[0]
