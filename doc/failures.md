@@ -28,11 +28,11 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 **Slow comparators sat mid-rail.** Sub-nA comparator branches were too slow and drew crowbar current in the flag logic. They get a start-time current boost, series PMOS units and hysteresis.
 
-**VBN and VBP settle far slower than half a period (open).** The ring's starving gates are in moderate inversion from 1 MHz up, so VBN carries about 3.5 pF against a g_m of 1.7 uS, a pole of 2 us at 1 MHz. The frequency creeps for several periods after the fast start ends, and the power-up start takes about 5 periods against 3. More diode current or a buffer is needed.
+**VBN and VBP settle far slower than half a period.** The ring's starving gates are in moderate inversion from 1 MHz up, so VBN carries about 3.5 pF against a g_m of 1.7 uS, a pole of 2 us at 1 MHz. The frequency creeps for several periods after the fast start ends, and the power-up start takes about 5 periods against 3. The present circuit holds the start aid on until the DAC has settled (see the aid timer below). In the run state the lines still settle with C / g_m of about 1.3 T, which matters after an IREF step while the ring runs.
 
-**Bias flag open cases.** At ss and 260 nA the comparator never trips and BIAS_OK stays low. At ff and at 260 nA the flag rises before the currents are within 10%. With REST high, BIAS_OK clears when IREF is removed, but the fast start then sets it again with IREF still zero, because the window compares a ratio, and it chatters when IREF returns.
+**Bias flag open cases (first circuit).** At ss and 260 nA the comparator never trips and BIAS_OK stays low. At ff and at 260 nA the flag rises before the currents are within 10%. With REST high, BIAS_OK clears when IREF is removed, but the fast start then sets it again with IREF still zero, because the window compares a ratio, and it chatters when IREF returns.
 
-**No start after power-up at ss (open).** At ss, 1.08 V and 0 C the macro powers up with EN high, VBN settles within 1.1 us, but BIAS_OK never rises, so the ring stays in reset until EN is taken low and high again, after which it runs. The bias block's segments were changed from 2.4/8 um to the ring's 4.8/5 um devices after the block was tuned, and the comparators' currents moved with them. This has not been traced further.
+**No start after power-up at ss.** At ss, 1.08 V and 0 C the macro powers up with EN high, VBN settles within 1.1 us, but BIAS_OK never rises, so the ring stays in reset until EN is taken low and high again, after which it runs. The bias block's segments were changed from 2.4/8 um to the ring's 4.8/5 um devices after the block was tuned, and the comparators' currents moved with them. BIAS_OK was replaced by lsp_start, a current-timed release, and the present circuit starts at ss in 1.89 periods (macro bench, schematic).
 
 **Compressed tuning span (open).** At typical the ring runs at 124 kHz with IREF = 1.2 nA and at 52 kHz with 0.295 nA, where the 1 MHz law gives 41 kHz and 10 kHz, so some current of about 2 nA referred to IREF adds to the reference in the DAC or the bias. At 260 nA it runs at only 2.88 MHz against about 8.8 MHz by the law. The span is therefore 23:1 against 100:1. Neither end has been traced yet.
 
@@ -46,7 +46,7 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 **DAC below the leakage floor at ff and low IREF (open).** At ff and 70 C an sg13_lv PMOS passes about 0.1 nA per square with V_SG = 0, whatever its length, and a stack of short segments passes about the same, unlike the NMOS. Each device of the current path passes 32% (unit array) to 129% (MPCAS) of its current at IREF = 1.2 nA when held off (`dac.off_*_pct` at ff) against 5%. The gate line then sits only 40 mV to 50 mV below VDD, and the off trim bits pass most of their current through their switches, so G(32) is 3.93 at 1.2 nA and 3.50 at 1.65 nA against 2.83 at 33 nA, and G(0) over G(32) is 0.88 at 1.65 nA. At ff G(32) is within 3% of its 33 nA value only from about 7 nA up, and the trim range meets 0.63 and 1.37 only from about 30 nA up. Meeting 5% would need about ten times less W/L in every device, which puts each gate drop near 0.48 V at ss and 260 nA. The array and the bias block's input diode (0.53 V there) would then take the whole 1.08 V, with nothing left for MPPASS or for the source at the pin.
 
-**Reference mirror of the benches off its nominal current.** The NMOS mirror of W/L 1 um/2 um that the harness uses as the IREF source delivers 51 nA when asked for 35 nA at tt (41 nA at ss, 62 nA at ff), and 2.2 nA for 1.2 nA at tt (1.8 nA at ss, 6.9 nA at ff), as printed by bias_loop and dac_settle. Every harness run therefore sits above its nominal IREF, most of all at the low end and at ff. The cause has not been traced. The output device sits at the pin voltage (0.7 V at 35 nA and tt) while the diode sits near its threshold, and at ff the output device leaks.
+**Reference mirror of the benches off its nominal current.** The NMOS mirror of W/L 1 um/2 um that the harness uses as the IREF source delivers 51 nA when asked for 35 nA at tt (41 nA at ss, 62 nA at ff), and 2.2 nA for 1.2 nA at tt (1.8 nA at ss, 6.9 nA at ff), as printed by bias_loop and dac_settle. Every harness run therefore sits above its nominal IREF, most of all at the low end and at ff. The output device sits at the pin voltage (0.7 V at 35 nA and tt) while the diode sits near its threshold, and at ff the output device leaks. The benches now draw IREF from a bench current source whose compliance ends near 0 V (1 - exp(-V/20 mV)), with 1 Tohm and the pin's 100 fF beside it, and the bias_loop bench reads the pin current equal to IREF within 0.1% at every point.
 
 **Gate current of the trim switches.** An on switch has its gate at VSS and its channel near VDD, so it tunnels about 40 pA per um2 of gate at tt. Trial switches of 0.6 um by 4 um per unit drew 3.2 nA of gate current from the gate line at IREF = 1.2 nA (tt), and G(32) fell to 0.3. Switches of 0.15 um by 0.5 um bring the spread of G(32) at tt down to 0.9%, but leak twice as much when off, which takes G(63) over G(32) at ff and 33 nA down to 1.362. The switches stay at 0.15 um by 1 um, and G(32) is 3% low at 1.2 nA at tt.
 
@@ -62,27 +62,27 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 **Trim DAC read at ten codes, not 64.** Holding all 64 codes for 1.5 us each took 130 s of the 4 minutes a corner that the trim bench may use, and the last quarter of each hold still moved by up to 0.13%. The bench now holds code 0, each bit alone, 63, 31 and 47 for 3 us each. The bit steps add up to 0.31% more than G(63) at tt, because the array gives a little less than the sum of its parts. G at every code is therefore built as a linear sum of bit units less a square term, solved so that the held codes come out exact, and the bench fails if the built gains miss code 31 or 47 by more than 0.3% (a quarter of an LSB). At tt the built gains are within 0.05% of the held codes 31 and 47, and the holds take about half a minute.
 
-**Macro transients cost ten times their budget (open).** With the ring running at 1 MHz at tt the whole macro takes about 2 CPU minutes per microsecond: 12,600 timepoints in the first 2.5 us, with a median step of 33 ps once the ring runs, against about 300 timepoints a period in the budget. At 260 nA (about 5 MHz) it takes about 3.5 CPU minutes per microsecond, and at 1.2 nA the first 10 us took 8.6 CPU minutes (32,000 timepoints). The macro deck (20.5 us) did not finish in 24.4 CPU minutes, and the 10 kHz deck and the trim bench were stopped by the 30-minute time-out at tt. The circuit of commit 8731f4b takes about 50 s per microsecond at 1 MHz. With `reltol=1e-4` the run stops at 1.19 us with "timestep too small" at node vdd, and `trtol=7` saves only about a quarter of the time (51 s against 67 s from 1.0 us to 1.5 us). The largest step of T/200 is not what limits these runs.
+**Macro transients cost ten times their budget (open).** With the ring running at 1 MHz at tt the whole macro takes about 2 CPU minutes per microsecond: 12,600 timepoints in the first 2.5 us, with a median step of 33 ps once the ring runs, against about 300 timepoints a period in the budget. At 260 nA (about 5 MHz) it takes about 3.5 CPU minutes per microsecond, and at 1.2 nA the first 10 us took 8.6 CPU minutes (32,000 timepoints). The macro deck (20.5 us) did not finish in 24.4 CPU minutes, and the 10 kHz deck and the trim bench were stopped by the 30-minute time-out at tt. The circuit of commit 8731f4b takes about 50 s per microsecond at 1 MHz. With `reltol=1e-4` the run stops at 1.19 us with "timestep too small" at node vdd, and `trtol=7` saves only about a quarter of the time (51 s against 67 s from 1.0 us to 1.5 us). The largest step of T/200 is not what limits these runs. With the present circuit the macro deck takes 12 to 15 CPU minutes a corner (20.5 us at about 1 MHz, 44,000 to 62,000 time points), and the ring core alone about 20 s per microsecond. Plain runs of the macro and of the ring bench outside the sign-off tool tried `reltol` of 1e-4 and 1e-3 (with `trtol` 1 and 7), `reltol=1e-5` with `trtol` of 7, 30 and 100, `abstol=1e-10`, `gmin=1e-10`, a 10 pF capacitor on the supply node, an ideal supply source, trapezoidal integration and `bypass=1`. Every looser setting stopped with "timestep too small" within 3 us, at node vdd or at VBN, and `bypass` saved nothing. The ring bench at `reltol=1e-4` did complete 6 us with 2.1 times fewer time points, but the macro at that setting stopped at RUN's release. With the kit's gate-current switch off in a private copy of the model cards the ring bench completes at `reltol=1e-3` with five times fewer time points, which confirms the gate-current model as the cause. The kit's models are used as they are, so every bench keeps `reltol=1e-5` and `trtol=1`.
 ## Bias chain and start
 
 **Mirror ratios set by width ran the ring sources 1.6 times too hot.** The kit's current per um at a fixed gate voltage depends on the finger width. A 20-segment stack of 0.25 um segments passes 0.64 nA/um at W = 0.45 um and 1.17 nA/um at W = 4.8 um (tt, V_GS = 0.2 V, V_DS = 0.6 V), and the ratio drifts from 1.8 to 1.4 between V_GS = 0.2 V and 0.5 V. With the 0.45 um diode and 4.8 um sources each source carried 17 times I_DAC instead of 10.7 times, and the macro ran near 6 MHz at the old IREF. The ring's n sources are now four fingers of 1.2 um and its p sources four fingers of 1.5 um, the n diode is one 0.6 um finger and the p diode one 0.75 um finger, so every ratio is a count of fingers (8). At tt near 1 MHz a source carries 8.6 times I_DAC (plain deck of DAC, bias and start on a merged ring load).
 
 **RST released during the DAC's power-up overshoot.** I_DAC peaks at about 1.4 uA, fifteen times its settled value, 1 us into the power-up and settles by about 1.3 us. The start aid copied the overshoot onto VBN and VBP, and the release timer counted its charge (four times the charge of a whole release), so RST fell at 1.05 us with VBN 40 mV high. After the release the line settles only through the one n diode, with C / g_m of about 0.6 us at 1 MHz. The timer's gate now follows VBP through a 0.15/40 um PMOS onto an 8 um MIM tied to VDD, and the n aid has eight diodes against four. RST then falls 1.2 us after VDD reaches 90% at tt with the n current within 9% of its final value (plain deck of DAC, bias and start on a merged ring load, 29 nA). The filter's resistance rises at ss, where the release comes at about 3.1 us after 90% (macro at ss). The PMOS well is now tied to VBP, which moves the release to 2.5 us after 90% at ss and 0.9 us at tt in the same plain deck, with the n current 19% high at the release at tt.
 
-**Start from power-up over three periods (open).** The macro reaches 4.30 periods at tt and 3.64 at ss against at most 3 (macro bench, schematic, IREF 29 nA, timer without the VBP well tie). At tt the periods after the release are 1.33, 1.17, 1.10 and 1.07 us before the first stop and 1.03 us at the end, because the mean of VBN creeps up by 25 mV over about 4 us once the ring runs and its edges shift the line's mean level. From the creep of the periods, the lines' C / g_m after the release is about 1.4 T, since the diodes carry only I_DAC. Meeting 0.15 T would take about ten times the diode current, which the power row does not allow. With the well of the timer's filter tied to VBP, ss reaches 3.93 periods: RST falls 2.5 us after 90%, the first periods are 8% short (1.12 us against 1.22 us) and converge over five periods. At ff (timer without the well tie) RST falls at 1.08 us, inside the DAC's overshoot, and the period creeps from 0.45 us to 0.80 us over eight periods, which gives 4.30 periods. Start from enable is 2.34 periods at tt and 2.27 at ss, and 3.41 at ff, where the line is still creeping when EN rises.
+**Start from power-up over three periods.** The macro reaches 4.30 periods at tt and 3.64 at ss against at most 3 (macro bench, schematic, IREF 29 nA, timer without the VBP well tie). At tt the periods after the release are 1.33, 1.17, 1.10 and 1.07 us before the first stop and 1.03 us at the end, because the mean of VBN creeps up by 25 mV over about 4 us once the ring runs and its edges shift the line's mean level. From the creep of the periods, the lines' C / g_m after the release is about 1.4 T, since the diodes carry only I_DAC. Meeting 0.15 T would take about ten times the diode current, which the power row does not allow. With the well of the timer's filter tied to VBP, ss reaches 3.93 periods: RST falls 2.5 us after 90%, the first periods are 8% short (1.12 us against 1.22 us) and converge over five periods. At ff (timer without the well tie) RST falls at 1.08 us, inside the DAC's overshoot, and the period creeps from 0.45 us to 0.80 us over eight periods, which gives 4.30 periods. Start from enable is 2.34 periods at tt and 2.27 at ss, and 3.41 at ff, where the line is still creeping when EN rises. The present circuit keeps the start aid on after the release until a second timer expires, so the lines follow the DAC as it settles, and starts in 1.42 periods at tt, 1.89 at ss and 1.84 at ff, with 0.09 to 0.10 periods from enable (macro bench, schematic, IREF 30 nA).
 
-**Source kicks on VBN are larger than n U_T (open).** A ring source stack has 181 fF to 184 fF of C_gs towards its switch node, the switch node swings about 0.5 V, and VBN carries about 2.25 pF, so each edge moves VBN by about 41 mV at 260 nA at ss and 43 mV at 5 MHz at tt (operating point and small-signal capacitances of the ring source and the line in a plain deck). In the macro at tt near 1 MHz VBN carries 42 mV to 51 mV peak to peak and VBP 31 mV to 41 mV. A local filter capacitor would have to be about ten times the line's capacitance, so a clamp on the switch node's swing or current steering is the remaining choice. Neither is built yet.
+**Source kicks on VBN are larger than n U_T.** A ring source stack has 181 fF to 184 fF of C_gs towards its switch node, the switch node swings about 0.5 V, and VBN carries about 2.25 pF, so each edge moves VBN by about 41 mV at 260 nA at ss and 43 mV at 5 MHz at tt (operating point and small-signal capacitances of the ring source and the line in a plain deck). In the macro at tt near 1 MHz VBN carries 42 mV to 51 mV peak to peak and VBP 31 mV to 41 mV. A local filter capacitor would have to be about ten times the line's capacitance. The n source now has its head segment at the timed node and its other 19 segments below the switches, so only the head's source floats while the switch is off, and the tail's gate capacitance sees almost no swing. On the ring bench at tt with 130 nA in each bias diode, VBN carries 9.2 mV peak to peak against 57.6 mV with the whole stack above the switch. The p source is still one device between its switch and the timed node, and VBP carries 30 mV to 40 mV peak to peak there (open).
 
-**Re-arm misses a slow removal of IREF (open).** The fall detector compares the present bias current with a memory of VBN (M, about 2 us) and re-arms when the present current falls below half. After IREF is stopped, I_DAC decays over more than 20 us, slower than the memory, both with the harness's mirror and with the bias block bench's source through 10 Mohm. RST therefore stays low during a 20 us removal (rearm and again are not printed by the bias block bench at tt), and the lines return through their own slow settling. A faster memory draws current from VBN while it follows a rise, and a memory node with less capacitance is pumped by the supply ramp through the gates of its resistors.
+**Re-arm misses a slow removal of IREF.** The fall detector compares the present bias current with a memory of VBN (M, about 2 us) and re-arms when the present current falls below half. After IREF is stopped, I_DAC decays over more than 20 us, slower than the memory, both with the harness's mirror and with the bias block bench's source through 10 Mohm. RST therefore stays low during a 20 us removal (rearm and again are not printed by the bias block bench at tt), and the lines return through their own slow settling. A faster memory draws current from VBN while it follows a rise, and a memory node with less capacitance is pumped by the supply ramp through the gates of its resistors. The re-arm was taken out of lsp_start, together with the memory, because of this fault and the two below (gate current into VBN, and the run-state fault at ff). A detector that compares the bias current with a memory of it cannot tell a removal of IREF from a step of IREF from 165 nA to 1.65 nA at ff, where the DAC's off current is close to its output at 1.2 nA. Without the re-arm, the start from EN after IREF has been removed rests on the lines' own settling (open, `steps_start` in `signoff/pending`).
 
 **Transient stalled at the Schmitt trigger on K.** The drop line had no wire load, and its regenerative switch stopped ngspice with a time step of 1e-20 s. A 2 fF wire load on DROP removes the stall.
 
 **Fall detector balanced at rest.** With the present branch at I_DAC / 2 and two diode copies in series as the remembered branch, both sides carried I_DAC / 2 and K drifted to its threshold during steady running. The remembered branch is now four copies in series (I_DAC / 4).
 
-**Supply power over 1.5 uW at 1 MHz (open).** The macro draws 1.92 uW at 0.97 MHz at tt (macro bench, schematic, IREF 29 nA). The bias chain takes about 7.4 IREF (pin, n diode, p branch and the fall detector's I_DAC / 4), about 0.3 uW, and the ring, pulse former and buffers take about 1.7 pJ a period.
+**Supply power over 1.5 uW at 1 MHz.** The macro draws 1.92 uW at 0.97 MHz at tt (macro bench, schematic, IREF 29 nA). The bias chain takes about 7.4 IREF (pin, n diode, p branch and the fall detector's I_DAC / 4), about 0.3 uW, and the ring, pulse former and buffers take about 1.7 pJ a period. With the n sources' tail below the switches (see the next note and the ring note) the ring runs 2.4 times faster on the same source current, the sources carry 4 I_DAC instead of 8, and the macro draws 1.25 uW at 1.02 MHz at tt (macro bench, schematic, IREF 30 nA).
 ## Bias law, loop and steps benches
 
-**Trim DAC out of regulation behind lsp_bias at the top of the range (open).** The DAC's output has to reach VBN plus the drop across MNRUN of lsp_bias. At ss and 260 nA with TRIM = 32 that is 0.74 V (VBN 0.54 V and 0.19 V across MNRUN), above the unit array's gate line, so G(32) falls to 0.59 and the pin collapses. With the harness mirror as the source the pin loop's gain is below 1 at every code at 260 nA (3.7e-4 at TRIM = 0) and at TRIM = 63 at 35 nA. At tt the same happens at TRIM = 63 and 260 nA, where the pin falls to 0.18 V with an ideal source and the mirror's loop gain is 0.034. `bias_loop.phase_margin_deg` therefore has no value at tt and ss, while ff gives 60.6 degrees (bias_loop bench, schematic). A PMOS array cannot pull its output above its own gate line, so the input of lsp_bias has to come down, for example with a wider input stack or a lower drop across MNRUN.
+**Trim DAC out of regulation behind lsp_bias at the top of the range.** The DAC's output has to reach VBN plus the drop across MNRUN of lsp_bias. At ss and 260 nA with TRIM = 32 that is 0.74 V (VBN 0.54 V and 0.19 V across MNRUN), above the unit array's gate line, so G(32) falls to 0.59 and the pin collapses. With the harness mirror as the source the pin loop's gain is below 1 at every code at 260 nA (3.7e-4 at TRIM = 0) and at TRIM = 63 at 35 nA. At tt the same happens at TRIM = 63 and 260 nA, where the pin falls to 0.18 V with an ideal source and the mirror's loop gain is 0.034. `bias_loop.phase_margin_deg` therefore has no value at tt and ss, while ff gives 60.6 degrees (bias_loop bench, schematic). A PMOS array cannot pull its output above its own gate line, so the input of lsp_bias has to come down. At ss and 260 nA VBN sits at 0.55 V, where MNRUN's gate drive of 0.53 V barely turns it on, even at 2.4 um. A p half, MPRUN, gated by AID, now carries IDAC with a few mV of drop, and the bias_loop bench reads G(32) of 2.83 at 260 nA at ss and a phase margin of at least 53 degrees at every corner.
 
 **G(32) over the IREF range.** With lsp_bias as the load and an ideal source, G(32) is printed by the bias_loop bench (schematic):
 
@@ -94,9 +94,9 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 The ss value at 260 nA is the headroom fault above, and the ff value at 1.2 nA is the leakage floor of the DAC described earlier.
 
-**Gate current of lsp_start's memory devices lifts VBN (open).** The four 0.15 um by 40 um NMOS between VBN and the memory node M have their gates at VDD, and each tunnels about 1.1 nA into its channel at tt. About 4.4 nA reaches VBN, more than the DAC's 3.3 nA at IREF = 1.2 nA, so the input diode of lsp_bias carries 7.7 nA there and the starving current over IREF rises at the bottom of the range (law bench, table below). At ff the law bench finds lsp_start leaving its run state within two periods at 1.2, 3 and 10 nA: K falls, DROP rises and RST is asserted (`law.run_state_misses` = 3), so the ring would be held in reset there. The likely cause is the same current, which holds M above VBN so that the memory pair outruns the present-current copy. That link was inferred from an operating point and not isolated by a run.
+**Gate current of lsp_start's memory devices lifts VBN.** The four 0.15 um by 40 um NMOS between VBN and the memory node M have their gates at VDD, and each tunnels about 1.1 nA into its channel at tt. About 4.4 nA reaches VBN, more than the DAC's 3.3 nA at IREF = 1.2 nA, so the input diode of lsp_bias carries 7.7 nA there and the starving current over IREF rises at the bottom of the range (law bench, table below). At ff the law bench finds lsp_start leaving its run state within two periods at 1.2, 3 and 10 nA: K falls, DROP rises and RST is asserted (`law.run_state_misses` = 3), so the ring would be held in reset there. The likely cause is the same current, which holds M above VBN so that the memory pair outruns the present-current copy. That link was inferred from an operating point and not isolated by a run. The memory and the re-arm were removed. The law bench now reads the n starving current over IREF within 1.3% from 1.2 nA to 260 nA at tt, and no run-state miss at tt, ss or ff.
 
-**Starving current over IREF (open).** The n and p source currents of C1 over IREF at TRIM = 32, with the output held at mid-supply, from the law bench (schematic). A dash is a point at which lsp_start left its run state.
+**Starving current over IREF.** The n and p source currents of C1 over IREF at TRIM = 32, with the output held at mid-supply, from the law bench (schematic) on the circuit with the re-arm. A dash is a point at which lsp_start left its run state.
 
 | corner | half | 1.2 nA | 3 nA | 10 nA | 35 nA | 100 nA | 260 nA |
 |---|---|---|---|---|---|---|---|
@@ -109,8 +109,38 @@ The ss value at 260 nA is the headroom fault above, and the ff value at 1.2 nA i
 
 The gate current above accounts for most of the rise below 35 nA at tt. The fall above 35 nA at ss is the DAC losing regulation behind lsp_bias. The leakage floor itself is met, with `law.leak_pct` of 0.033% at tt, 0.0044% at ss and 1.1% at ff (C2's n source at ff).
 
+With the memory removed, the n diode at two fingers and MPRUN in lsp_bias, the same bench reads (schematic, present circuit):
+
+| corner | half | 1.2 nA | 3 nA | 10 nA | 35 nA | 100 nA | 260 nA |
+|---|---|---|---|---|---|---|---|
+| tt | n | 11.99 | 12.08 | 12.10 | 12.09 | 12.05 | 11.94 |
+| tt | p | 11.44 | 10.87 | 10.63 | 10.50 | 10.28 | 9.91 |
+| ss | n | 14.43 | 14.34 | 14.07 | 13.62 | 13.17 | 12.68 |
+| ss | p | 11.23 | 11.12 | 10.99 | 10.71 | 10.30 | 9.74 |
+| ff | n | 16.87 | 12.39 | 11.08 | 10.98 | 11.12 | 11.24 |
+| ff | p | 22.48 | 14.14 | 11.04 | 10.34 | 10.16 | 9.95 |
+
+The rise at ff below 10 nA is the DAC's own leakage floor, noted above (open). `law.leak_pct` is 0.077% at tt, 0.0022% at ss and 2.0% at ff, and `law.run_state_misses` is 0 at every corner.
+
 **Operating points of the law bench.** The copy of the memory pair has a node between two stacks that conducts almost nothing at ss, and every operating point failed until that node got a nodeset. At ff no operating point holds lsp_start in its run state at low IREF, so each point is a transient of two periods from initial conditions on the latches, read at its start and checked at its end. The gate current of the ring cells' switch devices ends in the VSS pin that measures the n source, about 2 nA at ff, and first read C2 at 4.0% instead of 1.1%. The switch gates are now fed through their own zero sources and that current is subtracted.
 
 **Words compared in ngspice control loops.** `if $point eq 35n` is true when point holds 1n2, so the loop bench first ran its 1.2 nA point at 260 nA. Its loop now runs on numbers.
 
-**Steps bench far over its time budget (open).** The macro needs about 4300 time points a period while it runs near 1.4 MHz, against the 200 that a largest step of T/200 would give, so the steps run cannot fit 4 minutes a corner. At tt the first 10 us took 923 s and 59220 time points at the project's reltol of 1e-5, and with reltol relaxed to 1e-4 the run stopped with "timestep too small" at node vdd at 10.57 us, 2.6 us after IREF stepped down to 1.65 nA. At ff the first 10 us took 1125 s and 71478 time points. No corner has completed the run, so `steps.order_errors` and `steps.start_periods` have no value. Over the part that was simulated at tt and ff (power-up to 10 us, plain ngspice runs of the bench's netlist outside the sign-off tool, read with the bench's measurement) no two phases overlapped and the steady window after power-up held no order fault. The CLK period at 8 us was 0.734 us at tt and 0.599 us at ff, with IREF_1MHZ through the harness mirror. The ff run went on past 250 us. About 10 us after IREF stepped down to 1.65 nA, lsp_start asserted RST and held the ring stopped for the rest of the 1.65 nA segment, with VBN at 0.28 V. RST fell again when IREF stepped up to 165 nA at 108 us, and rose again in the second 1.65 nA segment. After IREF returned to IREF_1MHZ at 210 us RST stayed high, so the ring did not run through the TRIM steps, and no CLK edge followed 112.6 us until EN rose at 251 us. The plain ff run completed all 259 us in 2621 s of analysis time, and the bench's measurement reads 2573 order errors (nearly all pulses missing while RST was high) and a start of 7.41 periods from that EN rise. This is the run-state fault of lsp_start that the law bench finds at ff and low IREF, seen in the macro.
+**Steps bench far over its time budget (open).** The macro needs about 4300 time points a period while it runs near 1.4 MHz, against the 200 that a largest step of T/200 would give, so the steps run cannot fit 4 minutes a corner. At tt the first 10 us took 923 s and 59220 time points at the project's reltol of 1e-5, and with reltol relaxed to 1e-4 the run stopped with "timestep too small" at node vdd at 10.57 us, 2.6 us after IREF stepped down to 1.65 nA. At ff the first 10 us took 1125 s and 71478 time points. No corner has completed the run, so `steps.order_errors` and `steps.start_periods` have no value. Over the part that was simulated at tt and ff (power-up to 10 us, plain ngspice runs of the bench's netlist outside the sign-off tool, read with the bench's measurement) no two phases overlapped and the steady window after power-up held no order fault. The CLK period at 8 us was 0.734 us at tt and 0.599 us at ff, with IREF_1MHZ through the harness mirror. The ff run went on past 250 us. About 10 us after IREF stepped down to 1.65 nA, lsp_start asserted RST and held the ring stopped for the rest of the 1.65 nA segment, with VBN at 0.28 V. RST fell again when IREF stepped up to 165 nA at 108 us, and rose again in the second 1.65 nA segment. After IREF returned to IREF_1MHZ at 210 us RST stayed high, so the ring did not run through the TRIM steps, and no CLK edge followed 112.6 us until EN rose at 251 us. The plain ff run completed all 259 us in 2621 s of analysis time, and the bench's measurement reads 2573 order errors (nearly all pulses missing while RST was high) and a start of 7.41 periods from that EN rise. This is the run-state fault of lsp_start that the law bench finds at ff and low IREF, seen in the macro. The re-arm behind that fault is gone, and the steps bench has not been run on the present circuit, which still needs about 15 CPU minutes per 20 us of macro at 1 MHz.
+
+## Present circuit
+
+**Ring energy spent in the n stacks' inner nodes.** With the twenty-segment n source between the timed node and its switch, every rising edge charged the stack's 19 inner nodes and the switch node from the timed node to about VBN plus a few n U_T, and the p source supplied that charge as well. It cost about 0.05 pJ a period in each C1 and C2 and made up about two thirds of the slot, so the macro drew 1.92 uW at 0.97 MHz. The n source of C1, C2 and the delay stage now keeps its first segment at the timed node and places the switches under it, with the other 19 segments on VSS. The source still sits between its switch and the timed node, so each edge is still charged by it, but only the head's source node floats. On the ring bench at tt with 130 nA into each bias diode the ring runs at 2.34 MHz instead of 0.987 MHz and takes 0.870 pJ a period instead of 1.359 pJ, and VBN carries 9.2 mV peak to peak instead of 57.6 mV (plain runs of the ring bench's deck). The n diode of lsp_bias went from one finger to two, so each source carries 4 I_DAC, and IREF for 1 MHz is 30 nA.
+
+**DAC out of regulation while the start aid ran at ss.** While AID is high, IDAC is steered to the replica diode through two series NMOS switches. At ss they dropped 0.26 V, the DAC's output sat at its gate line (0.74 V) and I_DAC was 155 nA instead of 85 nA, so the aid set both lines for almost twice the final current and the ring slowed down over five periods after the release (5.40 periods from power-up at ss, macro bench). A p switch, MPSTART, now joins IDAC to the replica while AID is high, and the aid's lines at ss sit within 1 mV of their running level.
+
+**Aid level above the running line.** After the n diode went to two fingers the aid's fourteen diode fingers held VBN 1.5 mV above its running level at tt and 2.1 mV at ff, about 5% of current, so the ring's period stepped when the aid ended. With fifteen fingers of 0.58 um the difference is 0.09 mV at tt, 0.26 mV at ss and 0.22 mV at ff (operating points of the DAC and lsp_bias with AID held high and low).
+
+**Release inside the DAC's power-up overshoot.** I_DAC overshoots to about seven times its final value as the supply ramps and settles within about 1.5 us at tt. With the aid switched off at the release, the release came at 1.40 us at tt, 2.75 us at ss and 0.92 us at ff, and the lines kept the overshoot's level and crept back with C / g_m of about 1.3 T, giving 4.0 periods from power-up at tt and 5.4 at ff (macro bench). A larger release capacitor did not help at ff, where the replica runs at nearly its final current from the start of the ramp. The aid now ends on a second, slower timer (CA, charged by a replica of a fifth of the width at twice the length), at about 2.6 us at ff, 9 us at tt and 16 us at ss (a bench of the DAC, lsp_bias and lsp_start on a merged ring load), while RUN is still released by the first timer.
+
+**Crowbar current of the aid timer's trigger (open).** CA crosses mid-supply over several microseconds, and the trigger's stages draw crowbar current all that time, rising to about 6 uA at ss before the aid ends (macro bench at ss, 12 us to 16 us). It flows only once after power-up, for a time that scales with the period, and the power row at tt is read after it. A pull-up limited to a bias copy of about IDAC / 10, with a capacitor lifting AID with the supply, removed the current but lowered the trigger's threshold, so the aid ended at 1.1 us at ff, and with a weaker timer AID hovered and the lines collapsed. That version was dropped.
+
+**Gating count at ss from wiggles of C2's output (open).** At ss the gating check counts 25 to 37 edges in cells 0 to 2. Each is a wiggle of a few mV across mid-supply on C2's output, about 2 ns long, while its regenerator trips, and the check counts every crossing of mid-supply as an input edge. The regenerator's outputs switch once at each of them.
+
+**Rest bench stopped at ss with a 2 ns first step.** The rest deck at ss stopped with "timestep too small" at node vdd 2.6 us into the run with a `tran` step of 2 ns, and completed with the macro's T/200 of 5 ns.
+
