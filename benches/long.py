@@ -10,10 +10,12 @@ from lsp.session import error_lines
 
 # cost of one corner, from the runs noted in doc/failures.md
 DECKS = {
-    "span": ("benches/span.sp", "benches/span_post.py", "over 30 CPU minutes (stopped at the limit at tt)"),
-    "steps": ("benches/steps.sp", "benches/steps_post.py", "44 CPU minutes at ff and over 15 CPU minutes "
-              "for the first 10 us of 259 us at tt"),
-    "ten_khz": ("benches/ten_khz.sp", "benches/ten_khz_post.py", "over 30 CPU minutes (stopped at the limit at tt)"),
+    "span": ("benches/span.sp", "benches/span_post.py", "about 24 CPU minutes at tt for 6 us at 260 nA and "
+             "66 us at 1.2 nA, where the run stopped with timestep too small"),
+    "steps": ("benches/steps.sp", "benches/steps_post.py", "259 us of the whole macro, over an hour by the cost "
+              "of the macro bench (not run on this circuit)"),
+    "ten_khz": ("benches/ten_khz.sp", "benches/ten_khz_post.py", "several hundred us of the whole macro, "
+                "over an hour by the cost of the macro bench (not run on this circuit)"),
 }
 
 

@@ -69,7 +69,8 @@ def main():
         print(SAMPLES_NOT_RUN.format(minutes=10 * MINUTES_PER_SAMPLE))
         return 1
     if not long_runs():
-        print(refusal("sweep", "about 110 CPU minutes (stopped at the limit at tt before its first point)"))
+        print(refusal("sweep", "about 110 CPU minutes on the circuit before this one (stopped at the limit at tt "
+                               "before its first point, not run on this circuit)"))
         return 1
 
     folder, header, netlist, vdd = environment()

@@ -98,7 +98,8 @@ def main():
         print(SAMPLES_NOT_RUN.format(minutes=10 * MINUTES_PER_SAMPLE))
         return 1
     if not long_runs():
-        print(refusal("trim", "about 65 CPU minutes (stopped at the limit at tt after f32)"))
+        print(refusal("trim", "about 65 CPU minutes on the circuit before this one (stopped at the limit at tt "
+                              "after f32, not run on this circuit)"))
         return 1
 
     folder, header, netlist, vdd = environment()

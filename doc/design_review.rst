@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design by working concrete cases through it, and it was
 corrected where a case failed. A second review of the corrected plan added cases C1 to C4.
-The first circuit was then read as netlists and waveforms and measured (D1 to D7), and the
-plan's second version was reviewed by reading (V1 to V6).
+The first circuit was then read as netlists and waveforms and measured (D1 to D7), the
+plan's second version was reviewed by reading (V1 to V6), and the second version as built
+was measured again (P1 and P2).
 Each row gives the case, its severity, the fix and the run that covers it, with its result
 on the schematic at typical unless a corner is named. Runs that have not been made yet are
 marked so and stand in ``signoff/pending``.
@@ -22,7 +23,7 @@ marked so and stand in ``signoff/pending``.
      - The span at TRIM = 32 missed 5 MHz at ss and 50 kHz at ff with the first frequency law and its 5.7 ns fixed part per slot.
      - serious
      - Starved delay stage, so the fixed part is the regenerator and XOR only. IREF range of 1.2 nA to 260 nA with about 30 nA per MHz.
-     - ``span`` at every corner on the schematic: 124 kHz and 2.88 MHz at tt, both missed, and no start at ss. The extracted ring is not drawn yet.
+     - ``span`` at every corner on the schematic: first circuit 124 kHz and 2.88 MHz at tt; present circuit under D2. The extracted ring is not drawn yet.
    * - R2
      - Sweep points scaled from the 1 MHz run landed at 52 kHz and 3.9 MHz, so the top of the range was never measured.
      - serious
@@ -42,12 +43,12 @@ marked so and stand in ``signoff/pending``.
      - With cell 1's taps, cell 0's C2 stayed gated off after reset and the ring never started.
      - serious
      - Cell 0 takes the opposite-polarity outputs of cell 3, combined with the enable hold and the reset.
-     - ``macro.gating_errors`` counts every input edge of a gated stage that its gating signal did not lead the same way: 0 at tt.
+     - ``macro.gating_errors`` counts every input edge of a gated stage that its gating signal did not lead the same way: 0 at tt and ff. At ss it counts 25 to 37 wiggles of C2's output across mid-supply while its regenerator trips (open).
    * - R6
      - EN falling mid-wave with a per-cell reset let up to three phases overlap.
      - serious
      - A set-dominant hold on A0 lets the wave in flight finish, and the ring stops at rest. The reset is used for BIAS_OK alone.
-     - ``macro`` stops EN in two slots, restarts it and gives a 20 ns EN pulse, and counts every overlap in the whole run: 0 errors at tt.
+     - ``macro`` stops EN in two slots, restarts it and gives a 20 ns EN pulse, and counts every overlap in the whole run: 0 errors at tt, ss and ff (present circuit).
    * - R7
      - An LSB of 0.95% did not cover a 30% slow spread, and the search truncated.
      - serious
@@ -67,12 +68,12 @@ marked so and stand in ``signoff/pending``.
      - With EN low for a long time, cell 0's C2 and first regenerator node floated while its gating already announced a rising wave, so leakage could start a wave while disabled.
      - serious
      - Cell 0's gating takes the enable hold (REST) and the reset, so at rest it matches A0 low and every node has a driven path to a rail.
-     - ``rest`` holds the ring stopped for 1 ms with the bias on and counts pulses (``rest_quiet``): 0 at tt.
+     - ``rest`` holds the ring stopped for 1 ms with the bias on and counts pulses (``rest_quiet``): 0 at tt, ss and ff.
    * - C2
      - BIAS_OK read as a live comparison blanks the outputs when IREF or TRIM steps, and read as a latch it misses the fast start after IREF is removed and restored.
      - serious
      - BIAS_OK is a set-dominant latch. It is cleared only when the comparison fails while REST is high, and it starts cleared at power-up.
-     - ``benches/blocks/bias.sp`` steps IREF and TRIM with REST low: no glitch at tt, ss and ff. Removing and restoring IREF with REST high still chatters, so the case stays open.
+     - BIAS_OK was replaced by lsp_start (D4). The removal of IREF with the ring stopped is case V5, open.
    * - C3
      - The span, energy and asymmetry rows could pass on the schematic ring although they are set on the extracted ring.
      - serious
@@ -83,68 +84,78 @@ marked so and stand in ``signoff/pending``.
      - serious
      - The start figures are the elapsed time over the final period, unrounded.
      - ``tests/test_measure.py`` and ``tests/test_macro.py`` read a start of 3.25 periods as 3.25.
+   * - P1
+     - Second version as built: with the n source's twenty segments between the timed node and its switch, each rising edge charged the 19 inner nodes from the timed node, which cost about two thirds of the slot and took the macro to 1.92 uW at 0.97 MHz.
+     - serious
+     - The head segment stays at the timed node and the switches sit under it, with the other 19 segments on VSS. When the switch closes, the tail's nodes rise from near 0 V to their running profile (below about 80 mV), drawing a few fC through the head, about a tenth of the edge's charge and the same on both waves.
+     - Ring bench at tt with 130 nA per diode: 2.34 MHz and 0.870 pJ a period against 0.987 MHz and 1.359 pJ. ``macro.power_uw`` 1.25 uW at 1.02 MHz at tt. ``ring.order_errors`` 0 at tt, ss and ff.
+   * - P2
+     - Second version as built: the release timer counted the DAC's power-up overshoot at tt and ff, and the aid was switched off at the release, so the lines kept the overshoot's level and the start took 4.0 periods at tt and 5.4 at ff.
+     - serious
+     - The aid ends on a second, slower timer, its level is matched to the running line within 0.3 mV, and a p switch keeps the DAC in regulation while it runs at ss.
+     - ``macro`` start figures: 1.42, 1.89 and 1.84 periods at tt, ss and ff. The aid timer's trigger draws up to about 6 uA of crowbar current for a few us at ss after power-up (open, noted in ``doc/failures.md``).
    * - D1
      - Starving current over IREF is 30 at 1.2 nA, 21 at 29.5 nA and 15 at 260 nA, because G(32) follows the sense device's V_SD and the NMOS diode stack sits at V_DS = V_GS against ring devices at 0.6 V.
      - serious
      - Cascoded DAC, V_DS-matched mirrors, bias law within 5% at every corner.
-     - Not built in this circuit. The law bench (DC sweep of IREF at every corner) is not in the configuration yet.
+     - ``law`` at every corner (present circuit): n starving current over IREF within 1.3% from 1.2 nA to 260 nA at tt, 13.8% at ss, and 53.7% at ff, where the DAC's own off current raises the 1.2 nA point (16.9 against 11.0). The p current falls 15% over the range at tt and ss. Both are printed, and the law is not yet within 5% at ss and ff.
    * - D2
      - Frequency over starving current falls from 3.4 kHz per nA at 36 nA to 0.74 at 3.9 uA, because the 4.8/5 um source's C_gs grows with current against a 36 fF timing node. With D1 the span is 124 kHz to 2.88 MHz.
      - serious
      - Sources in weak inversion at the 260 nA point at ss, law flat within 12% at each corner.
-     - ``span`` at every corner: 124 kHz and 2.88 MHz at tt, and ss stops with "timestep too small". Not fixed yet.
+     - The n source's tail sits below the switches, so only its head segment's C_gs sees the switch node. ``span`` on the present circuit, plain runs of its deck outside CI: 4.83 MHz at 260 nA and about 72 kHz at 1.2 nA at tt (the 1.2 nA run stopped with "timestep too small" at 66 us), 67:1 against 100:1, so the law at the bottom is still too high.
    * - D3
      - The first circuit sits at 29.5 nA per MHz at typical, so a flat law still misses 50 kHz at ff with a +25% corner spread.
      - serious
      - 35 nA per MHz at typical, corner spread within -20% and +25%.
-     - ``span`` at ss and ff. Not fixed yet.
+     - About 30 nA per MHz at tt (``macro.f_mhz`` 1.02 MHz at 30 nA). ``span`` at ss and ff: 4.71 MHz and about 63 kHz at ss, 5.07 MHz and SPAN_FFLOW at ff.
    * - D4
      - The BIAS_OK window comparator never rises at ss, the start takes 4.5 periods at tt because VBN carries 3.5 pF against 1.7 uS, and removing and restoring IREF makes the flag chatter.
      - serious
      - Current-timed start replica instead of the comparator, C / g_m at most 0.3 T.
-     - ``macro`` start figures at every corner: 4.50 periods at tt and 4.95 at ff, no start at ss. Not fixed yet.
+     - lsp_start replaces the comparator. ``macro`` start figures (present circuit): 1.42 periods from power-up at tt, 1.89 at ss and 1.84 at ff, and 0.09 to 0.10 from enable.
    * - D5
      - Systematic asymmetry of 11.2% at 1 MHz with the real bias against 3.6% on ideal bias lines, from the source nodes kicking VBN and VBP.
      - serious
      - Sources in weak inversion, ripple printed, systematic asymmetry at most 3% at typical.
-     - ``sweep`` at tt, now under ``make long`` only: 11.2% at 1 MHz when it last ran. Not fixed yet.
+     - VBN ripple on the ring bench falls from 57.6 mV to 9.2 mV peak to peak with the tail below the switches; VBP still carries 30 mV to 40 mV. ``sweep`` has not been run on the present circuit, so the asymmetry is not measured yet.
    * - D6
      - CI took 58 to 77 minutes on 8 cores (262 CPU minutes), with the macro at a fixed 2 ns step and the trim search on transistors at 28 minutes a corner.
      - serious
      - Largest step a share of the period, trim by characterisation and one verifying run, CI within 30 minutes on 8 cores and 120 CPU minutes.
-     - ``span``, ``sweep`` and ``trim`` refuse in CI and run under ``make long``, and ``.ci/run`` prints its times: 11.0 minutes wall and 38.6 CPU minutes on 8 cores on a clean clone. The characterisation flow of ``trim`` is not built yet.
+     - ``span``, ``steps``, ``sweep``, ``trim`` and ``ten_khz`` refuse in CI and run under ``make long``, and ``.ci/run`` prints its times: 19.6 minutes wall and 68.0 CPU minutes on 8 cores on a clean clone, with three span runs sharing the machine. ``trim`` characterises G from held bits and f at codes 16, 32 and 48, and has not been run on the present circuit.
    * - D7
      - The DAC's sense copy closes a loop on the IREF pin, and no run shows its stability.
      - moderate
      - Phase margin of at least 45 degrees at 1.2 nA and 260 nA at every corner, as the locked row ``bias_loop_stability``.
-     - No loop bench in the configuration yet, so the row stands in ``signoff/pending``.
+     - ``bias_loop`` at every corner with lsp_bias as the load: 65.8 degrees at tt, 53.4 at ss and 65.1 at ff (clean-clone CI run), with G(32) of 2.83 at 260 nA at ss.
    * - V1
      - At ff and 70 C a long-L NMOS passes about 14 nA with its gate at VSS, about the whole 50 kHz source current, in the ring and in every IREF-scaled bias leg.
      - serious
      - Every IREF-scaled NMOS passes at most 5% of its 1.2 nA current with its gate at VSS at ff, for example as series stacks of short segments.
-     - Not built in this circuit. A plain deck measured 13.7 nA for the 4.8/5 um source and 0.49 nA for 20 segments of 4.8/0.25 um (ff, 70 C, V_DS 0.6 V).
+     - ``law.leak_pct`` at ff: 2.0% (worst, the p aid's n stack), C1's n source 1.4% and C2's 1.1%. Every n source and bias leg is a stack of twenty 0.25 um segments.
    * - V2
      - At 260 nA at ss and 5 MHz at tt the source's C_gs stays near 75 fF to 98 fF against a 40 fF node, and V1 forbids the W/L that would cut it.
      - serious
      - Size the sources from the kick they leave and from V1 together, or add a local filter capacitor or a clamp.
-     - Not built yet. ``sweep`` does not print the kick and ripple in this circuit.
+     - Tail of the n source below the switches: VBN ripple 9.2 mV peak to peak on the ring bench at 2.3 MHz at tt. The p source is one device, and its kick on VBP (30 mV to 40 mV peak to peak) is open. ``sweep`` prints kick and ripple but has not been run on the present circuit.
    * - V3
      - The sensing level moves by 0.19 V over the IREF range, so K(1.2 nA) over K(1 MHz) is 1.3 to 1.65.
      - serious
      - Law budget set on both span rows at every corner, bias law may offset it.
-     - ``span`` at every corner. Not fixed yet.
+     - ``span`` at every corner, plain runs outside CI: K is 34 kHz per nA at 30 nA and about 60 kHz per nA at 1.2 nA at tt, a ratio of 1.76 against the 1.3 to 1.65 of the finding, so span_low is missed at tt and ss (about 72 kHz and 63 kHz). The bias law does not yet offset the sensing term.
    * - V4
      - The DNL-sized DAC gate line driven from IREF gives C / g_m of 0.3 T to 0.8 T, so power-up at 1 MHz at ff takes 2.1 to 2.4 periods before the release.
      - serious
      - C / g_m near 0.15 T per node, a buffered gate line or a start aid while RST is high.
-     - ``macro`` start figures. Not built in this circuit.
+     - A start aid drives both lines at eight times the g_m while AID is high, and AID falls on a second, slower timer once the DAC has settled from its power-up overshoot. ``macro`` start figures: 1.42, 1.89 and 1.84 periods at tt, ss and ff.
    * - V5
      - EN low, IREF removed and restored, EN high one period later restarts from collapsed lines without blanking.
      - moderate
      - lsp_start re-arms when the bias current stops.
-     - The steps bench is not built yet. The case stands in ``signoff/pending`` as ``bias_ok_steps``.
+     - Not met. The re-arm was built and removed: its memory tunnelled 4.4 nA into VBN, it left its run state at ff at low IREF, and a detector that compares the current with its memory cannot tell a removal from a 100:1 step at ff. The steps bench runs under ``make long`` only and has not been run on the present circuit; ``steps_start`` stands in ``signoff/pending``.
    * - V6
      - Scaling f(32) by G ignores the law's local slope of 0.88 to 0.92, so the prediction at ss and ff is 1.8% to 2.7% off.
      - moderate
      - f characterised at codes 16, 32 and 48 and interpolated in G.
-     - Not built yet. ``trim`` still searches on the transistors.
+     - ``trim`` characterises f at codes 16, 32 and 48 and interpolates in G, under ``make long``. Not run on the present circuit.

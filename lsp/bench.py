@@ -60,7 +60,7 @@ def long_runs():
 def refusal(name, cost):
     """The plain line that a long bench prints instead of running in CI."""
     return (f"{name}: not run in CI, because one corner costs {cost} on the schematic, where the whole "
-            "macro takes about 2 CPU minutes per simulated microsecond at 1 MHz; "
+            "macro takes about 40 CPU seconds per simulated microsecond at 1 MHz; "
             "make long runs it with LSP_LONG_RUNS=1")
 
 

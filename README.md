@@ -4,89 +4,108 @@ LargeSpanPulser is an analog hard macro for IHP SG13G2. A four-cell current-star
 oscillator turns a reference current into four non-overlapping phases PH0 to PH3 and a 50%
 clock CLK, for a switched-capacitor converter whose clock follows its load from 50 kHz to
 5 MHz. Every bias current is a copy of IREF, so the supply power falls in proportion to the
-frequency. The limits are the specification's, locked in `signoff/lsp.limits.toml`.
+frequency. The limits are the specification's, locked in `signoff/lsp.limits.toml` and
+`signoff/lsp_ring.limits.toml`.
 
-Each cell of the ring has two controlled inverters whose current sources sit next to the
-output, so every edge is charged by its source over its whole length. The second inverter
-and both regenerator inverters are gated by a signal of the previous cell that changes
-before their own input does, so they break before they make and draw no crowbar current
-however slow their input. One wave uses the n source of C1 and the p source of C2, and the
-other wave the opposite pair, so the n to p current ratio cancels between the two pulses of
-a phase.
+Each cell of the ring has two controlled inverters whose current sources sit between their
+switches and the timed node, so every edge is charged by its source over its whole length.
+The n source is a series stack of twenty short segments, which keeps its off current at ff
+and 70 C below 5% of its current at the bottom of the range. Only its head segment sits
+above the switches. The other nineteen sit below them on VSS, so they neither take charge
+from the timed node on each edge nor kick the gate line VBN. The second inverter and both
+regenerator inverters are gated by a signal of the previous cell that changes before their
+own input does, so they break before they make. One wave uses the n source of C1 and the p
+source of C2, and the other wave the opposite pair, so the n to p current ratio cancels
+between the two pulses of a phase.
 
 ```
-IREF --> lsp_dac --IDAC--> lsp_bias --VBN, VBP--> lsp_ring (4 cells, loop gate, EN hold, reset)
-TRIM ----^                    |  BIAS_OK --------------^          | A0..A3, R0..R3
-                              v                                   v
-                           REST <----------------------- lsp_pulse --> lsp_outbuf --> PH0..PH3, CLK
+IREF --> lsp_dac --IDAC--> lsp_bias --VBN, VBP--> lsp_ring (4 cells, loop gate, EN hold) <-- EN
+TRIM ----^                   ^   |                   ^        | A0..A3, R0..R3
+                         AID |   | VBP               | RUN    v
+                             +-- lsp_start ----------+---> lsp_pulse --> lsp_outbuf --> PH0..PH3, CLK
 ```
 
 | block | form | function |
 |---|---|---|
-| lsp_dac | xschem | binary-weighted PMOS unit array as the diode of the output branch, a cascoded sense copy closing a loop on the IREF pin |
-| lsp_bias | xschem | starving gate voltages VBN and VBP, fast start, BIAS_OK as a set-dominant latch cleared at power-up |
+| lsp_dac | xschem, generated | binary-weighted PMOS unit array as the diode of the output branch, with a cascoded sense copy closing a loop on the IREF pin |
+| lsp_bias | xschem | VBN and VBP from stacked n diodes and a p diode, each source carrying 4 IDAC, and a start aid that drives both lines at eight times the g_m while AID is high |
+| lsp_start | xschem | current-timed start: RUN rises when a replica of the ring's p source has charged a MIM node past a Schmitt trigger, and AID falls when a weaker replica has charged a second one |
 | lsp_ring | SPICE over xschem cells | lsp_cinv (C1), lsp_cinv_gated (C2), lsp_regen, lsp_delay, lsp_loop |
-| lsp_pulse | SPICE over xschem cells | PH_k = A_k xor R_k, CLK from R0, blanked while BIAS_OK is low |
-| lsp_outbuf | xschem | five buffers for 10 fF each |
+| lsp_pulse | SPICE over xschem cells | PH_k = A_k xor R_k, CLK from R0, blanked while RUN is low |
+| lsp_outbuf | xschem, generated | five buffers for 10 fF each |
 | lsp_top | SPICE | the macro |
 
-The xschem schematics are typed out by the generators in `xschem/gen/` and committed beside
-them. The SPICE levels in `spice/` and the benches are hand-written.
+lsp_bias and lsp_start are hand-written schematics. The ring cells, the stacks, the DAC, the
+pulse former and the buffers are typed out by the generators in `xschem/gen/` and committed
+beside them. The SPICE levels in `spice/` and the benches are hand-written.
 
 ## Pins
 
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V, 0 C to 70 C |
-| IREF | current sunk from the pin | about 29.5 nA per MHz at TRIM = 32, typical. The pin sits two gate drops below VDD, so the source needs compliance down to 0.3 V |
+| IREF | current sunk from the pin | about 30 nA per MHz at TRIM = 32, typical. The pin sits two gate drops below VDD, so the source needs compliance down to 0.3 V |
 | EN | input | high runs the ring. Low stops it at rest once the wave in flight has finished |
 | TRIM[5:0] | input | binary trim word, 32 is mid-scale |
 | PH[3:0] | output, 10 fF | each phase pulses twice per CLK period, in the order PH0, PH1, PH2, PH3 |
 | CLK | output, 10 fF | regenerated output of cell 0 |
 
+After power-up the ring is held at rest until lsp_start releases RUN, about a third of a
+period after the bias current flows. The bias stays on while EN is low. For zero power, EN
+is taken low first and IREF removed after it, and IREF returns before EN rises. lsp_start
+does not re-arm when IREF is removed, so the lines then come back through their own
+settling, which takes several periods.
+
 ## Results
 
 Every figure below comes from the schematic (transistors with estimated wire loads; nothing
-is drawn yet) at typical (tt, 1.2 V, 27 C), from the run named beside it. Only SIGNOFF PASS
-from `signoff run` signs anything off, and the run is not there yet: the rows that are not
-met or not built stand in `signoff/pending`.
+is drawn yet). Only SIGNOFF PASS from `signoff run` signs anything off, and the run is not
+there yet: the rows that are not met or not built stand in `signoff/pending` with their
+reasons.
+
+The corner figures come from a clean-clone run of `.ci/run` on commit 62fe2e9 (both
+configurations SIGNOFF OPEN, exit 0), which took 19.6 minutes wall and 68.0 CPU minutes on 8
+cores while three span runs shared the machine. The span figures come from plain ngspice runs
+of the span deck on the sign-off netlists of the same circuit, outside CI.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| order errors at 1 MHz (`macro.order_errors`) | 0 | 0 | 0 | 0 |
+| supply power (`macro.power_uw`) | 1.25 uW | 6.62 uW | 1.92 uW | at most 1.5 uW at 1 MHz, tt |
+| frequency at IREF = 30 nA, TRIM = 32 (`macro.f_mhz`) | 1.02 MHz | 0.99 MHz | 1.21 MHz | |
+| start from power-up (`macro.start_pu_periods`) | 1.42 periods | 1.89 periods | 1.84 periods | at most 3 |
+| start from enable (`macro.start_en_periods`) | 0.09 periods | 0.09 periods | 0.10 periods | at most 3 |
+| gated input edges not led by their gating signal (`macro.gating_errors`) | 0 | 37 | 0 | 0 |
+| pulses while stopped for 1 ms (`rest.extra_pulses`) | 0 | 0 | 0 | 0 |
+| worst gate-at-VSS current of an IREF-scaled NMOS over its 1.2 nA current (`law.leak_pct`) | 0.077% | 0.0022% | 2.0% | at most 5% at ff |
+| IREF points where lsp_start leaves its run state (`law.run_state_misses`) | 0 | 0 | 0 | 0 |
+| spread of the n starving current over IREF, 1.2 nA to 260 nA (`law.starve_n_spread_pct`) | 1.3% | 13.8% | 53.7% | printed |
+| phase margin of the IREF pin loop (`bias_loop.phase_margin_deg`) | 65.8 degrees | 53.4 degrees | 65.1 degrees | at least 45 degrees |
+| ring core alone, order errors (`ring.order_errors`, `signoff/lsp_ring.toml`) | 0 at 1.02 MHz | 0 at 0.99 MHz | 0 at 1.21 MHz | 0 |
+| frequency at IREF = 260 nA (`span.f_high_mhz`) | 4.83 MHz | 4.71 MHz | 5.07 MHz | at least 5 MHz |
+| frequency at IREF = 1.2 nA (`span`, last period before the run stopped) | 72 kHz (13.8 us, at 66 us) | 63 kHz (15.8 us, still slowing, at 43 us) | SPAN_FF | at most 50 kHz |
+
+The macro's power at ss is read while the start aid is still on (it ends near 16 us at ss),
+and includes the crowbar current of the aid timer's trigger noted in `doc/failures.md`. The
+runs at 1.2 nA stopped with "timestep too small" at node vdd before the end of the deck, so
+`span.f_low_khz` has no value there, and the figure given is the last whole CLK period.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| order errors at 1 MHz (`macro.order_errors`) | 0 | 0 | macro bench, tt |
-| supply power at 1.03 MHz (`macro.power_uw`) | 1.50 uW | at most 1.5 uW at 1 MHz | macro bench, tt |
-| frequency at IREF = 29.5 nA, TRIM = 32 (`macro.f_mhz`) | 1.03 MHz | | macro bench, tt |
-| start from power-up (`macro.start_pu_periods`) | 4.50 periods | at most 3 | macro bench, tt |
-| start from enable (`macro.start_en_periods`) | 0.09 periods | at most 3 | macro bench, tt |
-| gated input edges not led by their gating signal (`macro.gating_errors`) | 0 | 0 | macro bench, tt |
-| pulses while stopped for 1 ms (`rest.extra_pulses`) | 0 | 0 | rest bench, tt |
-| worst pulse asymmetry, 1 MHz point (`sweep`) | 11.2% | at most 10% | sweep bench, tt |
-| least gap between phases, 1 MHz point (`sweep.gap_ns`) | 30.7 ns | at least 2 ns | sweep bench, tt |
-| crowbar over switched charge, 1 MHz point (`sweep.crowbar_pct`) | 0.78% | at most 5% | sweep bench, tt |
-| energy per period at 1 MHz (`sweep.e_1m_pj`) | 1.45 pJ | | sweep bench, tt |
-| frequency after the trim search, code 30 (`trim.freq_err_pct`) | 2.27% off 1 MHz | at most 3% | trim bench, tt, `signoff sim` |
-| spread before trim, code 32 (`trim.spread_pct`) | 2.95% | printed | trim bench, tt, `signoff sim` |
-| residual at 1.08 V and 1.32 V after trim at 1.2 V (`trim.supply_resid_pct`) | 12.7% | printed | trim bench, tt, `signoff sim` |
-| frequency at IREF = 1.2 nA (`span.f_low_khz`) | 124 kHz | at most 50 kHz | span bench, tt |
-| frequency at IREF = 260 nA (`span.f_high_mhz`) | 2.88 MHz | at least 5 MHz | span bench, tt |
-| frequency at IREF = 0.295 nA (`ten_khz.f_khz`) | 52 kHz | 10 kHz by the 1 MHz law | ten_khz bench, tt |
-| trim DAC gain at code 32 (`dac.g32`) | 2.83 | | dac block bench, tt |
-| trim DAC G(0) and G(63) over G(32) | 0.590 and 1.397 | at most 0.63, at least 1.37 | dac block bench, tt |
-| trim DAC LSB and MSB carry step | 1.28% and 1.00 LSB | | dac block bench, tt |
-| spread of G(32) from 1.2 nA to 260 nA (`dac.g32_spread_pct`) | 3.0% | | dac block bench, tt |
-| phase margin of the IREF pin loop (`bias_loop.phase_margin_deg`) | 59.3 degrees | at least 45 degrees | bias_loop bench, tt, `signoff sim` |
-| I_DAC settling to 3% at 35 nA, power-up and x10 step (`dac_settle`) | 0.62 T and 1.17 T | | dac_settle block bench, tt |
-| pulse former and buffers, energy a 1 MHz period with loads (`pulse.energy_pj`) | 0.254 pJ | | pulse block bench, tt |
-| pulse former skew, A to R (`pulse.skew_ns`) | 0.148 ns | | pulse block bench, tt |
+| trim DAC gain at code 32 (`dac.g32`) | 2.83 | | dac block bench, tt, `signoff sim` |
+| trim DAC G(0) and G(63) over G(32) | 0.590 and 1.397 | at most 0.63, at least 1.37 | dac block bench, tt, `signoff sim` |
+| trim DAC LSB and MSB carry step | 1.28% and 1.00 LSB | | dac block bench, tt, `signoff sim` |
+| I_DAC settling to 3% at 35 nA, power-up and x10 step (`dac_settle`) | 0.62 T and 1.17 T | | dac_settle block bench, tt, `signoff sim` |
+| RUN and the end of AID after VDD reaches 90%, IREF 20 nA (`bias`) | 0.98 us and 33.2 us | | bias block bench, tt, `signoff sim` |
+| pulse former and buffers, energy a 1 MHz period with loads (`pulse.energy_pj`) | 0.254 pJ | | pulse block bench, tt, `signoff sim` |
+| pulse former skew, A to R (`pulse.skew_ns`) | 0.148 ns | | pulse block bench, tt, `signoff sim` |
 
-The figures come from `signoff run signoff/lsp.toml` as `.ci/run` runs it on a clean clone,
-and the rest and ten_khz figures, where noted, from `signoff sim signoff/lsp.toml BENCH
---corner tt` on the same netlists. `doc/macro_phases_tt.png` shows the phases and CLK of the
-macro run at tt (schematic): power-up, the two EN stops, the restart and the single period
-after the 20 ns EN pulse. At ss the ring does not start after power-up
-(BIAS_OK stays low until EN is cycled), so every row judged at ss is missed there. The current
-state of every row is printed by `make test`, and `signoff/pending` gives the reason for each
-row that is not met.
+`sweep`, `trim`, `steps` and `ten_khz` have not been run on the present circuit, so the
+asymmetry, gap, crowbar, energy ratio, trim and steps rows have no figure of it.
+
+`doc/macro_phases_tt.png` shows the phases and CLK of the macro bench at tt (schematic, a
+plain ngspice run of the sign-off netlists): power-up, the two EN stops, the restart and the
+single period after the 20 ns EN pulse.
 
 ## Use
 
@@ -98,10 +117,15 @@ make macro        # the whole macro at typical: figures, and build/macro_phases.
 bash .ci/run      # installs what the tests use, then make test
 ```
 
-`make test` takes about an hour on 8 cores, most of it in the transistor-level `trim` and
-`sweep` benches. It builds the netlists from the generators, runs the Python tests, runs
-`signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It fails when
-a committed schematic differs from its generator's output.
+`make test` builds the netlists from the generators, runs the Python tests, runs `signoff run`
+on every configuration in `signoff/` and prints `signoff/pending`. It fails when a committed
+schematic differs from its generator's output. `.ci/run` prints its wall and CPU time at the
+end.
+
+`make long` runs the benches that one CI run cannot afford, `span`, `steps`, `sweep` and
+`trim` at tt, ss and ff and `ten_khz` at tt, one after another, with `LSP_LONG_RUNS=1`.
+Without it these benches print why they are not run and exit 1, so their rows fail plainly
+and stay in `signoff/pending`.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -109,35 +133,24 @@ failed is on the pending list.
 
 ## Benches
 
-| bench | form | what it does | time at tt |
-|---|---|---|---|
-| macro | deck | 1 MHz, VDD ramped with EN high, EN stopped in two slots, restart, one 20 ns EN pulse | 7 min |
-| span | deck | TRIM = 32 at IREF of 260 nA, then 1.2 nA | 9 min |
-| sweep | command | secant search to 1 MHz, 5 MHz and 50 kHz in one ngspice process, asymmetry, gap, crowbar and energy at each | about 20 min |
-| trim | command | the 6-bit successive-approximation search run on the transistors, then a check at the chosen code, and at 1.08 V and 1.32 V after a search at 1.2 V | about 20 min |
-| ten_khz | deck | IREF for 10 kHz by the 1 MHz law | 9 min |
-| rest | deck | EN low for 1 ms with the bias on, counting pulses | 1.3 min |
-| bias_loop | deck | loop gain of the DAC's IREF pin loop by Middlebrook's double injection, at 1.2 nA and 260 nA and TRIM of 0, 32 and 63, on the reference mirror and on an ideal source | 8 s |
-| dac, dac_settle, bias, pulse | deck | block benches of the trim DAC (gain, range, headroom, off currents; settling after power-up and a x10 IREF step), the bias and the pulse former with buffers; no row uses them, so `signoff run` leaves them out and `signoff sim` runs them | 6 s, 21 s, 8 s, 66 s |
-
-The IREF loop of lsp_dac closes inside the cell, so `xschem/gen/lsp_dac.py` also writes the
-same device list with the pin split from the gates it drives (`benches/lsp_dac_open.spice`),
-and a copy of each device of the current path held off (`benches/blocks/lsp_dac_off.spice`).
-bias_loop injects between the two halves of the pin, and the dac bench prints each device's
-off current over its current at IREF = 1.2 nA. Both files are generated and committed.
-
-Until the real-number model and the SystemVerilog search exist, `trim` runs the search
-directly on the transistors, in one ngspice run whose trim word is altered while it is
-paused. The start must settle within 1%, and each trial code is read over the last three
-of six periods at that code. Its count is the frequency times 512 us, as the tester-clock
-count would be. This takes about 55 us of the whole macro, so the search runs at the three
-corners, and the mismatch samples of `trim` end with a plain message until the model can
-stand in. The mismatch samples of `sweep` run 1 MHz and 5 MHz only and print their figures
-with the suffix `_1m5m`.
+| bench | form | what it does |
+|---|---|---|
+| macro | deck | 1 MHz, VDD ramped with EN high, EN stopped in two slots, restart, one 20 ns EN pulse |
+| rest | deck | EN low for 1 ms with the bias on, counting pulses |
+| law | deck | bias chain and C1 and C2 copies at IREF of 1.2 nA to 260 nA, each point a two-period transient from lsp_start's run state; starving current over IREF, and every IREF-scaled NMOS's current with its gate at VSS over its current at 1.2 nA |
+| bias_loop | deck | loop gain of the DAC's IREF pin loop by Middlebrook's double injection, at 1.2 nA, 35 nA and 260 nA and TRIM of 0, 32 and 63, with lsp_bias as the load |
+| ring | deck | lsp_ring alone in `signoff/lsp_ring.toml`, on kit-device diodes fed by bench currents, phases formed from A_k and R_k |
+| span | deck run by `benches/long.py` | TRIM = 32 at IREF of 260 nA, then 1.2 nA; `make long` only |
+| steps | deck run by `benches/long.py` | IREF stepped from 1.65 nA to 165 nA and back, TRIM from 0 to 32, then EN low, IREF removed for 20 us, restored, EN high; `make long` only |
+| sweep | command | secant search to 1 MHz, 5 MHz and 50 kHz in one ngspice process, asymmetry, gap, crowbar, energy, kick and ripple at each; `make long` only |
+| trim | command | DAC gains from held bits, the frequency at codes 16, 32 and 48, the search on that characterisation and one verifying run; `make long` only |
+| ten_khz | deck run by `benches/long.py` | IREF for 10 kHz by the 1 MHz law; `make long` only |
+| dac, dac_settle, bias, pulse | deck | block benches; no row uses them, so `signoff run` leaves them out and `signoff sim` runs them |
 
 Every transient runs with `reltol=1e-5` and `trtol=1`, because the kit's gate-current model
-stops some runs with "timestep too small" at the default tolerances (see
-`doc/failures.md`).
+stops looser runs with "timestep too small" (see `doc/failures.md`). The whole macro costs
+about 40 CPU seconds per simulated microsecond at 1 MHz, which is why the long benches stay
+out of CI.
 
 ## Files
 
@@ -148,5 +161,5 @@ stops some runs with "timestep too small" at the default tolerances (see
 | benches | sign-off decks and command benches, block benches in `blocks/` |
 | lsp | waveform measurements and bench drivers |
 | tests | pytest, with `cases/` and `fixtures/` |
-| signoff | lsp.toml, the locked lsp.limits.toml and pending |
-| doc | design review, failure notes |
+| signoff | lsp.toml and lsp_ring.toml, the locked limits files and pending |
+| doc | design review, failure notes, phase plot |

@@ -34,7 +34,7 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 **No start after power-up at ss.** At ss, 1.08 V and 0 C the macro powers up with EN high, VBN settles within 1.1 us, but BIAS_OK never rises, so the ring stays in reset until EN is taken low and high again, after which it runs. The bias block's segments were changed from 2.4/8 um to the ring's 4.8/5 um devices after the block was tuned, and the comparators' currents moved with them. BIAS_OK was replaced by lsp_start, a current-timed release, and the present circuit starts at ss in 1.89 periods (macro bench, schematic).
 
-**Compressed tuning span (open).** At typical the ring runs at 124 kHz with IREF = 1.2 nA and at 52 kHz with 0.295 nA, where the 1 MHz law gives 41 kHz and 10 kHz, so some current of about 2 nA referred to IREF adds to the reference in the DAC or the bias. At 260 nA it runs at only 2.88 MHz against about 8.8 MHz by the law. The span is therefore 23:1 against 100:1. Neither end has been traced yet.
+**Compressed tuning span (first circuit).** At typical the ring runs at 124 kHz with IREF = 1.2 nA and at 52 kHz with 0.295 nA, where the 1 MHz law gives 41 kHz and 10 kHz, so some current of about 2 nA referred to IREF adds to the reference in the DAC or the bias. At 260 nA it runs at only 2.88 MHz against about 8.8 MHz by the law. The span is therefore 23:1 against 100:1. Neither end has been traced yet.
 
 **Ring current against the bias ratio depends on current.** The diode sits at VDS = VGS and the ring devices near VDD/2, so NMOS output conductance moves the ratio by +23% at 1.2 nA and -4% at 780 nA, and n against p by up to 22% at 1.2 nA.
 
@@ -143,4 +143,6 @@ The rise at ff below 10 nA is the DAC's own leakage floor, noted above (open). `
 **Gating count at ss from wiggles of C2's output (open).** At ss the gating check counts 25 to 37 edges in cells 0 to 2. Each is a wiggle of a few mV across mid-supply on C2's output, about 2 ns long, while its regenerator trips, and the check counts every crossing of mid-supply as an input edge. The regenerator's outputs switch once at each of them.
 
 **Rest bench stopped at ss with a 2 ns first step.** The rest deck at ss stopped with "timestep too small" at node vdd 2.6 us into the run with a `tran` step of 2 ns, and completed with the macro's T/200 of 5 ns.
+
+**Tuning span short of 100:1 (open).** With the present circuit the span deck at TRIM = 32 reads 4.83 MHz at 260 nA at tt, 4.71 MHz at ss and 5.07 MHz at ff, against at least 5 MHz. At 1.2 nA the last whole CLK period before the run stopped with "timestep too small" at node vdd was 13.8 us at tt (about 72 kHz, at 66 us of 160 us) and 15.8 us at ss (about 63 kHz and still slowing, at 43 us), against at most 50 kHz (plain ngspice runs of the span deck on the sign-off netlists). SPAN_FF_NOTE K at 1.2 nA is 1.76 times K at 30 nA at tt, more than the sensing level's move alone was expected to give, and the n starving current over IREF is flat there, so the rise comes from the ring's own law at low current. The top is 3.5% short at tt, where the p starving current over IREF falls 15% from 35 nA to 260 nA. This is the first attempt on the present circuit.
 
