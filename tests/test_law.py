@@ -89,13 +89,15 @@ def test_single_operating_point_is_refused(tmp_path):
     assert len(failures) == 1 and "transient" in failures[0]
 
 
-def test_timer_node_is_judged_against_its_margin(tmp_path):
-    write_law(tmp_path, lambda iref: 30.0, state={"v(xstart.cs)": 1.09})
+# the release timer keeps the latches' margin, the aid timer only has to stay above its trigger
+@pytest.mark.parametrize("node, inside, outside", [("v(xstart.cs)", 1.09, 1.07), ("v(xstart.ca)", 0.95, 0.85)])
+def test_timer_node_is_judged_against_its_margin(tmp_path, node, inside, outside):
+    write_law(tmp_path, lambda iref: 30.0, end={node: inside})
     _, misses, failures = law_figures(tmp_path, VDD)
     assert failures == [] and misses == []
-    write_law(tmp_path, lambda iref: 30.0, state={"v(xstart.cs)": 1.07})
+    write_law(tmp_path, lambda iref: 30.0, end={node: outside})
     _, misses, failures = law_figures(tmp_path, VDD)
-    assert len(misses) == len(POINTS) and "v(xstart.cs)" in misses[0]
+    assert len(misses) == len(POINTS) and node in misses[0]
 
 
 def test_wrong_reference_current_in_a_file_fails(tmp_path):
@@ -181,11 +183,3 @@ def test_missing_or_short_leak_file_fails(tmp_path):
     with pytest.raises(LawError, match="c2_on"):
         leak_figures(tmp_path / "leak.txt", VDD)
 
-
-def test_aid_timer_needs_only_to_stay_above_its_trigger(tmp_path):
-    write_law(tmp_path, lambda iref: 30.0, end={"v(xstart.ca)": 0.95})
-    _, misses, failures = law_figures(tmp_path, VDD)
-    assert failures == [] and misses == []
-    write_law(tmp_path, lambda iref: 30.0, end={"v(xstart.ca)": 0.85})
-    _, misses, failures = law_figures(tmp_path, VDD)
-    assert len(misses) == len(POINTS) and "v(xstart.ca)" in misses[0]
