@@ -63,9 +63,10 @@ is drawn yet). Only SIGNOFF PASS from `signoff run` signs anything off, and the 
 there yet: the rows that are not met or not built stand in `signoff/pending` with their
 reasons.
 
-The corner figures come from a clean-clone run of `.ci/run` on commit 62fe2e9 (both
-configurations SIGNOFF OPEN, exit 0), which took 19.6 minutes wall and 68.0 CPU minutes on 8
-cores while three span runs shared the machine. The span figures come from plain ngspice runs
+The corner figures come from clean-clone runs of `.ci/run` on commits 62fe2e9 and 4a61d55,
+which read the same figures (both configurations SIGNOFF OPEN). The later run took 18.2
+minutes wall and 63.3 CPU minutes on 8 cores while a span run and the steps run shared the
+machine; the earlier one took 19.6 minutes and 68.0 CPU minutes beside three span runs. The span figures come from plain ngspice runs
 of the span deck on the sign-off netlists of the same circuit, outside CI.
 
 | figure | tt | ss | ff | limit |
@@ -100,8 +101,10 @@ runs at 1.2 nA stopped with "timestep too small" at node vdd before the end of t
 | pulse former and buffers, energy a 1 MHz period with loads (`pulse.energy_pj`) | 0.254 pJ | | pulse block bench, tt, `signoff sim` |
 | pulse former skew, A to R (`pulse.skew_ns`) | 0.148 ns | | pulse block bench, tt, `signoff sim` |
 
-`sweep`, `trim`, `steps` and `ten_khz` have not been run on the present circuit, so the
-asymmetry, gap, crowbar, energy ratio, trim and steps rows have no figure of it.
+`sweep`, `trim` and `ten_khz` have not been run on the present circuit, so the asymmetry,
+gap, crowbar, energy ratio and trim rows have no figure of it. `steps` at tt (`signoff sim`
+with `LSP_LONG_RUNS=1`) stopped with "timestep too small" at 28.6 us, in the first 1.65 nA
+segment, with no overlap up to there.
 
 `doc/macro_phases_tt.png` shows the phases and CLK of the macro bench at tt (schematic, a
 plain ngspice run of the sign-off netlists): power-up, the two EN stops, the restart and the
