@@ -28,7 +28,7 @@ TRIM ----^                   ^   |                   ^        | A0..A3, R0..R3
 | block | form | function |
 |---|---|---|
 | lsp_dac | xschem, generated | binary-weighted PMOS unit array as the diode of the output branch, with a cascoded sense copy closing a loop on the IREF pin |
-| lsp_bias | xschem | VBN and VBP from stacked n diodes and a p diode, each source carrying 4 IDAC, and a start aid that drives both lines at eight times the g_m while AID is high |
+| lsp_bias | xschem | VBN and VBP from stacked n diodes and a p diode, each source carrying 4 IDAC, and a start aid that drives VBN and VBP at eight and seven times the g_m while AID is high |
 | lsp_start | xschem | current-timed start: RUN rises when a replica of the ring's p source has charged a MIM node past a Schmitt trigger, and AID falls when a weaker replica has charged a second one |
 | lsp_ring | SPICE over xschem cells | lsp_cinv (C1), lsp_cinv_gated (C2), lsp_regen, lsp_delay, lsp_loop |
 | lsp_pulse | SPICE over xschem cells | PH_k = A_k xor R_k, CLK from R0, blanked while RUN is low |
@@ -50,8 +50,9 @@ beside them. The SPICE levels in `spice/` and the benches are hand-written.
 | PH[3:0] | output, 10 fF | each phase pulses twice per CLK period, in the order PH0, PH1, PH2, PH3 |
 | CLK | output, 10 fF | regenerated output of cell 0 |
 
-After power-up the ring is held at rest until lsp_start releases RUN, about a third of a
-period after the bias current flows. The bias stays on while EN is low. For zero power, EN
+After power-up the ring is held at rest until lsp_start releases RUN, at 1 MHz about half a
+period after VDD reaches 90% at tt, 1.9 periods at ss and at once at ff, where the replica
+runs hard during the supply ramp. The bias stays on while EN is low. For zero power, EN
 is taken low first and IREF removed after it, and IREF returns before EN rises. lsp_start
 does not re-arm when IREF is removed, so the lines then come back through their own
 settling, which takes several periods.
