@@ -108,7 +108,7 @@ marked so and stand in ``signoff/pending``.
      - The first circuit sits at 29.5 nA per MHz at typical, so a flat law still misses 50 kHz at ff with a +25% corner spread.
      - serious
      - 35 nA per MHz at typical, corner spread within -20% and +25%.
-     - About 30 nA per MHz at tt (``macro.f_mhz`` 1.02 MHz at 30 nA). ``span`` at ss and ff: 4.71 MHz and about 63 kHz at ss, 5.07 MHz and SPAN_FFLOW at ff.
+     - About 30 nA per MHz at tt (``macro.f_mhz`` 1.02 MHz at 30 nA). ``span`` at ss and ff: 4.71 MHz and about 63 kHz at ss, 5.07 MHz at ff, where the 1.2 nA run was stopped by hand after 2.5 hours without a record.
    * - D4
      - The BIAS_OK window comparator never rises at ss, the start takes 4.5 periods at tt because VBN carries 3.5 pF against 1.7 uS, and removing and restoring IREF makes the flag chatter.
      - serious

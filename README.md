@@ -85,12 +85,13 @@ of the span deck on the sign-off netlists of the same circuit, outside CI.
 | phase margin of the IREF pin loop (`bias_loop.phase_margin_deg`) | 65.8 degrees | 53.4 degrees | 65.1 degrees | at least 45 degrees |
 | ring core alone, order errors (`ring.order_errors`, `signoff/lsp_ring.toml`) | 0 at 1.02 MHz | 0 at 0.99 MHz | 0 at 1.21 MHz | 0 |
 | frequency at IREF = 260 nA (`span.f_high_mhz`) | 4.83 MHz | 4.71 MHz | 5.07 MHz | at least 5 MHz |
-| frequency at IREF = 1.2 nA (`span`, last period before the run stopped) | 72 kHz (13.8 us, at 66 us) | 63 kHz (15.8 us, still slowing, at 43 us) | SPAN_FF | at most 50 kHz |
+| frequency at IREF = 1.2 nA (`span`, last period before the run stopped) | 72 kHz (13.8 us, at 66 us) | 63 kHz (15.8 us, still slowing, at 43 us) | no figure (run stopped by hand) | at most 50 kHz |
 
 The macro's power at ss is read while the start aid is still on (it ends near 16 us at ss),
 and includes the crowbar current of the aid timer's trigger noted in `doc/failures.md`. The
-runs at 1.2 nA stopped with "timestep too small" at node vdd before the end of the deck, so
-`span.f_low_khz` has no value there, and the figure given is the last whole CLK period.
+runs at 1.2 nA stopped with "timestep too small" at node vdd before the end of the deck at tt
+and ss, so `span.f_low_khz` has no value there, and the figure given is the last whole CLK
+period. The ff run was stopped by hand after 2.5 hours, before it had written its record.
 
 | figure | value | limit | run |
 |---|---|---|---|

@@ -144,5 +144,5 @@ The rise at ff below 10 nA is the DAC's own leakage floor, noted above (open). `
 
 **Rest bench stopped at ss with a 2 ns first step.** The rest deck at ss stopped with "timestep too small" at node vdd 2.6 us into the run with a `tran` step of 2 ns, and completed with the macro's T/200 of 5 ns.
 
-**Tuning span short of 100:1 (open).** With the present circuit the span deck at TRIM = 32 reads 4.83 MHz at 260 nA at tt, 4.71 MHz at ss and 5.07 MHz at ff, against at least 5 MHz. At 1.2 nA the last whole CLK period before the run stopped with "timestep too small" at node vdd was 13.8 us at tt (about 72 kHz, at 66 us of 160 us) and 15.8 us at ss (about 63 kHz and still slowing, at 43 us), against at most 50 kHz (plain ngspice runs of the span deck on the sign-off netlists). SPAN_FF_NOTE K at 1.2 nA is 1.76 times K at 30 nA at tt, more than the sensing level's move alone was expected to give, and the n starving current over IREF is flat there, so the rise comes from the ring's own law at low current. The top is 3.5% short at tt, where the p starving current over IREF falls 15% from 35 nA to 260 nA. This is the first attempt on the present circuit.
+**Tuning span short of 100:1 (open).** With the present circuit the span deck at TRIM = 32 reads 4.83 MHz at 260 nA at tt, 4.71 MHz at ss and 5.07 MHz at ff, against at least 5 MHz. At 1.2 nA the last whole CLK period before the run stopped with "timestep too small" at node vdd was 13.8 us at tt (about 72 kHz, at 66 us of 160 us) and 15.8 us at ss (about 63 kHz and still slowing, at 43 us), against at most 50 kHz (plain ngspice runs of the span deck on the sign-off netlists). The 1.2 nA run at ff was stopped by hand after 2.5 hours of CPU time, before it had written its record. K at 1.2 nA is 1.76 times K at 30 nA at tt, more than the sensing level's move alone was expected to give, and the n starving current over IREF is flat there, so the rise comes from the ring's own law at low current. The top is 3.5% short at tt, where the p starving current over IREF falls 15% from 35 nA to 260 nA. This is the first attempt on the present circuit.
 
