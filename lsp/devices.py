@@ -33,6 +33,41 @@ def rail_device(devices, gate, rail, model):
     return hits[0]
 
 
+def half_device(devices, gate, rail, model):
+    """The switch of one half: on the rail, or above the tail of a split n source.
+
+    A split source keeps the segments below the switches on VSS, so the switch's other
+    terminal is the tail's top, which every other device of the half reaches through a
+    chain of source segments. Only one device of the model may have the gate.
+    """
+    gated = [device for device, _, gate_net, _, kind in devices if kind == model and gate_net == gate]
+    if len(gated) != 1:
+        raise LookupError(f"{len(gated)} {model} devices with gate {gate}")
+    if any(device == gated[0] for device, drain, gate_net, source, kind in devices
+           if rail in (drain, source)):
+        return gated[0]
+    return _above_tail(devices, gated[0], rail, model)
+
+
+def _above_tail(devices, switch, rail, model):
+    """The switch, if one of its terminals leads to the rail through one gate's stack."""
+    terminals = next((drain, source) for device, drain, _, source, _ in devices if device == switch)
+    for start in terminals:
+        net, seen, gates = start, {switch}, set()
+        while net != rail:
+            steps = [(device, drain if source == net else source, gate_net)
+                     for device, drain, gate_net, source, kind in devices
+                     if kind == model and device not in seen and net in (drain, source)]
+            if len(steps) != 1:
+                break
+            device, net, gate_net = steps[0]
+            seen.add(device)
+            gates.add(gate_net)
+        if net == rail and len(gates) == 1:
+            return switch
+    raise LookupError(f"{switch} is neither on {rail} nor above a stack that ends on it")
+
+
 def halves(netlist_text, cell):
     """The devices at the rail ends of a controlled inverter's p and n halves.
 
@@ -43,7 +78,7 @@ def halves(netlist_text, cell):
         raise LookupError(f"no subcircuit {cell} in the netlist")
     gate = "s" if cell == "lsp_cinv_gated" else "in"
     return (rail_device(devices, gate, "vdd", "sg13_lv_pmos"),
-            rail_device(devices, gate, "vss", "sg13_lv_nmos"))
+            half_device(devices, gate, "vss", "sg13_lv_nmos"))
 
 
 def current_vector(path, device, model):

@@ -56,11 +56,13 @@ def kick_mv(t, c_gs, node, c_line, window):
     return float(c_gs.max()) * swing(t, node, window) / c_line * 1e3
 
 
-def kicking_source(devices, cell, line):
+def kicking_source(devices, cell, line, rails=("vdd", "vss")):
     """The starving source of cell on line, as its devices and its switch node.
 
-    A source may be a series stack. Its switch node is the end of the chain that lies
-    inside cell, the other end being the cell's output.
+    A source may be a series stack, in one chain from the cell's output to its switch, or with
+    its head there and a tail below the switches that ends on a rail. The switch node is the
+    inner end of the chain that reaches the output. Every segment is returned, so that their
+    summed C_gs over the switch node's swing bounds the kick from above.
     """
     stack = [(path, model, nets) for path, model, nets, _ in devices
              if path.startswith(cell + ".") and model in ("sg13_lv_nmos", "sg13_lv_pmos") and nets[1] == line]
@@ -70,8 +72,34 @@ def kicking_source(devices, cell, line):
     for _, _, nets in stack:
         for net in (nets[0], nets[2]):
             count[net] = count.get(net, 0) + 1
-    ends = [net for net, seen in count.items() if seen == 1]
-    inner = [net for net in ends if net.startswith(cell + ".")]
-    if len(ends) != 2 or len(inner) != 1:
+
+    # chains of segments joined by the nets that two of them share
+    chain = list(range(len(stack)))
+
+    def root(index):
+        while chain[index] != index:
+            index = chain[index]
+        return index
+
+    for first, (_, _, nets) in enumerate(stack):
+        for second in range(first + 1, len(stack)):
+            shared = {nets[0], nets[2]} & {stack[second][2][0], stack[second][2][2]}
+            if any(count[net] == 2 for net in shared):
+                chain[root(second)] = root(first)
+    ends = {}
+    for index, (_, _, nets) in enumerate(stack):
+        for net in (nets[0], nets[2]):
+            if count[net] == 1:
+                ends.setdefault(root(index), []).append(net)
+
+    heads = []
+    for found in ends.values():
+        inner = [net for net in found if net.startswith(cell + ".")]
+        outer = [net for net in found if not net.startswith(cell + ".")]
+        if len(found) != 2 or len(inner) != 1:
+            raise LookupError(f"the sources on {line} in {cell} do not form chains with one end inside it")
+        if outer[0] not in rails:
+            heads.append(inner[0])
+    if len(heads) != 1 or len(ends) > 2:
         raise LookupError(f"the sources on {line} in {cell} do not form one chain from the output to a switch")
-    return [(path, model) for path, model, _ in stack], inner[0]
+    return [(path, model) for path, model, _ in stack], heads[0]

@@ -24,6 +24,21 @@ def test_halves_of_both_inverters():
     assert halves(NETLIST, "lsp_cinv_gated") == ("xmpg", "xmng")
 
 
+SPLIT = NETLIST.replace("XMNC OUT VBN NS VSS sg13_lv_nmos w=4.8u l=5u ng=1 m=1\nXMNS NS IN VSS VSS",
+                        "XMNC OUT VBN NS VSS sg13_lv_nmos w=4.8u l=0.25u ng=1 m=1\n"
+                        "XMNT1 NT VBN NT1 VSS sg13_lv_nmos w=4.8u l=0.25u ng=1 m=1\n"
+                        "XMNT2 NT1 VBN VSS VSS sg13_lv_nmos w=4.8u l=0.25u ng=1 m=1\nXMNS NS IN NT VSS")
+
+
+def test_halves_with_the_n_switch_above_a_tail():
+    assert SPLIT != NETLIST
+    assert halves(SPLIT, "lsp_cinv") == ("xmps", "xmns")
+    # a tail of segments on two gates is not a source's tail
+    mixed = SPLIT.replace("XMNT2 NT1 VBN VSS", "XMNT2 NT1 OK VSS")
+    with pytest.raises(LookupError):
+        halves(mixed, "lsp_cinv")
+
+
 def test_device_order_does_not_matter():
     lines = NETLIST.splitlines()
     swapped = "\n".join(lines[:2] + [lines[5], lines[3], lines[4], lines[2]] + lines[6:])
