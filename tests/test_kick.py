@@ -65,20 +65,10 @@ def test_kicking_source_of_a_stack_and_of_a_single_device():
     assert node == "x2.ps"
 
 
-SPLIT = """
-.subckt inv IN VBN VBP OUT VDD VSS
-XMPS PS IN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMPC OUT VBP PS VDD sg13_lv_pmos w=6u l=2.4u ng=1 m=1
-XMNC1 OUT VBN NS VSS sg13_lv_nmos w=4.8u l=0.25u ng=1 m=1
-XMNS NS IN NT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMNC2 NT VBN MNC_2 VSS sg13_lv_nmos w=4.8u l=0.25u ng=1 m=1
-XMNC3 MNC_2 VBN VSS VSS sg13_lv_nmos w=4.8u l=0.25u ng=1 m=1
-.ends
-.subckt lsp_top A VBN VBP Y VDD VSS
-x1 A VBN VBP MID VDD VSS inv
-x2 MID VBN VBP Y VDD VSS inv
-.ends
-"""
+# the same cell with its head at the output, the switch under it and the tail on VSS
+SPLIT = CELL.replace("XMNC2 MNC_1 VBN MNC_2 VSS", "XMNC2 NT VBN MNC_2 VSS").replace(
+    "XMNC3 MNC_2 VBN NS VSS", "XMNC3 MNC_2 VBN VSS VSS").replace(
+    "XMNC1 OUT VBN MNC_1 VSS", "XMNC1 OUT VBN NS VSS").replace("XMNS NS IN VSS VSS", "XMNS NS IN NT VSS")
 
 
 def test_kicking_source_of_a_split_stack_is_its_head_chain():
