@@ -11,7 +11,9 @@ vdd vdd_source 0 pwl(0 0 1u {supply})
 rdd vdd_source vdd 1
 
 * reference current from a bench source with its compliance near 0 V, and the pin's wire
-bref iref 0 i={iref}*(1-exp(-v(iref)/20m))
+* The current is read from viset, in A as volts, so that a paused run can alter it.
+viset iref_set 0 {iref}
+bref iref 0 i=v(iref_set)*(1-exp(-v(iref)/20m))
 rref iref 0 1T
 cref iref 0 100f
 

@@ -14,7 +14,7 @@ NOMINAL = 1.2
 SUPPLIES = (1.08, 1.32)
 
 # dac hold per code and lead before the first, in periods of 1 MHz
-HOLD_PERIODS = 3
+HOLD_PERIODS = 5
 LEAD_PERIODS = 8
 HELD = BIT_CODES + (TOP,) + CHECK_CODES
 

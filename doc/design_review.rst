@@ -143,7 +143,7 @@ marked so and stand in ``signoff/pending``.
      - The sensing level moves by 0.19 V over the IREF range, so K(1.2 nA) over K(1 MHz) is 1.3 to 1.65.
      - serious
      - Law budget set on both span rows at every corner, bias law may offset it.
-     - ``span`` at every corner, plain runs outside CI: K is 34 kHz per nA at 30 nA and about 60 kHz per nA at 1.2 nA at tt, a ratio of 1.76 against the 1.3 to 1.65 of the finding, so span_low is missed at tt and ss (about 72 kHz and 63 kHz). The bias law does not yet offset the sensing term.
+     - ``span`` at every corner, plain runs outside CI: K is 34 kHz per nA at 30 nA and about 60 kHz per nA at 1.2 nA at tt, a ratio of 1.76 against the 1.3 to 1.65 of the finding, so span_low is missed at tt and ss (about 72 kHz and 63 kHz). The ring bench alone with scaled bench bias currents spans only 51:1 at tt (94.3 kHz to 4799 kHz), with f growing as the starving current to the power 0.71 to 0.74 over the whole range, because the regenerator's trip level on C2's output (0.19 V to 0.41 V) and C2's dip below VSS move with the current as well as C1's swing to C2 (0.31 V to 0.60 V). Bias diodes with a lower threshold than the sources expand the law only near the top (82:1 at best). The bias law does not offset the term yet (``doc/failures.md``).
    * - V4
      - The DNL-sized DAC gate line driven from IREF gives C / g_m of 0.3 T to 0.8 T, so power-up at 1 MHz at ff takes 2.1 to 2.4 periods before the release.
      - serious

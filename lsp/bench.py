@@ -13,6 +13,9 @@ TRIM_BITS = 6
 IREF_1MHZ = 30e-9
 STEADY_SPREAD = 0.03
 RAMP = 1e-6
+
+# the harness source that sets IREF, so that a paused run can alter it
+REFERENCE_SOURCE = "viset"
 FIRST_CHECK = 4
 STEP = 2
 MAX_STEPS = 10
@@ -149,7 +152,7 @@ class MacroRuns:
         With nothing to alter, the next settle measures only periods from now on.
         """
         if iref is not None:
-            self.session.command(f"alter iref = {iref:.6g}")
+            self.session.command(f"alter {REFERENCE_SOURCE} = {iref:.6g}")
         if supply is not None:
             self.supply = supply
             self.session.command(f"alter vdd pwl = [ 0 0 {RAMP:g} {supply:g} ]")

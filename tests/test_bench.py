@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lsp.bench import IREF_1MHZ, deck_text, environment, mismatch_sample, settled_frequency, trim_parameters
+from lsp.bench import IREF_1MHZ, REFERENCE_SOURCE, deck_text, environment, mismatch_sample, settled_frequency, trim_parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -26,6 +26,12 @@ def test_deck_holds_harness_and_enable_driver():
     assert "ren en_source en 5k" in text
     assert "$ROOT" not in text
     assert f".include {ROOT}/spice/lsp_top.spice" in text
+
+
+def test_paused_runs_alter_sources_of_the_deck():
+    names = {line.split()[0] for line in deck_text("/h", "/n", ROOT, 3.3e-8).splitlines() if line[:1].isalpha()}
+    for source in [REFERENCE_SOURCE, "vdd", "ven"] + [f"vt{bit}" for bit in range(6)]:
+        assert source in names
 
 
 def test_trim_bits():

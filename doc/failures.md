@@ -52,7 +52,7 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 ## Simulation
 
-**Transients stop with "timestep too small".** Ring runs at 50 kHz, and the whole macro at 1 MHz after about 11 us, stop with a time step of 1e-20 s, reported at VBN, VDD or the reset line. The same runs complete when the kit's MOS gate-current model is switched off in a private copy of the model cards (swigate = 0), and none of the usual options helped (gmin, rshunt, abstol, trap, maxord, bypass, klu). Every bench therefore runs with reltol = 1e-5 and trtol = 1, at about twice the run time. That completes the tt and ff runs, but the span and sweep runs at ss still stop at 93 us and 66 us (open).
+**Transients stop with "timestep too small".** Ring runs at 50 kHz, and the whole macro at 1 MHz after about 11 us, stop with a time step of 1e-20 s, reported at VBN, VDD or the reset line. None of the usual options helped (gmin, rshunt, abstol, trap, maxord, bypass, klu). Every bench therefore runs with reltol = 1e-5 and trtol = 1, at about twice the run time. That completes the tt and ff runs, but the span and sweep runs at ss still stop at 93 us and 66 us (open). An earlier note put this down to the kit's MOS gate-current model. Later runs do not support that: the kit's MOS cards as installed return no gate current (10 um by 10 um NMOS and PMOS with 1.2 V across the oxide read below 1e-15 A at tt and ff), and the whole macro with swigate = 0 on every MOS in a private copy of the cards stopped at the same time with exactly the same iteration count as with the kit's cards (reltol = 1e-4, 2.31 us, 27,956 iterations). See the note on the stops at the delay stage's snap below.
 
 **Output edges 15% too long with ngspice's default time-step control.** The pulse former's 10 fF edges read 0.294 ns against 0.252 ns with a 50 ps step. trtol = 1 is set for every run, and again after each reset, because reset clears it.
 
@@ -62,7 +62,9 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 **Trim DAC read at ten codes, not 64.** Holding all 64 codes for 1.5 us each took 130 s of the 4 minutes a corner that the trim bench may use, and the last quarter of each hold still moved by up to 0.13%. The bench now holds code 0, each bit alone, 63, 31 and 47 for 3 us each. The bit steps add up to 0.31% more than G(63) at tt, because the array gives a little less than the sum of its parts. G at every code is therefore built as a linear sum of bit units less a square term, solved so that the held codes come out exact, and the bench fails if the built gains miss code 31 or 47 by more than 0.3% (a quarter of an LSB). At tt the built gains are within 0.05% of the held codes 31 and 47, and the holds take about half a minute.
 
-**Macro transients cost ten times their budget (open).** With the ring running at 1 MHz at tt the whole macro takes about 2 CPU minutes per microsecond: 12,600 timepoints in the first 2.5 us, with a median step of 33 ps once the ring runs, against about 300 timepoints a period in the budget. At 260 nA (about 5 MHz) it takes about 3.5 CPU minutes per microsecond, and at 1.2 nA the first 10 us took 8.6 CPU minutes (32,000 timepoints). The macro deck (20.5 us) did not finish in 24.4 CPU minutes, and the 10 kHz deck and the trim bench were stopped by the 30-minute time-out at tt. The circuit of commit 8731f4b takes about 50 s per microsecond at 1 MHz. With `reltol=1e-4` the run stops at 1.19 us with "timestep too small" at node vdd, and `trtol=7` saves only about a quarter of the time (51 s against 67 s from 1.0 us to 1.5 us). The largest step of T/200 is not what limits these runs. With the present circuit the macro deck takes 12 to 15 CPU minutes a corner (20.5 us at about 1 MHz, 44,000 to 62,000 time points), and the ring core alone about 20 s per microsecond. Plain runs of the macro and of the ring bench outside the sign-off tool tried `reltol` of 1e-4 and 1e-3 (with `trtol` 1 and 7), `reltol=1e-5` with `trtol` of 7, 30 and 100, `abstol=1e-10`, `gmin=1e-10`, a 10 pF capacitor on the supply node, an ideal supply source, trapezoidal integration and `bypass=1`. Every looser setting stopped with "timestep too small" within 3 us, at node vdd or at VBN, and `bypass` saved nothing. The ring bench at `reltol=1e-4` did complete 6 us with 2.1 times fewer time points, but the macro at that setting stopped at RUN's release. With the kit's gate-current switch off in a private copy of the model cards the ring bench completes at `reltol=1e-3` with five times fewer time points, which confirms the gate-current model as the cause. The kit's models are used as they are, so every bench keeps `reltol=1e-5` and `trtol=1`.
+**Macro transients cost ten times their budget (open).** With the ring running at 1 MHz at tt the whole macro takes about 2 CPU minutes per microsecond: 12,600 timepoints in the first 2.5 us, with a median step of 33 ps once the ring runs, against about 300 timepoints a period in the budget. At 260 nA (about 5 MHz) it takes about 3.5 CPU minutes per microsecond, and at 1.2 nA the first 10 us took 8.6 CPU minutes (32,000 timepoints). The macro deck (20.5 us) did not finish in 24.4 CPU minutes, and the 10 kHz deck and the trim bench were stopped by the 30-minute time-out at tt. The circuit of commit 8731f4b takes about 50 s per microsecond at 1 MHz. With `reltol=1e-4` the run stops at 1.19 us with "timestep too small" at node vdd, and `trtol=7` saves only about a quarter of the time (51 s against 67 s from 1.0 us to 1.5 us). The largest step of T/200 is not what limits these runs. With the present circuit the macro deck takes 12 to 15 CPU minutes a corner (20.5 us at about 1 MHz, 44,000 to 62,000 time points), and the ring core alone about 20 s per microsecond. Plain runs of the macro and of the ring bench outside the sign-off tool tried `reltol` of 1e-4 and 1e-3 (with `trtol` 1 and 7), `reltol=1e-5` with `trtol` of 7, 30 and 100, `abstol=1e-10`, `gmin=1e-10`, a 10 pF capacitor on the supply node, an ideal supply source, trapezoidal integration and `bypass=1`. Every looser setting stopped with "timestep too small" within 3 us, at node vdd or at VBN, and `bypass` saved nothing. The ring bench at `reltol=1e-4` did complete 6 us with 2.1 times fewer time points, but the macro at that setting stopped at RUN's release. A later check of that claim on the present ring bench at `reltol=1e-3` found the run with swigate = 0 on every MOS identical to the run on the kit's cards (both stopped at 2.087 us after 465 time points), so the gate-current switch does not change these runs. The kit's models are used as they are, so every bench keeps `reltol=1e-5` and `trtol=1`.
+
+**Stops at the regenerative snaps (open).** Every stop examined on the present circuit comes in the middle of a snap of a gated feedback loop: the regenerator's Y falling while its R starts to rise (ring bench at `reltol=1e-3`, 2.09 us), or the delay stage's output starting to rise through its subthreshold pull-up while its delay node still sits at 0.9 V (ring bench at 1.2 nA, 26.7 us, and the steps deck at 28.6 us, 20 us after IREF stepped down to 1.65 nA). The accepted step before the stop is a few ns, and no step down to 1e-19 s converges. The time of the stop moves with any change of options or netlist but the stop does not go away: on the steps deck at tt, trapezoidal integration stopped at 9.9 us, `vntol=1e-5` at 56 us, `abstol=1e-14` at 97 us, `rshunt=1e12` at 98 us, an ideal supply source in place of the 1 ohm supply resistor and the kit's MIM capacitor without its 55 mOhm series resistor (a private copy) both at 28.6 us. A 0.5 fF wire load on every inner node of the gated stacks did not move the stop of the ring bench at `reltol=1e-3`. The same ring run at 1.2 nA completed its 100 us with the ideal supply source, and the steps deck with `chgtol=1e-16` (true charge control on the fF nodes) ran past 28.6 us.
 ## Bias chain and start
 
 **Mirror ratios set by width ran the ring sources 1.6 times too hot.** The kit's current per um at a fixed gate voltage depends on the finger width. A 20-segment stack of 0.25 um segments passes 0.64 nA/um at W = 0.45 um and 1.17 nA/um at W = 4.8 um (tt, V_GS = 0.2 V, V_DS = 0.6 V), and the ratio drifts from 1.8 to 1.4 between V_GS = 0.2 V and 0.5 V. With the 0.45 um diode and 4.8 um sources each source carried 17 times I_DAC instead of 10.7 times, and the macro ran near 6 MHz at the old IREF. The ring's n sources are now four fingers of 1.2 um and its p sources four fingers of 1.5 um, the n diode is one 0.6 um finger and the p diode one 0.75 um finger, so every ratio is a count of fingers (8). At tt near 1 MHz a source carries 8.6 times I_DAC (plain deck of DAC, bias and start on a merged ring load).
@@ -145,4 +147,6 @@ The rise at ff below 10 nA is the DAC's own leakage floor, noted above (open). `
 **Rest bench stopped at ss with a 2 ns first step.** The rest deck at ss stopped with "timestep too small" at node vdd 2.6 us into the run with a `tran` step of 2 ns, and completed with the macro's T/200 of 5 ns.
 
 **Tuning span short of 100:1 (open).** With the present circuit the span deck at TRIM = 32 reads 4.83 MHz at 260 nA at tt, 4.71 MHz at ss and 5.07 MHz at ff, against at least 5 MHz. At 1.2 nA the last whole CLK period before the run stopped with "timestep too small" at node vdd was 13.8 us at tt (about 72 kHz, at 66 us of 160 us) and 15.8 us at ss (about 63 kHz and still slowing, at 43 us), against at most 50 kHz (plain ngspice runs of the span deck on the sign-off netlists). The 1.2 nA run at ff was stopped by hand after 2.5 hours of CPU time, before it had written its record. K at 1.2 nA is 1.76 times K at 30 nA at tt, more than the sensing level's move alone was expected to give, and the n starving current over IREF is flat there, so the rise comes from the ring's own law at low current. The top is 3.5% short at tt, where the p starving current over IREF falls 15% from 35 nA to 260 nA. This is the first attempt on the present circuit.
+
+**The ring core carries the compression of the law (open).** Plain runs of the ring bench's deck at tt, with its bench bias currents scaled from the 1 MHz point (85 nA into the n diode for 30 nA of IREF), give 94.3 kHz, 1020 kHz and 4799 kHz at the points of 1.2 nA, 30 nA and 260 nA, a span of 51:1 against 216:1 for a proportional law. The ring's frequency grows as the starving current to the power 0.74 from the bottom point to the middle and 0.71 from the middle to the top, so the compression is spread over the whole range and is not confined to the bottom. At ss the middle and top points read 987.6 kHz and 4649 kHz, and at ff 1206 kHz and 5059 kHz. The waveforms of cell 1 at tt show three swings that grow with the current. C1's output falls from VDD by 0.31 V, 0.44 V and 0.60 V before C2's output starts to rise. C2's output first dips by 0.05 V, 0.075 V and 0.13 V below VSS through its input device's gate-drain capacitance, and the regenerator trips when it reaches 0.19 V, 0.29 V and 0.41 V, so C2's output swings 0.24 V, 0.37 V and 0.54 V. The plan counted only the first of these (0.19 V over the range), and took the regenerator's trip level as fixed near mid-supply. Two changes of the bias diodes were tried on the ring bench and not applied. With the n and p diodes' fingers as wide as the sources' (1.2 um and 1.5 um, the p diode at twice the length), the points read 91.85 kHz, 997 kHz and 4670 kHz, the same 51:1, so the diodes' finger width is not the cause. An n diode of 0.5 um segments, whose threshold is lower than that of the sources' 0.25 um segments, with VBP taken from an n copy of VBN as in lsp_bias, read 28.1 kHz (one period), 265 kHz and 2300 kHz at half the diode current (82:1), and 34.9 kHz, 270 kHz and 2296 kHz with half its width at a quarter of the current (66:1). 0.35 um segments read 487 kHz and 3219 kHz at the middle and top points (the bottom run stopped with "timestep too small"). The threshold difference expands the law only where the diode leaves weak inversion, near the top, while the ring compresses it over the whole range. Meeting both span rows with 5% margin needs a starving current that grows as about IREF to the power 1.2 over the whole range, or C2 and regenerator trip levels that do not move with the current.
 
