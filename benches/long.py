@@ -12,8 +12,8 @@ from lsp.session import error_lines
 DECKS = {
     "span": ("benches/span.sp", "benches/span_post.py", "about 24 CPU minutes at tt for 6 us at 260 nA and "
              "66 us at 1.2 nA, where the run stopped with timestep too small"),
-    "steps": ("benches/steps.sp", "benches/steps_post.py", "259 us of the whole macro, over an hour by the cost "
-              "of the macro bench (not run on this circuit)"),
+    "steps": ("benches/steps.sp", "benches/steps_post.py", "about 100 CPU minutes at tt for 259 us of the whole "
+              "macro"),
     "ten_khz": ("benches/ten_khz.sp", "benches/ten_khz_post.py", "several hundred us of the whole macro, "
                 "over an hour by the cost of the macro bench (not run on this circuit)"),
 }

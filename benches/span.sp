@@ -1,6 +1,10 @@
 * LargeSpanPulser tuning span at TRIM = 32: IREF 260 nA, then 1.2 nA
 .include $ROOT/benches/harness.spice
 
+* charge tolerance for the fF nodes of the ring: with the default the runs at 1.2 nA and
+* 1.65 nA stop with "timestep too small" in a regenerative snap
+.option chgtol=1e-16
+
 .param iref=260n
 ven en_source 0 pwl(0 0 1u {vdd})
 ren en_source en 5k

@@ -4,6 +4,10 @@
 .include $ROOT/spice/lsp_pulse.spice
 .include $ROOT/spice/lsp_top.spice
 
+* charge tolerance for the fF nodes of the ring: with the default the runs at 1.2 nA and
+* 1.65 nA stop with "timestep too small" in a regenerative snap
+.option chgtol=1e-16
+
 * times in us, currents in nA
 .param iref_run=30 iref_low=1.65 iref_high=165
 .param t_low=8 t_high=108 t_back=110 t_run=210 t_trim0=215 t_trim32=223

@@ -10,6 +10,7 @@ from lsp.devices import current_vector, halves
 from lsp.kick import kick_mv, kicking_source, line_capacitance_at, ripple_mv
 from lsp.netlist import fixed_capacitance, gate_devices, macro_devices
 from lsp.search import secant
+from lsp.session import NgspiceError
 
 TARGETS = (("1m", 1e6), ("5m", 5e6), ("50k", 50e3))
 INVERTERS = (("xc1", "lsp_cinv"), ("xc2", "lsp_cinv_gated"))
@@ -57,6 +58,14 @@ def last_periods(waves, vdd, count=3):
     return float(rising[-(count + 1)]), float(rising[-1])
 
 
+def stopped(label, error):
+    """The line that a point stopped by ngspice leaves, so that the sweep goes on to the next point."""
+    lines = str(error).splitlines()
+    reason = lines[1] if len(lines) > 1 else lines[0]
+    print(f"sweep: {label} stopped: {reason}")
+    return f"{label}: {reason}"
+
+
 def show(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -69,8 +78,8 @@ def main():
         print(SAMPLES_NOT_RUN.format(minutes=10 * MINUTES_PER_SAMPLE))
         return 1
     if not long_runs():
-        print(refusal("sweep", "about 110 CPU minutes on the circuit before this one (stopped at the limit at tt "
-                               "before its first point, not run on this circuit)"))
+        print(refusal("sweep", "about 25 CPU minutes at tt for the 1 MHz and 5 MHz points, before the 50 kHz "
+                               "point stopped with timestep too small"))
         return 1
 
     folder, header, netlist, vdd = environment()
@@ -89,7 +98,11 @@ def main():
             point = {}
             kept = {}
             guess = scale * target
-            runs.start(guess, MIDDLE, target)
+            try:
+                runs.start(guess, MIDDLE, target)
+            except NgspiceError as error:
+                failed.append(stopped(label, error))
+                continue
             current = guess
 
             # each check after a change runs one more period
@@ -102,7 +115,11 @@ def main():
                 kept[iref] = waves
                 return f
 
-            result = secant(measure_at, target, guess, guess * 1.1, iterations=ITERATIONS)
+            try:
+                result = secant(measure_at, target, guess, guess * 1.1, iterations=ITERATIONS)
+            except NgspiceError as error:
+                failed.append(stopped(label, error))
+                continue
             if result.f is None:
                 failed.append(f"{label}: no steady run in {len(result.trials)} tries")
                 print(f"sweep: no steady run at {label} in {len(result.trials)} tries")
@@ -127,8 +144,7 @@ def main():
                     failed.append(f"{label}: no {name}")
                     continue
                 measure.keep_worst(figures, name, value, lowest=name == "gap_ns")
-            if asymmetry is not None:
-                point[f"asym_{label}_pct"] = asymmetry
+                point[name.replace("_", f"_{label}_", 1)] = value
 
             # bias line ripple and the kick that one source's switch node leaves on its line
             for line, half in (("vbn", "n"), ("vbp", "p")):

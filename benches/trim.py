@@ -98,8 +98,7 @@ def main():
         print(SAMPLES_NOT_RUN.format(minutes=10 * MINUTES_PER_SAMPLE))
         return 1
     if not long_runs():
-        print(refusal("trim", "about 65 CPU minutes on the circuit before this one (stopped at the limit at tt "
-                              "after f32, not run on this circuit)"))
+        print(refusal("trim", "about 50 CPU minutes at tt"))
         return 1
 
     folder, header, netlist, vdd = environment()

@@ -153,7 +153,7 @@ marked so and stand in ``signoff/pending``.
      - EN low, IREF removed and restored, EN high one period later restarts from collapsed lines without blanking.
      - moderate
      - lsp_start re-arms when the bias current stops.
-     - Not met. The re-arm was built and removed: its memory tunnelled 4.4 nA into VBN, it left its run state at ff at low IREF, and a detector that compares the current with its memory cannot tell a removal from a 100:1 step at ff. The steps bench runs under ``make long`` only and has not been run on the present circuit; ``steps_start`` stands in ``signoff/pending``.
+     - Not met. The re-arm was built and removed: its memory tunnelled 4.4 nA into VBN, it left its run state at ff at low IREF, and a detector that compares the current with its memory cannot tell a removal from a 100:1 step at ff. The steps bench runs under ``make long`` only. On the present circuit at tt (plain run of its deck, ``chgtol=1e-16``) it reads a start of 6.14 periods from the EN rise after IREF returned, against 3, and 31 order errors, all in the two windows where the lines were still settling, with no overlap; ``steps_order`` and ``steps_start`` stand in ``signoff/pending``.
    * - V6
      - Scaling f(32) by G ignores the law's local slope of 0.88 to 0.92, so the prediction at ss and ff is 1.8% to 2.7% off.
      - moderate

@@ -152,10 +152,11 @@ failed is on the pending list.
 | ten_khz | deck run by `benches/long.py` | IREF for 10 kHz by the 1 MHz law; `make long` only |
 | dac, dac_settle, bias, pulse | deck | block benches; no row uses them, so `signoff run` leaves them out and `signoff sim` runs them |
 
-Every transient runs with `reltol=1e-5` and `trtol=1`, because the kit's gate-current model
-stops looser runs with "timestep too small" (see `doc/failures.md`). The whole macro costs
-about 40 CPU seconds per simulated microsecond at 1 MHz, which is why the long benches stay
-out of CI.
+Every transient runs with `reltol=1e-5` and `trtol=1`, because looser runs stop with
+"timestep too small" in the snaps of the regenerators and delay stages. The span and steps
+decks also set `chgtol=1e-16`, without which their runs at 1.2 nA and 1.65 nA stop the same
+way (see `doc/failures.md`). The whole macro costs about 30 to 40 CPU seconds per simulated
+microsecond at 1 MHz, which is why the long benches stay out of CI.
 
 ## Files
 

@@ -64,7 +64,7 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 **Macro transients cost ten times their budget (open).** With the ring running at 1 MHz at tt the whole macro takes about 2 CPU minutes per microsecond: 12,600 timepoints in the first 2.5 us, with a median step of 33 ps once the ring runs, against about 300 timepoints a period in the budget. At 260 nA (about 5 MHz) it takes about 3.5 CPU minutes per microsecond, and at 1.2 nA the first 10 us took 8.6 CPU minutes (32,000 timepoints). The macro deck (20.5 us) did not finish in 24.4 CPU minutes, and the 10 kHz deck and the trim bench were stopped by the 30-minute time-out at tt. The circuit of commit 8731f4b takes about 50 s per microsecond at 1 MHz. With `reltol=1e-4` the run stops at 1.19 us with "timestep too small" at node vdd, and `trtol=7` saves only about a quarter of the time (51 s against 67 s from 1.0 us to 1.5 us). The largest step of T/200 is not what limits these runs. With the present circuit the macro deck takes 12 to 15 CPU minutes a corner (20.5 us at about 1 MHz, 44,000 to 62,000 time points), and the ring core alone about 20 s per microsecond. Plain runs of the macro and of the ring bench outside the sign-off tool tried `reltol` of 1e-4 and 1e-3 (with `trtol` 1 and 7), `reltol=1e-5` with `trtol` of 7, 30 and 100, `abstol=1e-10`, `gmin=1e-10`, a 10 pF capacitor on the supply node, an ideal supply source, trapezoidal integration and `bypass=1`. Every looser setting stopped with "timestep too small" within 3 us, at node vdd or at VBN, and `bypass` saved nothing. The ring bench at `reltol=1e-4` did complete 6 us with 2.1 times fewer time points, but the macro at that setting stopped at RUN's release. A later check of that claim on the present ring bench at `reltol=1e-3` found the run with swigate = 0 on every MOS identical to the run on the kit's cards (both stopped at 2.087 us after 465 time points), so the gate-current switch does not change these runs. The kit's models are used as they are, so every bench keeps `reltol=1e-5` and `trtol=1`.
 
-**Stops at the regenerative snaps (open).** Every stop examined on the present circuit comes in the middle of a snap of a gated feedback loop: the regenerator's Y falling while its R starts to rise (ring bench at `reltol=1e-3`, 2.09 us), or the delay stage's output starting to rise through its subthreshold pull-up while its delay node still sits at 0.9 V (ring bench at 1.2 nA, 26.7 us, and the steps deck at 28.6 us, 20 us after IREF stepped down to 1.65 nA). The accepted step before the stop is a few ns, and no step down to 1e-19 s converges. The time of the stop moves with any change of options or netlist but the stop does not go away: on the steps deck at tt, trapezoidal integration stopped at 9.9 us, `vntol=1e-5` at 56 us, `abstol=1e-14` at 97 us, `rshunt=1e12` at 98 us, an ideal supply source in place of the 1 ohm supply resistor and the kit's MIM capacitor without its 55 mOhm series resistor (a private copy) both at 28.6 us. A 0.5 fF wire load on every inner node of the gated stacks did not move the stop of the ring bench at `reltol=1e-3`. The same ring run at 1.2 nA completed its 100 us with the ideal supply source, and the steps deck with `chgtol=1e-16` (true charge control on the fF nodes) ran past 28.6 us.
+**Stops at the regenerative snaps (open).** Every stop examined on the present circuit comes in the middle of a snap of a gated feedback loop: the regenerator's Y falling while its R starts to rise (ring bench at `reltol=1e-3`, 2.09 us), or the delay stage's output starting to rise through its subthreshold pull-up while its delay node still sits at 0.9 V (ring bench at 1.2 nA, 26.7 us, and the steps deck at 28.6 us, 20 us after IREF stepped down to 1.65 nA). The accepted step before the stop is a few ns, and no step down to 1e-19 s converges. The time of the stop moves with any change of options or netlist but the stop does not go away: on the steps deck at tt, trapezoidal integration stopped at 9.9 us, `vntol=1e-5` at 56 us, `abstol=1e-14` at 97 us, `rshunt=1e12` at 98 us, an ideal supply source in place of the 1 ohm supply resistor and the kit's MIM capacitor without its 55 mOhm series resistor (a private copy) both at 28.6 us. A 0.5 fF wire load on every inner node of the gated stacks did not move the stop of the ring bench at `reltol=1e-3`. The same ring run at 1.2 nA completed its 100 us with the ideal supply source. With `chgtol=1e-16`, which brings the charge of the fF nodes under the time-step control (the default 1e-14 C is 10 mV on 1 fF), the steps deck completed all 259 us at tt in 101 CPU minutes, about twice the cost. The span and steps decks now set it. The other benches keep the default, because the macro deck at 1e-15 took 1.8 times as long (4 us in 239 s against 131 s) and CI cannot afford it.
 ## Bias chain and start
 
 **Mirror ratios set by width ran the ring sources 1.6 times too hot.** The kit's current per um at a fixed gate voltage depends on the finger width. A 20-segment stack of 0.25 um segments passes 0.64 nA/um at W = 0.45 um and 1.17 nA/um at W = 4.8 um (tt, V_GS = 0.2 V, V_DS = 0.6 V), and the ratio drifts from 1.8 to 1.4 between V_GS = 0.2 V and 0.5 V. With the 0.45 um diode and 4.8 um sources each source carried 17 times I_DAC instead of 10.7 times, and the macro ran near 6 MHz at the old IREF. The ring's n sources are now four fingers of 1.2 um and its p sources four fingers of 1.5 um, the n diode is one 0.6 um finger and the p diode one 0.75 um finger, so every ratio is a count of fingers (8). At tt near 1 MHz a source carries 8.6 times I_DAC (plain deck of DAC, bias and start on a merged ring load).
@@ -128,7 +128,7 @@ The rise at ff below 10 nA is the DAC's own leakage floor, noted above (open). `
 
 **Words compared in ngspice control loops.** `if $point eq 35n` is true when point holds 1n2, so the loop bench first ran its 1.2 nA point at 260 nA. Its loop now runs on numbers.
 
-**Steps bench far over its time budget (open).** The macro needs about 4300 time points a period while it runs near 1.4 MHz, against the 200 that a largest step of T/200 would give, so the steps run cannot fit 4 minutes a corner. At tt the first 10 us took 923 s and 59220 time points at the project's reltol of 1e-5, and with reltol relaxed to 1e-4 the run stopped with "timestep too small" at node vdd at 10.57 us, 2.6 us after IREF stepped down to 1.65 nA. At ff the first 10 us took 1125 s and 71478 time points. No corner has completed the run, so `steps.order_errors` and `steps.start_periods` have no value. Over the part that was simulated at tt and ff (power-up to 10 us, plain ngspice runs of the bench's netlist outside the sign-off tool, read with the bench's measurement) no two phases overlapped and the steady window after power-up held no order fault. The CLK period at 8 us was 0.734 us at tt and 0.599 us at ff, with IREF_1MHZ through the harness mirror. The ff run went on past 250 us. About 10 us after IREF stepped down to 1.65 nA, lsp_start asserted RST and held the ring stopped for the rest of the 1.65 nA segment, with VBN at 0.28 V. RST fell again when IREF stepped up to 165 nA at 108 us, and rose again in the second 1.65 nA segment. After IREF returned to IREF_1MHZ at 210 us RST stayed high, so the ring did not run through the TRIM steps, and no CLK edge followed 112.6 us until EN rose at 251 us. The plain ff run completed all 259 us in 2621 s of analysis time, and the bench's measurement reads 2573 order errors (nearly all pulses missing while RST was high) and a start of 7.41 periods from that EN rise. This is the run-state fault of lsp_start that the law bench finds at ff and low IREF, seen in the macro. The re-arm behind that fault is gone. On the present circuit the bench at tt (`signoff sim` with `LSP_LONG_RUNS=1`) stopped with "timestep too small" at node vdd at 28.6 us, 20 us after IREF stepped down to 1.65 nA, so neither steps figure has a value. Up to there no two phases overlapped, and the CLK period slewed from 0.98 us to 6.3 us as the lines followed the step down.
+**Steps bench far over its time budget (open).** The macro needs about 4300 time points a period while it runs near 1.4 MHz, against the 200 that a largest step of T/200 would give, so the steps run cannot fit 4 minutes a corner. At tt the first 10 us took 923 s and 59220 time points at the project's reltol of 1e-5, and with reltol relaxed to 1e-4 the run stopped with "timestep too small" at node vdd at 10.57 us, 2.6 us after IREF stepped down to 1.65 nA. At ff the first 10 us took 1125 s and 71478 time points. No corner has completed the run, so `steps.order_errors` and `steps.start_periods` have no value. Over the part that was simulated at tt and ff (power-up to 10 us, plain ngspice runs of the bench's netlist outside the sign-off tool, read with the bench's measurement) no two phases overlapped and the steady window after power-up held no order fault. The CLK period at 8 us was 0.734 us at tt and 0.599 us at ff, with IREF_1MHZ through the harness mirror. The ff run went on past 250 us. About 10 us after IREF stepped down to 1.65 nA, lsp_start asserted RST and held the ring stopped for the rest of the 1.65 nA segment, with VBN at 0.28 V. RST fell again when IREF stepped up to 165 nA at 108 us, and rose again in the second 1.65 nA segment. After IREF returned to IREF_1MHZ at 210 us RST stayed high, so the ring did not run through the TRIM steps, and no CLK edge followed 112.6 us until EN rose at 251 us. The plain ff run completed all 259 us in 2621 s of analysis time, and the bench's measurement reads 2573 order errors (nearly all pulses missing while RST was high) and a start of 7.41 periods from that EN rise. This is the run-state fault of lsp_start that the law bench finds at ff and low IREF, seen in the macro. The re-arm behind that fault is gone. On the present circuit the bench at tt (`signoff sim` with `LSP_LONG_RUNS=1`) stopped with "timestep too small" at node vdd at 28.6 us, 20 us after IREF stepped down to 1.65 nA, so neither steps figure has a value. Up to there no two phases overlapped, and the CLK period slewed from 0.98 us to 6.3 us as the lines followed the step down. With `chgtol=1e-16`, now set in the steps deck, the run at tt completes all 259 us in 101 CPU minutes (a plain ngspice run of the deck on the sign-off netlists, read with the bench's measurement). It reads 96.4 kHz at 1.65 nA, 2.35 MHz at 165 nA, 689 kHz at TRIM = 0 and 983 kHz back at 32, and reports no overlap. `steps.order_errors` is 31: one for the window after IREF returned from 1.65 nA to 30 nA at 210 us, where the ring ran fewer than 4.5 periods in 5 us while the lines recharged, and 30 in the window that starts 3.6 periods after EN rose at 251 us. There the period was still shortening, PH1 came about 80 ns after the slot that the clock gave, the check counted it missing and the 29 pulses after it as misordered, although the phases came in order. `steps.start_periods` is 6.14 against at most 3. Both come from the missing re-arm: the ring starts on lines that are still settling after IREF was removed.
 
 ## Present circuit
 
