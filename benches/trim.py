@@ -14,7 +14,7 @@ NOMINAL = 1.2
 SUPPLIES = (1.08, 1.32)
 
 # dac hold per code and lead before the first, in periods of 1 MHz
-HOLD_PERIODS = 5
+HOLD_PERIODS = 8
 LEAD_PERIODS = 8
 HELD = BIT_CODES + (TOP,) + CHECK_CODES
 
@@ -38,7 +38,9 @@ def gains(runs, vectors, supply):
     """
     names = [name for name, _ in vectors]
     hold = HOLD_PERIODS / TARGET
-    waves, starts = runs.hold_codes(IREF_1MHZ, list(HELD), hold, LEAD_PERIODS / TARGET, names, supply)
+    # the start circuit trips during the lead, and steps of hold / 20 stopped there at ss and tt
+    waves, starts = runs.hold_codes(IREF_1MHZ, list(HELD), hold, LEAD_PERIODS / TARGET, names,
+                                    1 / (200 * TARGET), supply)
     current = sum(sign * waves[name] for name, sign in vectors)
     means, drifts = hold_means(waves.time, current, starts, hold)
     if drifts.max() > DAC_SETTLED:

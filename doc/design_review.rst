@@ -118,12 +118,12 @@ marked so and stand in ``signoff/pending``.
      - Systematic asymmetry of 11.2% at 1 MHz with the real bias against 3.6% on ideal bias lines, from the source nodes kicking VBN and VBP.
      - serious
      - Sources in weak inversion, ripple printed, systematic asymmetry at most 3% at typical.
-     - VBN ripple on the ring bench falls from 57.6 mV to 9.2 mV peak to peak with the tail below the switches; VBP still carries 30 mV to 40 mV. ``sweep`` has not been run on the present circuit, so the asymmetry is not measured yet.
+     - VBN ripple on the ring bench falls from 57.6 mV to 9.2 mV peak to peak with the tail below the switches. ``sweep`` at tt on the present circuit (``signoff sim`` with ``LSP_LONG_RUNS=1``, no mismatch): asymmetry 3.01% at 1.03 MHz with 6.6 mV of VBN ripple and 19.3 mV of VBP ripple, and 5.03% at 3.47 MHz (the 5 MHz search stopped there) with 9.3 mV and 42.7 mV. ss, ff and the samples are not run.
    * - D6
      - CI took 58 to 77 minutes on 8 cores (262 CPU minutes), with the macro at a fixed 2 ns step and the trim search on transistors at 28 minutes a corner.
      - serious
      - Largest step a share of the period, trim by characterisation and one verifying run, CI within 30 minutes on 8 cores and 120 CPU minutes.
-     - ``span``, ``steps``, ``sweep``, ``trim`` and ``ten_khz`` refuse in CI and run under ``make long``, and ``.ci/run`` prints its times: 18.2 minutes wall and 63.3 CPU minutes on 8 cores on a clean clone of 4a61d55, with a span run and the steps run sharing the machine. ``trim`` characterises G from held bits and f at codes 16, 32 and 48, and has not been run on the present circuit.
+     - ``span``, ``steps``, ``sweep``, ``trim`` and ``ten_khz`` refuse in CI and run under ``make long``, and ``.ci/run`` prints its times: 18.2 minutes wall and 63.3 CPU minutes on 8 cores on a clean clone of 4a61d55, with a span run and the steps run sharing the machine. ``trim`` characterises G from held bits and f at codes 16, 32 and 48. On the present circuit (about 50 CPU minutes a corner) it verifies 1.48% from 1 MHz at tt (code 31), 0.99% at ss (code 33) and 1.43% at ff (code 12), with the verified frequency 0.8% to 1.3% above the predicted one.
    * - D7
      - The DAC's sense copy closes a loop on the IREF pin, and no run shows its stability.
      - moderate
@@ -138,7 +138,7 @@ marked so and stand in ``signoff/pending``.
      - At 260 nA at ss and 5 MHz at tt the source's C_gs stays near 75 fF to 98 fF against a 40 fF node, and V1 forbids the W/L that would cut it.
      - serious
      - Size the sources from the kick they leave and from V1 together, or add a local filter capacitor or a clamp.
-     - Tail of the n source below the switches: VBN ripple 9.2 mV peak to peak on the ring bench at 2.3 MHz at tt. The p source is one device, and its kick on VBP (30 mV to 40 mV peak to peak) is open. ``sweep`` prints kick and ripple but has not been run on the present circuit.
+     - Tail of the n source below the switches: VBN ripple 9.2 mV peak to peak on the ring bench at 2.3 MHz at tt. The p source is one device. ``sweep`` at tt: the kick of one switch node is 16.8 mV on VBN and 17.4 mV on VBP at 1.03 MHz, and 19.8 mV and 24.0 mV at 3.47 MHz, against 1.23 pF and 0.75 pF of line at 1 MHz (open at the top).
    * - V3
      - The sensing level moves by 0.19 V over the IREF range, so K(1.2 nA) over K(1 MHz) is 1.3 to 1.65.
      - serious

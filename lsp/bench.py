@@ -177,7 +177,7 @@ class MacroRuns:
         self.session.command("resume", expected=PAUSED)
         return self._waves()
 
-    def hold_codes(self, iref, codes, hold, lead, vectors, supply=None):
+    def hold_codes(self, iref, codes, hold, lead, vectors, largest_step, supply=None):
         """A transient from power-up with EN low and the trim word stepped through codes.
 
         Code k is applied from lead + k hold on. Returns the waves of vectors and the
@@ -200,7 +200,7 @@ class MacroRuns:
         self.session.command("save " + " ".join(vectors))
         # the run goes a little past the last hold so that its window is whole
         end = starts[-1] + 1.02 * hold
-        self.session.command(f"tran {hold / 100:.4g} {end:.6g} 0 {hold / 20:.4g}")
+        self.session.command(f"tran {largest_step / 2:.4g} {end:.6g} 0 {largest_step:.4g}")
         self.count += 1
         name = f"run{self.count}.txt"
         self.session.command(f"wrdata {name} " + " ".join(vectors))

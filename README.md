@@ -103,10 +103,39 @@ period. The ff run was stopped by hand after 2.5 hours, before it had written it
 | pulse former and buffers, energy a 1 MHz period with loads (`pulse.energy_pj`) | 0.254 pJ | | pulse block bench, tt, `signoff sim` |
 | pulse former skew, A to R (`pulse.skew_ns`) | 0.148 ns | | pulse block bench, tt, `signoff sim` |
 
-`sweep`, `trim` and `ten_khz` have not been run on the present circuit, so the asymmetry,
-gap, crowbar, energy ratio and trim rows have no figure of it. `steps` at tt (`signoff sim`
-with `LSP_LONG_RUNS=1`) stopped with "timestep too small" at 28.6 us, in the first 1.65 nA
-segment, with no overlap up to there.
+The long benches were run on the present circuit outside CI, at tt unless a figure says
+otherwise, with `signoff sim` and `LSP_LONG_RUNS=1` (sweep, trim) or as plain ngspice runs of
+their decks on the sign-off netlists (steps, and the ring deck with its bench bias currents
+scaled to the points of 1.2 nA, 30 nA and 260 nA).
+
+| figure | tt | limit | run |
+|---|---|---|---|
+| asymmetry at 1.03 MHz and at 3.47 MHz (`sweep`) | 3.01% and 5.03% | at most 10% | sweep bench |
+| gap at 1.03 MHz and at 3.47 MHz | 27.0 ns and 7.46 ns | at least 2 ns | sweep bench |
+| crowbar at 1.03 MHz and at 3.47 MHz | 0.54% and 0.30% | at most 5% | sweep bench |
+| VBN and VBP ripple at 1.03 MHz | 6.6 mV and 19.3 mV | printed | sweep bench |
+| kick of one switch node on VBN and VBP at 1.03 MHz | 16.8 mV and 17.4 mV | printed | sweep bench |
+| steps: order errors and start from EN after IREF returned (`steps`) | 31 and 6.14 periods (ss: 15 and 6.04) | 0 and at most 3 | steps deck |
+| ring core alone at the 1.2 nA, 30 nA and 260 nA points | 94.3 kHz, 1020 kHz, 4799 kHz | | ring deck |
+
+The trim bench ran at every corner (tt with `signoff sim`, ss and ff as the same command on
+the sign-off netlists with the corner's header).
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| code, predicted and verified frequency (`trim`) | 31, 1.0062 MHz, 1.0148 MHz | 33, 1.0017 MHz, 1.0099 MHz | 12, 1.0019 MHz, 1.0143 MHz | |
+| error from 1 MHz after the search (`trim.freq_err_pct`) | 1.48% | 0.99% | 1.43% | at most 3% |
+| distance from 1 MHz at TRIM = 32 (`trim.spread_pct`) | 1.63% | 0.83% | 20.6% | printed |
+| worst distance at 1.08 V and 1.32 V after a search at 1.2 V (`trim.supply_resid_pct`) | 2.62% | 1.72% | 1.83% | printed |
+
+The sweep's search for 5 MHz stopped at 3.47 MHz, more than 3% off, and its 50 kHz point
+stopped with "timestep too small", so the bench exits 1 and the sweep rows stay pending.
+The steps run completes with `chgtol=1e-16` in 101 CPU minutes. Its order errors all fall in
+the two windows where the bias lines are still settling, after IREF returns from 1.65 nA and
+after the restart, and no two phases overlap (`doc/failures.md`). The ring core alone spans
+51:1 between the points of 1.2 nA and 260 nA, which is where the span's shortfall comes
+from. At ss and ff its 30 nA and 260 nA points read 987.6 kHz and 4649 kHz, and 1206 kHz and
+5059 kHz.
 
 `doc/macro_phases_tt.png` shows the phases and CLK of the macro bench at tt (schematic, a
 plain ngspice run of the sign-off netlists): power-up, the two EN stops, the restart and the

@@ -58,9 +58,9 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 **A failed meas keeps its old value.** The pulse former's bench presets every time to -1 s and checks the order of the edges before it prints a figure.
 
-**No operating point of the whole macro.** An `op` of lsp_top with EN low fails at tt in gmin stepping, source stepping and the transient operating point ("timestep too small", trouble with node vdd), with the present circuit and with that of commit 8731f4b alike. The trim bench therefore reads the DAC gain in a transient with the ring stopped. Each code is held for three periods of 1 MHz, and the bench fails if the current still moves by more than 0.1% between the last two quarters of a hold.
+**No operating point of the whole macro.** An `op` of lsp_top with EN low fails at tt in gmin stepping, source stepping and the transient operating point ("timestep too small", trouble with node vdd), with the present circuit and with that of commit 8731f4b alike. The trim bench therefore reads the DAC gain in a transient with the ring stopped. Each code is held for eight periods of 1 MHz, and the bench fails if the current still moves by more than 0.1% between the last two quarters of a hold. On the present circuit three periods left the current at code 63 moving 0.42% at tt, and five periods 0.12% at ff, after the step from code 32, whose tail settles over several microseconds.
 
-**Trim DAC read at ten codes, not 64.** Holding all 64 codes for 1.5 us each took 130 s of the 4 minutes a corner that the trim bench may use, and the last quarter of each hold still moved by up to 0.13%. The bench now holds code 0, each bit alone, 63, 31 and 47 for 3 us each. The bit steps add up to 0.31% more than G(63) at tt, because the array gives a little less than the sum of its parts. G at every code is therefore built as a linear sum of bit units less a square term, solved so that the held codes come out exact, and the bench fails if the built gains miss code 31 or 47 by more than 0.3% (a quarter of an LSB). At tt the built gains are within 0.05% of the held codes 31 and 47, and the holds take about half a minute.
+**Trim DAC read at ten codes, not 64.** Holding all 64 codes for 1.5 us each took 130 s of the 4 minutes a corner that the trim bench may use, and the last quarter of each hold still moved by up to 0.13%. The bench now holds code 0, each bit alone, 63, 31 and 47. The bit steps add up to 0.31% more than G(63) at tt, because the array gives a little less than the sum of its parts. G at every code is therefore built as a linear sum of bit units less a square term, solved so that the held codes come out exact, and the bench fails if the built gains miss code 31 or 47 by more than 0.3% (a quarter of an LSB). At tt the built gains are within 0.05% of the held codes 31 and 47, and the holds take about half a minute.
 
 **Macro transients cost ten times their budget (open).** With the ring running at 1 MHz at tt the whole macro takes about 2 CPU minutes per microsecond: 12,600 timepoints in the first 2.5 us, with a median step of 33 ps once the ring runs, against about 300 timepoints a period in the budget. At 260 nA (about 5 MHz) it takes about 3.5 CPU minutes per microsecond, and at 1.2 nA the first 10 us took 8.6 CPU minutes (32,000 timepoints). The macro deck (20.5 us) did not finish in 24.4 CPU minutes, and the 10 kHz deck and the trim bench were stopped by the 30-minute time-out at tt. The circuit of commit 8731f4b takes about 50 s per microsecond at 1 MHz. With `reltol=1e-4` the run stops at 1.19 us with "timestep too small" at node vdd, and `trtol=7` saves only about a quarter of the time (51 s against 67 s from 1.0 us to 1.5 us). The largest step of T/200 is not what limits these runs. With the present circuit the macro deck takes 12 to 15 CPU minutes a corner (20.5 us at about 1 MHz, 44,000 to 62,000 time points), and the ring core alone about 20 s per microsecond. Plain runs of the macro and of the ring bench outside the sign-off tool tried `reltol` of 1e-4 and 1e-3 (with `trtol` 1 and 7), `reltol=1e-5` with `trtol` of 7, 30 and 100, `abstol=1e-10`, `gmin=1e-10`, a 10 pF capacitor on the supply node, an ideal supply source, trapezoidal integration and `bypass=1`. Every looser setting stopped with "timestep too small" within 3 us, at node vdd or at VBN, and `bypass` saved nothing. The ring bench at `reltol=1e-4` did complete 6 us with 2.1 times fewer time points, but the macro at that setting stopped at RUN's release. A later check of that claim on the present ring bench at `reltol=1e-3` found the run with swigate = 0 on every MOS identical to the run on the kit's cards (both stopped at 2.087 us after 465 time points), so the gate-current switch does not change these runs. The kit's models are used as they are, so every bench keeps `reltol=1e-5` and `trtol=1`.
 
@@ -128,7 +128,7 @@ The rise at ff below 10 nA is the DAC's own leakage floor, noted above (open). `
 
 **Words compared in ngspice control loops.** `if $point eq 35n` is true when point holds 1n2, so the loop bench first ran its 1.2 nA point at 260 nA. Its loop now runs on numbers.
 
-**Steps bench far over its time budget (open).** The macro needs about 4300 time points a period while it runs near 1.4 MHz, against the 200 that a largest step of T/200 would give, so the steps run cannot fit 4 minutes a corner. At tt the first 10 us took 923 s and 59220 time points at the project's reltol of 1e-5, and with reltol relaxed to 1e-4 the run stopped with "timestep too small" at node vdd at 10.57 us, 2.6 us after IREF stepped down to 1.65 nA. At ff the first 10 us took 1125 s and 71478 time points. No corner has completed the run, so `steps.order_errors` and `steps.start_periods` have no value. Over the part that was simulated at tt and ff (power-up to 10 us, plain ngspice runs of the bench's netlist outside the sign-off tool, read with the bench's measurement) no two phases overlapped and the steady window after power-up held no order fault. The CLK period at 8 us was 0.734 us at tt and 0.599 us at ff, with IREF_1MHZ through the harness mirror. The ff run went on past 250 us. About 10 us after IREF stepped down to 1.65 nA, lsp_start asserted RST and held the ring stopped for the rest of the 1.65 nA segment, with VBN at 0.28 V. RST fell again when IREF stepped up to 165 nA at 108 us, and rose again in the second 1.65 nA segment. After IREF returned to IREF_1MHZ at 210 us RST stayed high, so the ring did not run through the TRIM steps, and no CLK edge followed 112.6 us until EN rose at 251 us. The plain ff run completed all 259 us in 2621 s of analysis time, and the bench's measurement reads 2573 order errors (nearly all pulses missing while RST was high) and a start of 7.41 periods from that EN rise. This is the run-state fault of lsp_start that the law bench finds at ff and low IREF, seen in the macro. The re-arm behind that fault is gone. On the present circuit the bench at tt (`signoff sim` with `LSP_LONG_RUNS=1`) stopped with "timestep too small" at node vdd at 28.6 us, 20 us after IREF stepped down to 1.65 nA, so neither steps figure has a value. Up to there no two phases overlapped, and the CLK period slewed from 0.98 us to 6.3 us as the lines followed the step down. With `chgtol=1e-16`, now set in the steps deck, the run at tt completes all 259 us in 101 CPU minutes (a plain ngspice run of the deck on the sign-off netlists, read with the bench's measurement). It reads 96.4 kHz at 1.65 nA, 2.35 MHz at 165 nA, 689 kHz at TRIM = 0 and 983 kHz back at 32, and reports no overlap. `steps.order_errors` is 31: one for the window after IREF returned from 1.65 nA to 30 nA at 210 us, where the ring ran fewer than 4.5 periods in 5 us while the lines recharged, and 30 in the window that starts 3.6 periods after EN rose at 251 us. There the period was still shortening, PH1 came about 80 ns after the slot that the clock gave, the check counted it missing and the 29 pulses after it as misordered, although the phases came in order. `steps.start_periods` is 6.14 against at most 3. Both come from the missing re-arm: the ring starts on lines that are still settling after IREF was removed.
+**Steps bench far over its time budget (open).** The macro needs about 4300 time points a period while it runs near 1.4 MHz, against the 200 that a largest step of T/200 would give, so the steps run cannot fit 4 minutes a corner. At tt the first 10 us took 923 s and 59220 time points at the project's reltol of 1e-5, and with reltol relaxed to 1e-4 the run stopped with "timestep too small" at node vdd at 10.57 us, 2.6 us after IREF stepped down to 1.65 nA. At ff the first 10 us took 1125 s and 71478 time points. No corner has completed the run, so `steps.order_errors` and `steps.start_periods` have no value. Over the part that was simulated at tt and ff (power-up to 10 us, plain ngspice runs of the bench's netlist outside the sign-off tool, read with the bench's measurement) no two phases overlapped and the steady window after power-up held no order fault. The CLK period at 8 us was 0.734 us at tt and 0.599 us at ff, with IREF_1MHZ through the harness mirror. The ff run went on past 250 us. About 10 us after IREF stepped down to 1.65 nA, lsp_start asserted RST and held the ring stopped for the rest of the 1.65 nA segment, with VBN at 0.28 V. RST fell again when IREF stepped up to 165 nA at 108 us, and rose again in the second 1.65 nA segment. After IREF returned to IREF_1MHZ at 210 us RST stayed high, so the ring did not run through the TRIM steps, and no CLK edge followed 112.6 us until EN rose at 251 us. The plain ff run completed all 259 us in 2621 s of analysis time, and the bench's measurement reads 2573 order errors (nearly all pulses missing while RST was high) and a start of 7.41 periods from that EN rise. This is the run-state fault of lsp_start that the law bench finds at ff and low IREF, seen in the macro. The re-arm behind that fault is gone. On the present circuit the bench at tt (`signoff sim` with `LSP_LONG_RUNS=1`) stopped with "timestep too small" at node vdd at 28.6 us, 20 us after IREF stepped down to 1.65 nA, so neither steps figure has a value. Up to there no two phases overlapped, and the CLK period slewed from 0.98 us to 6.3 us as the lines followed the step down. With `chgtol=1e-16`, now set in the steps deck, the run at tt completes all 259 us in 101 CPU minutes (a plain ngspice run of the deck on the sign-off netlists, read with the bench's measurement). It reads 96.4 kHz at 1.65 nA, 2.35 MHz at 165 nA, 689 kHz at TRIM = 0 and 983 kHz back at 32, and reports no overlap. `steps.order_errors` is 31: one for the window after IREF returned from 1.65 nA to 30 nA at 210 us, where the ring ran fewer than 4.5 periods in 5 us while the lines recharged, and 30 in the window that starts 3.6 periods after EN rose at 251 us. There the period was still shortening, PH1 came about 80 ns after the slot that the clock gave, the check counted it missing and the 29 pulses after it as misordered, although the phases came in order. `steps.start_periods` is 6.14 against at most 3. Both come from the missing re-arm: the ring starts on lines that are still settling after IREF was removed. At ss the same run (6037 s of analysis) reads 15 order errors and a start of 6.04 periods, again with no overlap: one for the window after IREF returned, and 14 in the window at TRIM = 0, where the period was still lengthening after the trim step (664 kHz at TRIM = 0 against 974 kHz at 32), so the check counted five pulses missing and nine misordered.
 
 ## Present circuit
 
@@ -146,7 +146,7 @@ The rise at ff below 10 nA is the DAC's own leakage floor, noted above (open). `
 
 **Rest bench stopped at ss with a 2 ns first step.** The rest deck at ss stopped with "timestep too small" at node vdd 2.6 us into the run with a `tran` step of 2 ns, and completed with the macro's T/200 of 5 ns.
 
-**Tuning span short of 100:1 (open).** With the present circuit the span deck at TRIM = 32 reads 4.83 MHz at 260 nA at tt, 4.71 MHz at ss and 5.07 MHz at ff, against at least 5 MHz. At 1.2 nA the last whole CLK period before the run stopped with "timestep too small" at node vdd was 13.8 us at tt (about 72 kHz, at 66 us of 160 us) and 15.8 us at ss (about 63 kHz and still slowing, at 43 us), against at most 50 kHz (plain ngspice runs of the span deck on the sign-off netlists). The 1.2 nA run at ff was stopped by hand after 2.5 hours of CPU time, before it had written its record. K at 1.2 nA is 1.76 times K at 30 nA at tt, more than the sensing level's move alone was expected to give, and the n starving current over IREF is flat there, so the rise comes from the ring's own law at low current. The top is 3.5% short at tt, where the p starving current over IREF falls 15% from 35 nA to 260 nA. This is the first attempt on the present circuit.
+**Tuning span short of 100:1 (open).** With the present circuit the span deck at TRIM = 32 reads 4.83 MHz at 260 nA at tt, 4.71 MHz at ss and 5.07 MHz at ff, against at least 5 MHz. At 1.2 nA the last whole CLK period before the run stopped with "timestep too small" at node vdd was 13.8 us at tt (about 72 kHz, at 66 us of 160 us) and 15.8 us at ss (about 63 kHz and still slowing, at 43 us), against at most 50 kHz (plain ngspice runs of the span deck on the sign-off netlists). The 1.2 nA run at ff was stopped by hand after 2.5 hours of CPU time, before it had written its record. A second ff run with `chgtol=1e-16` read 5.07 MHz at 260 nA again, and its 1.2 nA part was stopped by hand after 36 minutes, again without a record. K at 1.2 nA is 1.76 times K at 30 nA at tt, more than the sensing level's move alone was expected to give, and the n starving current over IREF is flat there, so the rise comes from the ring's own law at low current. The top is 3.5% short at tt, where the p starving current over IREF falls 15% from 35 nA to 260 nA. This is the first attempt on the present circuit.
 
 **The ring core carries the compression of the law (open).** Plain runs of the ring bench's deck at tt, with its bench bias currents scaled from the 1 MHz point (85 nA into the n diode for 30 nA of IREF), give 94.3 kHz, 1020 kHz and 4799 kHz at the points of 1.2 nA, 30 nA and 260 nA, a span of 51:1 against 216:1 for a proportional law. The ring's frequency grows as the starving current to the power 0.74 from the bottom point to the middle and 0.71 from the middle to the top, so the compression is spread over the whole range and is not confined to the bottom. At ss the middle and top points read 987.6 kHz and 4649 kHz, and at ff 1206 kHz and 5059 kHz. The waveforms of cell 1 at tt show three swings that grow with the current. C1's output falls from VDD by 0.31 V, 0.44 V and 0.60 V before C2's output starts to rise. C2's output first dips by 0.05 V, 0.075 V and 0.13 V below VSS through its input device's gate-drain capacitance, and the regenerator trips when it reaches 0.19 V, 0.29 V and 0.41 V, so C2's output swings 0.24 V, 0.37 V and 0.54 V. The plan counted only the first of these (0.19 V over the range), and took the regenerator's trip level as fixed near mid-supply. Two changes of the bias diodes were tried on the ring bench and not applied. With the n and p diodes' fingers as wide as the sources' (1.2 um and 1.5 um, the p diode at twice the length), the points read 91.85 kHz, 997 kHz and 4670 kHz, the same 51:1, so the diodes' finger width is not the cause. An n diode of 0.5 um segments, whose threshold is lower than that of the sources' 0.25 um segments, with VBP taken from an n copy of VBN as in lsp_bias, read 28.1 kHz (one period), 265 kHz and 2300 kHz at half the diode current (82:1), and 34.9 kHz, 270 kHz and 2296 kHz with half its width at a quarter of the current (66:1). 0.35 um segments read 487 kHz and 3219 kHz at the middle and top points (the bottom run stopped with "timestep too small"). The threshold difference expands the law only where the diode leaves weak inversion, near the top, while the ring compresses it over the whole range. Meeting both span rows with 5% margin needs a starving current that grows as about IREF to the power 1.2 over the whole range, or C2 and regenerator trip levels that do not move with the current.
 
