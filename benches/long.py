@@ -10,8 +10,8 @@ from lsp.session import error_lines
 
 # cost of one corner, from the runs noted in doc/failures.md
 DECKS = {
-    "span": ("benches/span.sp", "benches/span_post.py", "about 24 CPU minutes at tt for 6 us at 260 nA and "
-             "66 us at 1.2 nA, where the run stopped with timestep too small"),
+    "span": ("benches/span.sp", "benches/span_post.py", "over an hour at tt, where its 6 us at 260 nA alone took "
+             "about 40 CPU minutes"),
     "steps": ("benches/steps.sp", "benches/steps_post.py", "about 100 CPU minutes at tt for 259 us of the whole "
               "macro"),
     "ten_khz": ("benches/ten_khz.sp", "benches/ten_khz_post.py", "several hundred us of the whole macro, "

@@ -38,7 +38,7 @@ def gains(runs, vectors, supply):
     """
     names = [name for name, _ in vectors]
     hold = HOLD_PERIODS / TARGET
-    # the start circuit trips during the lead, and steps of hold / 20 stopped there at ss and tt
+    # steps of hold / 20 stopped with timestep too small at ss and tt
     waves, starts = runs.hold_codes(IREF_1MHZ, list(HELD), hold, LEAD_PERIODS / TARGET, names,
                                     1 / (200 * TARGET), supply)
     current = sum(sign * waves[name] for name, sign in vectors)

@@ -13,14 +13,14 @@ TRIM_BITS = 6
 IREF_1MHZ = 30e-9
 STEADY_SPREAD = 0.03
 RAMP = 1e-6
-
-# the harness source that sets IREF, so that a paused run can alter it
-REFERENCE_SOURCE = "viset"
 FIRST_CHECK = 4
 STEP = 2
 MAX_STEPS = 10
 LENGTH = 400
 PAUSED = [r"simulation interrupted"]
+
+# the harness source that sets IREF, so that a paused run can alter it
+REFERENCE_SOURCE = "viset"
 
 # with the ring stopped the bias settles in chunks until both lines move less than BIAS_MOVE
 SETTLE_PERIODS = 3
