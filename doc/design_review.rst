@@ -123,7 +123,7 @@ marked so and stand in ``signoff/pending``.
      - CI took 58 to 77 minutes on 8 cores (262 CPU minutes), with the macro at a fixed 2 ns step and the trim search on transistors at 28 minutes a corner.
      - serious
      - Largest step a share of the period, trim by characterisation and one verifying run, CI within 30 minutes on 8 cores and 120 CPU minutes.
-     - ``span``, ``steps``, ``sweep``, ``trim`` and ``ten_khz`` refuse in CI and run under ``make long``, and ``.ci/run`` prints its times: 18.2 minutes wall and 63.3 CPU minutes on 8 cores on a clean clone of 4a61d55, with a span run and the steps run sharing the machine. ``trim`` characterises G from held bits and f at codes 16, 32 and 48. On the present circuit (about 50 CPU minutes a corner) it verifies 1.48% from 1 MHz at tt (code 31), 0.99% at ss (code 33) and 1.43% at ff (code 12), with the verified frequency 0.8% to 1.3% above the predicted one.
+     - ``span``, ``steps``, ``sweep``, ``trim`` and ``ten_khz`` refuse in CI and run under ``make long``, and ``.ci/run`` prints its times: 17.6 minutes wall and 63.6 CPU minutes on 8 cores on a clean clone of cb37011, with a steps run sharing the machine. ``trim`` characterises G from held bits and f at codes 16, 32 and 48. On the present circuit (about 50 CPU minutes a corner) it verifies 1.48% from 1 MHz at tt (code 31), 0.99% at ss (code 33) and 1.43% at ff (code 12), with the verified frequency 0.8% to 1.3% above the predicted one.
    * - D7
      - The DAC's sense copy closes a loop on the IREF pin, and no run shows its stability.
      - moderate

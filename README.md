@@ -64,10 +64,9 @@ is drawn yet). Only SIGNOFF PASS from `signoff run` signs anything off, and the 
 there yet: the rows that are not met or not built stand in `signoff/pending` with their
 reasons.
 
-The corner figures come from clean-clone runs of `.ci/run` on commits 62fe2e9 and 4a61d55,
-which read the same figures (both configurations SIGNOFF OPEN). The later run took 18.2
-minutes wall and 63.3 CPU minutes on 8 cores while a span run and the steps run shared the
-machine; the earlier one took 19.6 minutes and 68.0 CPU minutes beside three span runs. The span figures come from plain ngspice runs
+The corner figures come from clean-clone runs of `.ci/run` on commits 62fe2e9, 4a61d55 and
+cb37011, which read the same figures (both configurations SIGNOFF OPEN). The last took 17.6
+minutes wall and 63.6 CPU minutes on 8 cores while a steps run shared the machine. The span figures come from plain ngspice runs
 of the span deck on the sign-off netlists of the same circuit, outside CI.
 
 | figure | tt | ss | ff | limit |

@@ -52,7 +52,7 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 ## Simulation
 
-**Transients stop with "timestep too small".** Ring runs at 50 kHz, and the whole macro at 1 MHz after about 11 us, stop with a time step of 1e-20 s, reported at VBN, VDD or the reset line. None of the usual options helped (gmin, rshunt, abstol, trap, maxord, bypass, klu). Every bench therefore runs with reltol = 1e-5 and trtol = 1, at about twice the run time. That completes the tt and ff runs, but the span and sweep runs at ss still stop at 93 us and 66 us (open). An earlier note put this down to the kit's MOS gate-current model. Later runs do not support that: the kit's MOS cards as installed return no gate current (10 um by 10 um NMOS and PMOS with 1.2 V across the oxide read below 1e-15 A at tt and ff), and the whole macro with swigate = 0 on every MOS in a private copy of the cards stopped at the same time with exactly the same iteration count as with the kit's cards (reltol = 1e-4, 2.31 us, 27,956 iterations). See the note on the stops at the delay stage's snap below.
+**Transients stop with "timestep too small".** Ring runs at 50 kHz, and the whole macro at 1 MHz after about 11 us, stop with a time step of 1e-20 s, reported at VBN, VDD or the reset line. None of the usual options helped (gmin, rshunt, abstol, trap, maxord, bypass, klu). Every bench therefore runs with reltol = 1e-5 and trtol = 1, at about twice the run time. That completes the tt and ff runs, but the span and sweep runs at ss still stop at 93 us and 66 us (open). An earlier note put this down to the kit's MOS gate-current model. Later runs do not support that: the kit's MOS cards as installed return no gate current (10 um by 10 um NMOS and PMOS with 1.2 V across the oxide read below 1e-15 A at tt and ff), and the whole macro with swigate = 0 on every MOS in a private copy of the cards stopped at the same time with exactly the same iteration count as with the kit's cards (reltol = 1e-4, 2.31 us, 27,956 iterations). The notes here that put a current down to gate tunnelling (the trim switches, the re-arm's memory) were written from earlier runs and have not been rechecked against this. See the note on the stops at the delay stage's snap below.
 
 **Output edges 15% too long with ngspice's default time-step control.** The pulse former's 10 fF edges read 0.294 ns against 0.252 ns with a 50 ps step. trtol = 1 is set for every run, and again after each reset, because reset clears it.
 
