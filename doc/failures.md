@@ -128,7 +128,7 @@ The rise at ff below 10 nA is the DAC's own leakage floor, noted above (open). `
 
 **Words compared in ngspice control loops.** `if $point eq 35n` is true when point holds 1n2, so the loop bench first ran its 1.2 nA point at 260 nA. Its loop now runs on numbers.
 
-**Steps bench far over its time budget (open).** The macro needs about 4300 time points a period while it runs near 1.4 MHz, against the 200 that a largest step of T/200 would give, so the steps run cannot fit 4 minutes a corner. At tt the first 10 us took 923 s and 59220 time points at the project's reltol of 1e-5, and with reltol relaxed to 1e-4 the run stopped with "timestep too small" at node vdd at 10.57 us, 2.6 us after IREF stepped down to 1.65 nA. At ff the first 10 us took 1125 s and 71478 time points. No corner has completed the run, so `steps.order_errors` and `steps.start_periods` have no value. Over the part that was simulated at tt and ff (power-up to 10 us, plain ngspice runs of the bench's netlist outside the sign-off tool, read with the bench's measurement) no two phases overlapped and the steady window after power-up held no order fault. The CLK period at 8 us was 0.734 us at tt and 0.599 us at ff, with IREF_1MHZ through the harness mirror. The ff run went on past 250 us. About 10 us after IREF stepped down to 1.65 nA, lsp_start asserted RST and held the ring stopped for the rest of the 1.65 nA segment, with VBN at 0.28 V. RST fell again when IREF stepped up to 165 nA at 108 us, and rose again in the second 1.65 nA segment. After IREF returned to IREF_1MHZ at 210 us RST stayed high, so the ring did not run through the TRIM steps, and no CLK edge followed 112.6 us until EN rose at 251 us. The plain ff run completed all 259 us in 2621 s of analysis time, and the bench's measurement reads 2573 order errors (nearly all pulses missing while RST was high) and a start of 7.41 periods from that EN rise. This is the run-state fault of lsp_start that the law bench finds at ff and low IREF, seen in the macro. The re-arm behind that fault is gone. On the present circuit the bench at tt (`signoff sim` with `LSP_LONG_RUNS=1`) stopped with "timestep too small" at node vdd at 28.6 us, 20 us after IREF stepped down to 1.65 nA, so neither steps figure has a value. Up to there no two phases overlapped, and the CLK period slewed from 0.98 us to 6.3 us as the lines followed the step down. With `chgtol=1e-16`, now set in the steps deck, the run at tt completes all 259 us in 101 CPU minutes (a plain ngspice run of the deck on the sign-off netlists, read with the bench's measurement). It reads 96.4 kHz at 1.65 nA, 2.35 MHz at 165 nA, 689 kHz at TRIM = 0 and 983 kHz back at 32, and reports no overlap. `steps.order_errors` is 31: one for the window after IREF returned from 1.65 nA to 30 nA at 210 us, where the ring ran fewer than 4.5 periods in 5 us while the lines recharged, and 30 in the window that starts 3.6 periods after EN rose at 251 us. There the period was still shortening, PH1 came about 80 ns after the slot that the clock gave, the check counted it missing and the 29 pulses after it as misordered, although the phases came in order. `steps.start_periods` is 6.14 against at most 3. Both come from the missing re-arm: the ring starts on lines that are still settling after IREF was removed. At ss the same run (6037 s of analysis) reads 15 order errors and a start of 6.04 periods, again with no overlap: one for the window after IREF returned, and 14 in the window at TRIM = 0, where the period was still lengthening after the trim step (664 kHz at TRIM = 0 against 974 kHz at 32), so the check counted five pulses missing and nine misordered.
+**Steps bench far over its time budget (open).** The macro needs about 4300 time points a period while it runs near 1.4 MHz, against the 200 that a largest step of T/200 would give, so the steps run cannot fit 4 minutes a corner. At tt the first 10 us took 923 s and 59220 time points at the project's reltol of 1e-5, and with reltol relaxed to 1e-4 the run stopped with "timestep too small" at node vdd at 10.57 us, 2.6 us after IREF stepped down to 1.65 nA. At ff the first 10 us took 1125 s and 71478 time points. No corner has completed the run, so `steps.order_errors` and `steps.start_periods` have no value. Over the part that was simulated at tt and ff (power-up to 10 us, plain ngspice runs of the bench's netlist outside the sign-off tool, read with the bench's measurement) no two phases overlapped and the steady window after power-up held no order fault. The CLK period at 8 us was 0.734 us at tt and 0.599 us at ff, with IREF_1MHZ through the harness mirror. The ff run went on past 250 us. About 10 us after IREF stepped down to 1.65 nA, lsp_start asserted RST and held the ring stopped for the rest of the 1.65 nA segment, with VBN at 0.28 V. RST fell again when IREF stepped up to 165 nA at 108 us, and rose again in the second 1.65 nA segment. After IREF returned to IREF_1MHZ at 210 us RST stayed high, so the ring did not run through the TRIM steps, and no CLK edge followed 112.6 us until EN rose at 251 us. The plain ff run completed all 259 us in 2621 s of analysis time, and the bench's measurement reads 2573 order errors (nearly all pulses missing while RST was high) and a start of 7.41 periods from that EN rise. This is the run-state fault of lsp_start that the law bench finds at ff and low IREF, seen in the macro. The re-arm behind that fault is gone. On the present circuit the bench at tt (`signoff sim` with `LSP_LONG_RUNS=1`) stopped with "timestep too small" at node vdd at 28.6 us, 20 us after IREF stepped down to 1.65 nA, so neither steps figure has a value. Up to there no two phases overlapped, and the CLK period slewed from 0.98 us to 6.3 us as the lines followed the step down. With `chgtol=1e-16`, now set in the steps deck, the run at tt completes all 259 us in 101 CPU minutes (a plain ngspice run of the deck on the sign-off netlists, read with the bench's measurement). It reads 96.4 kHz at 1.65 nA, 2.35 MHz at 165 nA, 689 kHz at TRIM = 0 and 983 kHz back at 32, and reports no overlap. `steps.order_errors` is 31: one for the window after IREF returned from 1.65 nA to 30 nA at 210 us, where the ring ran fewer than 4.5 periods in 5 us while the lines recharged, and 30 in the window that starts 3.6 periods after EN rose at 251 us. There the period was still shortening, PH1 came about 80 ns after the slot that the clock gave, the check counted it missing and the 29 pulses after it as misordered, although the phases came in order. `steps.start_periods` is 6.14 against at most 3. Both come from the missing re-arm: the ring starts on lines that are still settling after IREF was removed. At ss the same run (6037 s of analysis) reads 15 order errors and a start of 6.04 periods, again with no overlap: one for the window after IREF returned, and 14 in the window at TRIM = 0, where the period was still lengthening after the trim step (664 kHz at TRIM = 0 against 974 kHz at 32), so the check counted five pulses missing and nine misordered. The same run at ff was stopped by hand after 2.9 hours of CPU time, before it had written its record.
 
 ## Present circuit
 
