@@ -10,7 +10,7 @@ from lsp.devices import current_vector, halves
 from lsp.kick import kick_mv, kicking_source, line_capacitance_at, ripple_mv
 from lsp.netlist import fixed_capacitance, gate_devices, macro_devices
 from lsp.search import secant
-from lsp.session import NgspiceError
+from lsp.session import NgspiceError, error_lines
 
 TARGETS = (("1m", 1e6), ("5m", 5e6), ("50k", 50e3))
 INVERTERS = (("xc1", "lsp_cinv"), ("xc2", "lsp_cinv_gated"))
@@ -61,7 +61,8 @@ def last_periods(waves, vdd, count=3):
 def stopped(label, error):
     """The line that a point stopped by ngspice leaves, so that the sweep goes on to the next point."""
     lines = str(error).splitlines()
-    reason = lines[1] if len(lines) > 1 else lines[0]
+    reasons = error_lines(lines[1:])
+    reason = reasons[0] if reasons else lines[0]
     print(f"sweep: {label} stopped: {reason}")
     return f"{label}: {reason}"
 

@@ -17,3 +17,8 @@ def test_stopped_point_keeps_the_simulator_reason(capsys):
 
 def test_stopped_point_with_a_one_line_error():
     assert stopped("5m", NgspiceError("ngspice exited")) == "5m: ngspice exited"
+
+
+def test_stopped_point_after_an_exit_keeps_the_exit_line():
+    error = NgspiceError("ngspice exited with code 1 during 'tran 1n 1u'\nCircuit: * title\nDoing analysis")
+    assert stopped("1m", error) == "1m: ngspice exited with code 1 during 'tran 1n 1u'"
