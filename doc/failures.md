@@ -60,6 +60,10 @@ Each entry gives what failed, its cause and the fix. Entries without a fix are o
 
 **No operating point of the whole macro.** An `op` of lsp_top with EN low fails at tt in gmin stepping, source stepping and the transient operating point ("timestep too small", trouble with node vdd), with the present circuit and with that of commit 8731f4b alike. The trim bench therefore reads the DAC gain in a transient with the ring stopped. Each code is held for eight periods of 1 MHz, and the bench fails if the current still moves by more than 0.1% between the last two quarters of a hold. On the present circuit three periods left the current at code 63 moving 0.42% at tt, and five periods 0.12% at ff, after the step from code 32, whose tail settles over several microseconds.
 
+**Trim holds stopped at ss and tt.** With the hold transient's largest step at a twentieth of a hold (0.25 us to 0.4 us), the DAC holds with the ring stopped ended with "timestep too small" at 3.0 us and 25.9 us at ss and at 14.1 us at tt, while the start circuit was still settling. The holds now run at the macro's T/200 step, and the trim bench then completed at tt, ss and ff.
+
+**Sweep stopped at its second point.** After the harness's reference became a behavioural source, the sweep's `alter iref` found no such device, so every sweep run stopped on its first change of IREF (tt, `signoff sim` with `LSP_LONG_RUNS=1`). The harness now takes the current from the source viset, which a paused run alters, and a test checks that every source the paused runs alter exists in the deck.
+
 **Trim DAC read at ten codes, not 64.** Holding all 64 codes for 1.5 us each took 130 s of the 4 minutes a corner that the trim bench may use, and the last quarter of each hold still moved by up to 0.13%. The bench now holds code 0, each bit alone, 63, 31 and 47. The bit steps add up to 0.31% more than G(63) at tt, because the array gives a little less than the sum of its parts. G at every code is therefore built as a linear sum of bit units less a square term, solved so that the held codes come out exact, and the bench fails if the built gains miss code 31 or 47 by more than 0.3% (a quarter of an LSB). At tt the built gains are within 0.05% of the held codes 31 and 47, and the holds take about half a minute.
 
 **Macro transients cost ten times their budget (open).** With the ring running at 1 MHz at tt the whole macro takes about 2 CPU minutes per microsecond: 12,600 timepoints in the first 2.5 us, with a median step of 33 ps once the ring runs, against about 300 timepoints a period in the budget. At 260 nA (about 5 MHz) it takes about 3.5 CPU minutes per microsecond, and at 1.2 nA the first 10 us took 8.6 CPU minutes (32,000 timepoints). The macro deck (20.5 us) did not finish in 24.4 CPU minutes, and the 10 kHz deck and the trim bench were stopped by the 30-minute time-out at tt. The circuit of commit 8731f4b takes about 50 s per microsecond at 1 MHz. With `reltol=1e-4` the run stops at 1.19 us with "timestep too small" at node vdd, and `trtol=7` saves only about a quarter of the time (51 s against 67 s from 1.0 us to 1.5 us). The largest step of T/200 is not what limits these runs. With the present circuit the macro deck takes 12 to 15 CPU minutes a corner (20.5 us at about 1 MHz, 44,000 to 62,000 time points), and the ring core alone about 20 s per microsecond. Plain runs of the macro and of the ring bench outside the sign-off tool tried `reltol` of 1e-4 and 1e-3 (with `trtol` 1 and 7), `reltol=1e-5` with `trtol` of 7, 30 and 100, `abstol=1e-10`, `gmin=1e-10`, a 10 pF capacitor on the supply node, an ideal supply source, trapezoidal integration and `bypass=1`. Every looser setting stopped with "timestep too small" within 3 us, at node vdd or at VBN, and `bypass` saved nothing. The ring bench at `reltol=1e-4` did complete 6 us with 2.1 times fewer time points, but the macro at that setting stopped at RUN's release. A later check of that claim on the present ring bench at `reltol=1e-3` found the run with swigate = 0 on every MOS identical to the run on the kit's cards (both stopped at 2.087 us after 465 time points), so the gate-current switch does not change these runs. The kit's models are used as they are, so every bench keeps `reltol=1e-5` and `trtol=1`.
