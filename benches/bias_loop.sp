@@ -6,7 +6,7 @@
 * checks that lsp_start holds its run state at each IREF.
 .include $ROOT/benches/lsp_dac_open.spice
 
-.param iref=1.2n b0=0 b1=0 b2=0 b3=0 b4=0 b5=1
+.param iref=0.27n b0=0 b1=0 b2=0 b3=0 b4=0 b5=1
 
 vdd vdd 0 {vdd}
 vt0 t0 0 {vdd*b0}
@@ -64,15 +64,16 @@ xbiasi2 outi2 aid vbni2 vbpi2 vdd 0 lsp_bias
 set wr_singlescale
 set wr_vecnames
 * a word such as 1n2 compares equal to any other in ngspice, so the loop runs on numbers
-foreach current 1.2e-9 35e-9 260e-9
-  if $current eq 1.2e-9
-    set point = "1n2"
+* IREF_LOW and IREF_HIGH are the pin's range, 30 nA the 1 MHz point
+foreach current 0.27e-9 30e-9 300e-9
+  if $current eq 0.27e-9
+    set point = "low"
   end
-  if $current eq 35e-9
-    set point = "35n"
+  if $current eq 30e-9
+    set point = "30n"
   end
-  if $current eq 260e-9
-    set point = "260n"
+  if $current eq 300e-9
+    set point = "high"
   end
   foreach code 0 32 63
     alterparam iref=$current

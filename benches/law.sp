@@ -1,6 +1,6 @@
-* LargeSpanPulser bias law: starving current over IREF at TRIM = 32, and the leakage floor
+* LargeSpanPulser bias law: starving current over IREF at TRIM = 32 over the pin's range, and the leakage floor
 
-.param iref=35n
+.param iref=30n
 
 vdd vdd 0 {vdd}
 
@@ -54,6 +54,7 @@ vsg vssg 0 0
 
 * chains with AID held by the bench: low for the run-state bias of the copies below, which
 * must not hang on whether lsp_start holds its run state, and high for the start aid's currents
+* and for the aid's level against the running lines
 vrstr rstr 0 0
 iinr srcr 0 {iref}
 rinr irefr srcr 10meg
@@ -67,7 +68,7 @@ csrca srca 0 100f
 xdaca irefa t0 t1 t2 t3 t4 t5 idaca vdd 0 lsp_dac
 xbiasa idaca rsta vbna vbpa vdd 0 lsp_bias
 
-* on and off copies of every iref-scaled nmos, drains and gates set from the 1.2 nA point
+* on and off copies of every iref-scaled nmos stack, drains and gates set from the IREF_LOW point
 
 * ring c1 and c2 n sources on the run-state bias and with their gate line at VSS. The delay
 * stage's source is not copied because its timed node is inside lsp_delay, and its segments
@@ -119,16 +120,27 @@ vonpaid onpaid 0 0.9
 xoffpaid 0 offpaid 0 0 lsp_stack_paid
 voffpaid offpaid 0 0.9
 
-* the aid stacks that hang on VBN and VBP in the run state, gate at VSS as VR is parked there
-xstealpaid 0 stealpaid 0 0 lsp_stack_paid
-vstealpaid stealpaid 0 0.9
-xstealaid 0 stealaid 0 0 lsp_stack_aid
-vstealaid stealaid 0 0.3
-
 .control
 set wr_singlescale
 set wr_vecnames
-foreach current 1.2e-9 3e-9 10e-9 35e-9 100e-9 260e-9
+
+* devices of the chain that are off while it runs, each with the branch whose current it
+* disturbs: the dac's output (IDAC), the n diode (VBN) or the p diode (VBP)
+save all
+save @n.xbias.xmnstart1.nsg13_lv_nmos[ids] @n.xbias.xmpstart.nsg13_lv_pmos[ids]
+save @n.xbias.xmnaid1.nsg13_lv_nmos[ids] @n.xbias.xmpposw.nsg13_lv_pmos[ids]
+save @n.xbias.xmnpasw.nsg13_lv_nmos[ids] @n.xbias.xmpaidsw2.nsg13_lv_pmos[ids]
+save @n.xbias.xmpdiode.nsg13_lv_pmos[ids]
+save @n.xdac.xmpsw0.nsg13_lv_pmos[ids] @n.xdac.xmpsw1.nsg13_lv_pmos[ids] @n.xdac.xmpsw2.nsg13_lv_pmos[ids]
+save @n.xdac.xmpsw3.nsg13_lv_pmos[ids] @n.xdac.xmpsw4.nsg13_lv_pmos[ids]
+
+* IREF_LOW and IREF_HIGH are the pin's range. The last point removes IREF: a source that pushes
+* 1 pA into the pin stands for its leakage, because a pin left floating has no operating point
+* the solver can find.
+foreach current 0.27e-9 1.2e-9 3e-9 10e-9 30e-9 100e-9 300e-9 -1e-12
+  if $current eq 0.27e-9
+    set point = "low"
+  end
   if $current eq 1.2e-9
     set point = "1n2"
   end
@@ -138,19 +150,27 @@ foreach current 1.2e-9 3e-9 10e-9 35e-9 100e-9 260e-9
   if $current eq 10e-9
     set point = "10n"
   end
-  if $current eq 35e-9
-    set point = "35n"
+  if $current eq 30e-9
+    set point = "30n"
   end
   if $current eq 100e-9
     set point = "100n"
   end
-  if $current eq 260e-9
-    set point = "260n"
+  if $current eq 300e-9
+    set point = "high"
+  end
+  if $current lt 0
+    set point = "removed"
   end
   alter iin = $current
   alter iinr = $current
   alter iina = $current
-  let period = 35e-15 / $current
+
+  * each point runs two periods at 35 nA per MHz, the removed point as long as IREF_LOW's
+  let period = 35e-15 / 0.27e-9
+  if $current gt 0
+    let period = 35e-15 / $current
+  end
   let stop = 2 * period
   let step = period / 50
   tran $&step $&stop 0 $&step
@@ -158,10 +178,24 @@ foreach current 1.2e-9 3e-9 10e-9 35e-9 100e-9 260e-9
   let n_current = i(vsn) - i(vinn)
   let p_current = i(vdp) - i(vinp)
   let c2_current = i(vsg) - i(ving)
-  wrdata law_{$point}.txt iref n_current p_current c2_current v(vbn) v(vbp) v(idac) v(iref) v(aid) v(run) v(xstart.cs) v(xstart.ca)
+  wrdata law_{$point}.txt iref n_current p_current c2_current v(vbn) v(vbp) v(idac) v(iref) v(aid) v(run) v(xstart.cs) v(xstart.ca) v(vbnr) v(vbna) v(vbpr) v(vbpa)
 
-  * bias of the copies from the 1.2 nA point
-  if $current eq 1.2e-9
+  * off devices at IREF_LOW, and the bias of the stack copies
+  if $current eq 0.27e-9
+    let idac_branch = abs(@n.xbias.xmnrun.nsg13_lv_nmos[ids]) + abs(@n.xbias.xmprun.nsg13_lv_pmos[ids]) + 0 * time
+    let p_branch = abs(@n.xbias.xmpdiode.nsg13_lv_pmos[ids]) + 0 * time
+    let mnstart1 = abs(@n.xbias.xmnstart1.nsg13_lv_nmos[ids]) + 0 * time
+    let mpstart = abs(@n.xbias.xmpstart.nsg13_lv_pmos[ids]) + 0 * time
+    let mnaid1 = abs(@n.xbias.xmnaid1.nsg13_lv_nmos[ids]) + 0 * time
+    let mpposw = abs(@n.xbias.xmpposw.nsg13_lv_pmos[ids]) + 0 * time
+    let mnpasw = abs(@n.xbias.xmnpasw.nsg13_lv_nmos[ids]) + 0 * time
+    let mpaidsw2 = abs(@n.xbias.xmpaidsw2.nsg13_lv_pmos[ids]) + 0 * time
+    let mpsw0 = abs(@n.xdac.xmpsw0.nsg13_lv_pmos[ids]) + 0 * time
+    let mpsw1 = abs(@n.xdac.xmpsw1.nsg13_lv_pmos[ids]) + 0 * time
+    let mpsw2 = abs(@n.xdac.xmpsw2.nsg13_lv_pmos[ids]) + 0 * time
+    let mpsw3 = abs(@n.xdac.xmpsw3.nsg13_lv_pmos[ids]) + 0 * time
+    let mpsw4 = abs(@n.xdac.xmpsw4.nsg13_lv_pmos[ids]) + 0 * time
+    wrdata off.txt idac_branch p_branch mnstart1 mpstart mnaid1 mpposw mnpasw mpaidsw2 mpsw0 mpsw1 mpsw2 mpsw3 mpsw4 v(aid)
     let value = v(vbnr)[0]
     set dvbn = "$&value"
     let value = v(vbpr)[0]
@@ -179,16 +213,14 @@ foreach current 1.2e-9 3e-9 10e-9 35e-9 100e-9 260e-9
   destroy all
 end
 
-* copies at 1.2 nA, drain currents read from their drain sources at the start
-alter iin = 1.2e-9
-alter iinr = 1.2e-9
-alter iina = 1.2e-9
+* stack copies at IREF_LOW, drain currents read from their drain sources at the start
+alter iin = 0.27e-9
+alter iinr = 0.27e-9
+alter iina = 0.27e-9
 alter vondiode = $dvbn
 alter voffdiode = $dvbn
-alter vstealaid = $dvbn
 alter vonpcopy = $dvbp
 alter voffpcopy = $dvbp
-alter vstealpaid = $dvbp
 alter vonreplica = $dvr
 alter voffreplica = $dvr
 alter vgvr = $dvr
@@ -216,8 +248,6 @@ let aiddiode_on = -i(vonaiddiode)
 let aiddiode_off = -i(voffaiddiode)
 let paid_on = -i(vonpaid)
 let paid_off = -i(voffpaid)
-let steal_vbp = -i(vstealpaid)
-let steal_vbn = -i(vstealaid)
-wrdata leak.txt c1_on c1_off c2_on c2_off diode_on diode_off pcopy_on pcopy_off replica_on replica_off naid_on naid_off aiddiode_on aiddiode_off paid_on paid_off steal_vbp steal_vbn v(rstr)
+wrdata leak.txt c1_on c1_off c2_on c2_off diode_on diode_off pcopy_on pcopy_off replica_on replica_off naid_on naid_off aiddiode_on aiddiode_off paid_on paid_off v(rstr)
 .endc
 .end

@@ -2,7 +2,18 @@ from pathlib import Path
 
 from .wave import WaveError, read_wrdata
 
-POINTS = (("1n2", 1.2e-9), ("3n", 3e-9), ("10n", 10e-9), ("35n", 35e-9), ("100n", 100e-9), ("260n", 260e-9))
+# IREF_LOW and IREF_HIGH are the ends of the pin's range
+IREF_LOW = 0.27e-9
+IREF_HIGH = 300e-9
+POINTS = (("low", IREF_LOW), ("1n2", 1.2e-9), ("3n", 3e-9), ("10n", 10e-9), ("30n", 30e-9), ("100n", 100e-9),
+          ("high", IREF_HIGH))
+
+# the floor is judged at IREF_LOW against the 1 MHz point, where the aid's level is judged too
+FLOOR_POINTS = ("low", "30n")
+AID_POINT = "30n"
+
+# line voltages with AID held low and held high, each pair on its own copy of the chain
+AID_LINES = (("vbn", "v(vbnr)", "v(vbna)"), ("vbp", "v(vbpr)", "v(vbpa)"))
 
 # each point runs two periods at 35 nA per MHz
 PERIODS_RUN = 2
@@ -18,14 +29,21 @@ LOGIC_MARGIN = 0.1
 # on and off copies of every iref-scaled nmos
 DEVICES = ("c1", "c2", "diode", "pcopy", "replica", "naid", "aiddiode", "paid")
 
-# aid stacks left on VBN and VBP in the run state, each against the diode of its line
-STEALS = (("steal_vbn", "diode_on"), ("steal_vbp", "pcopy_on"))
+# devices of the chain that are off while it runs, each with the branch it disturbs
+BRANCHES = ("idac_branch", "p_branch")
+OFF_DEVICES = (("mnstart1", "idac_branch"), ("mpstart", "idac_branch"), ("mnaid1", "idac_branch"),
+               ("mpposw", "idac_branch"), ("mnpasw", "p_branch"), ("mpaidsw2", "p_branch"),
+               ("mpsw0", "idac_branch"), ("mpsw1", "idac_branch"), ("mpsw2", "idac_branch"),
+               ("mpsw3", "idac_branch"), ("mpsw4", "idac_branch"))
 
 
 # A ring source's off current is its supply pin's current less the gate current of its switches.
 # At ss it is a few fA, and that difference can come out a few tens of fA below zero. Anything
 # above -1 pA reads as no current, and a larger negative value is a sign fault.
 OFF_RESOLUTION = 1e-12
+
+# the largest leak into the pin that still stands for a removed source
+REMOVED_LEAK = 1e-9
 
 
 class LawError(ValueError):
@@ -90,6 +108,7 @@ def law_figures(folder, vdd, points=POINTS):
     Returns the figures, the misses and the failures."""
     folder = Path(folder)
     names = ["iref", "n_current", "p_current"] + [name for name, _, _ in RUN_STATE]
+    names += [name for _, running, aided in AID_LINES for name in (running, aided)]
     figures, misses, failures, ratios = {}, [], [], {"n": [], "p": []}
     for label, iref in points:
         try:
@@ -99,6 +118,7 @@ def law_figures(folder, vdd, points=POINTS):
         except LawError as error:
             failures.append(f"{label}: {error}")
             continue
+        figures.update(aid_offsets(start, label))
         problems = run_state_problems(start, vdd) + run_state_problems(end, vdd)
         if problems:
             misses.append(f"{label}: latches leave the run state: " + "; ".join(problems))
@@ -111,13 +131,76 @@ def law_figures(folder, vdd, points=POINTS):
     if not failures and not misses:
         for half, values in ratios.items():
             figures[f"starve_{half}_spread_pct"] = 100 * (max(values) / min(values) - 1)
+    floor = floor_pct(figures)
+    if floor is not None:
+        figures["floor_pct"] = floor
+    worst = [abs(figures[f"aid_{line}_mv_{AID_POINT}"]) for line, _, _ in AID_LINES
+             if f"aid_{line}_mv_{AID_POINT}" in figures]
+    if len(worst) == len(AID_LINES):
+        figures["aid_offset_mv"] = max(worst)
     return figures, misses, failures
 
 
-def leak_figures(path, vdd, devices=DEVICES, steals=STEALS):
-    """Each device's gate-at-VSS current over its current at 1.2 nA, in percent, and the worst.
+def aid_offsets(values, label):
+    """Each line's level with AID high less its running level, in mV."""
+    return {f"aid_{line}_mv_{label}": 1e3 * (values[aided] - values[running])
+            for line, running, aided in AID_LINES}
 
-    leak_pct is present only when every device gave a value."""
+
+def floor_pct(figures, points=FLOOR_POINTS):
+    """Worst distance over n and p of the ratio at IREF_LOW from the ratio at 30 nA, in percent.
+
+    None unless all four ratios are present."""
+    low, reference = points
+    names = [f"starve_{half}_{label}" for half in ("n", "p") for label in points]
+    if not all(name in figures for name in names):
+        return None
+    return max(100 * abs(figures[f"starve_{half}_{low}"] / figures[f"starve_{half}_{reference}"] - 1)
+               for half in ("n", "p"))
+
+
+def removed_figures(path):
+    """Starving currents in nA with IREF removed, read at the start of the run.
+
+    The bench stands for a removed source with a leak of at most 1 nA into the pin."""
+    values, _ = _rows(path, ["iref", "n_current", "p_current"])
+    if not -REMOVED_LEAK <= values["iref"] <= 0:
+        raise LawError(f"{path}: IREF is {values['iref']:g} A, a removed source expected")
+    figures = {}
+    for half in ("n", "p"):
+        current = values[f"{half}_current"]
+        if current < -OFF_RESOLUTION:
+            raise LawError(f"{path}: {half} starving current {current:g} A is negative, check its sign")
+        figures[f"removed_{half}_na"] = 1e9 * max(current, 0.0)
+    return figures
+
+
+def off_figures(path, vdd, devices=OFF_DEVICES):
+    """Each off device's current over its branch's current at IREF_LOW, in percent, and the worst.
+
+    off_pct is present only when every device gave a value."""
+    names = list(BRANCHES) + [name for name, _ in devices] + ["v(aid)"]
+    values, _ = _rows(path, names)
+    if values["v(aid)"] > LOGIC_MARGIN * vdd:
+        raise LawError(f"AID is {values['v(aid)']:.3g} V at IREF_LOW, low expected")
+    figures, failures = {}, []
+    for branch in BRANCHES:
+        if not values[branch] > 0:
+            failures.append(f"{branch}: {values[branch]:g} A, not positive")
+    for name, branch in devices:
+        if values[branch] > 0 and values[name] >= 0:
+            figures[f"off_{name}_pct"] = 100 * values[name] / values[branch]
+        elif values[name] < 0:
+            failures.append(f"{name}: {values[name]:g} A, a magnitude expected")
+    if not failures and devices:
+        figures["off_pct"] = max(figures[f"off_{name}_pct"] for name, _ in devices)
+    return figures, failures
+
+
+def leak_figures(path, vdd, devices=DEVICES, steals=()):
+    """Each stack's gate-at-VSS current over its current at IREF_LOW, in percent, and the worst.
+
+    stack_leak_pct is present only when every device gave a value."""
     names = [f"{device}_{state}" for device in devices for state in ("on", "off")]
     names += [name for name, _ in steals] + ["v(rstr)"]
     values, _ = _rows(path, names)
@@ -127,7 +210,7 @@ def leak_figures(path, vdd, devices=DEVICES, steals=STEALS):
     for device in devices:
         on, off = values[f"{device}_on"], values[f"{device}_off"]
         if not on > 0:
-            failures.append(f"{device}: current at 1.2 nA is {on:g} A, not positive")
+            failures.append(f"{device}: current at IREF_LOW is {on:g} A, not positive")
             continue
         if off < -OFF_RESOLUTION:
             failures.append(f"{device}: gate-at-VSS current is {off:g} A, negative")
@@ -139,5 +222,12 @@ def leak_figures(path, vdd, devices=DEVICES, steals=STEALS):
         else:
             failures.append(f"{name}: {values[name]:g} A against {values[line]:g} A in {line}")
     if not failures and devices:
-        figures["leak_pct"] = max(figures[f"leak_{device}_pct"] for device in devices)
+        figures["stack_leak_pct"] = max(figures[f"leak_{device}_pct"] for device in devices)
     return figures, failures
+
+
+def worst_leak(figures):
+    """The worse of the stacks' and the off devices' figures, or None while either is missing."""
+    if "stack_leak_pct" not in figures or "off_pct" not in figures:
+        return None
+    return max(figures["stack_leak_pct"], figures["off_pct"])

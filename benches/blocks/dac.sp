@@ -1,6 +1,6 @@
 * LargeSpanPulser trim DAC, gain, range, step and MSB carry
 
-.param iref_value=33n
+.param iref_value=30n
 
 vdd vdd 0 {vdd}
 
@@ -61,25 +61,26 @@ set num_threads=1
 let g32_points = vector(4)
 let g32_points = g32_points - 1
 let point_index = 0
-foreach point 33n 1.65n 1.2n 260n
+* IREF_LOW and IREF_HIGH are the pin's range, 30 nA the 1 MHz point
+foreach point 30n 0.27n 1.2n 300n
   alterparam iref_value=$point
   reset
   op
-  if $point eq 33n
+  if $point eq 30n
     set suffix = ""
-    let iref = 33e-9
+    let iref = 30e-9
   end
-  if $point eq 1.65n
-    set suffix = "_50k"
-    let iref = 1.65e-9
+  if $point eq 0.27n
+    set suffix = "_low"
+    let iref = 0.27e-9
   end
   if $point eq 1.2n
     set suffix = "_1n2"
     let iref = 1.2e-9
   end
-  if $point eq 260n
-    set suffix = "_260n"
-    let iref = 260e-9
+  if $point eq 300n
+    set suffix = "_high"
+    let iref = 300e-9
   end
 
   * a failed operating point leaves no currents, so each ratio is preset and checked first
@@ -108,7 +109,7 @@ foreach point 33n 1.65n 1.2n 260n
   end
 
   * off current of each device in the path over its current at TRIM = 63, worst printed
-  if $point eq 1.2n
+  if $point eq 0.27n
     let off_worst = 0
     let on_current = abs(@n.xdac63.xmpsense.nsg13_lv_pmos[ids])
     let off_ratio = 100 * abs(i(voff_mpsense)) / on_current
@@ -210,16 +211,16 @@ foreach point 33n 1.65n 1.2n 260n
   end
 
   * headroom at the top of the range: the pin for the external source, the output for the bias diode
-  if $point eq 260n
+  if $point eq 300n
     let pin_low = v(iref63)
     if v(iref0) lt pin_low
       let pin_low = v(iref0)
     end
     let out_low = v(out0)
-    echo "pin_260n_v = $&pin_low"
-    echo "out_260n_v = $&out_low"
+    echo "pin_high_v = $&pin_low"
+    echo "out_high_v = $&out_low"
     let pass_sd = v(xdac63.d) - v(out63)
-    echo "pass_sd_260n_v = $&pass_sd"
+    echo "pass_sd_high_v = $&pass_sd"
   end
   let point_index = point_index + 1
 end

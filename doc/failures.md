@@ -154,3 +154,21 @@ The rise at ff below 10 nA is the DAC's own leakage floor, noted above (open). `
 
 **The ring core carries the compression of the law (open).** Plain runs of the ring bench's deck at tt, with its bench bias currents scaled from the 1 MHz point (85 nA into the n diode for 30 nA of IREF), give 94.3 kHz, 1020 kHz and 4799 kHz at the points of 1.2 nA, 30 nA and 260 nA, a span of 51:1 against 216:1 for a proportional law. The ring's frequency grows as the starving current to the power 0.74 from the bottom point to the middle and 0.71 from the middle to the top, so the compression is spread over the whole range and is not confined to the bottom. At ss the middle and top points read 987.6 kHz and 4649 kHz, and at ff 1206 kHz and 5059 kHz. The waveforms of cell 1 at tt show three swings that grow with the current. C1's output falls from VDD by 0.31 V, 0.44 V and 0.60 V before C2's output starts to rise. C2's output first dips by 0.05 V, 0.075 V and 0.13 V below VSS through its input device's gate-drain capacitance, and the regenerator trips when it reaches 0.19 V, 0.29 V and 0.41 V, so C2's output swings 0.24 V, 0.37 V and 0.54 V. The plan counted only the first of these (0.19 V over the range), and took the regenerator's trip level as fixed near mid-supply. Two changes of the bias diodes were tried on the ring bench and not applied. With the n and p diodes' fingers as wide as the sources' (1.2 um and 1.5 um, the p diode at twice the length), the points read 91.85 kHz, 997 kHz and 4670 kHz, the same 51:1, so the diodes' finger width is not the cause. An n diode of 0.5 um segments, whose threshold is lower than that of the sources' 0.25 um segments, with VBP taken from an n copy of VBN as in lsp_bias, read 28.1 kHz (one period), 265 kHz and 2300 kHz at half the diode current (82:1), and 34.9 kHz, 270 kHz and 2296 kHz with half its width at a quarter of the current (66:1). 0.35 um segments read 487 kHz and 3219 kHz at the middle and top points (the bottom run stopped with "timestep too small"). The threshold difference expands the law only where the diode leaves weak inversion, near the top, while the ring compresses it over the whole range. Meeting both span rows with 5% margin needs a starving current that grows as about IREF to the power 1.2 over the whole range, or C2 and regenerator trip levels that do not move with the current.
 
+
+### Leakage floor and the pin's range
+
+**The start aid's off outputs on VBN and VBP.** MPAIDOUT sat on VBN with its gate parked at VDD, XPAID on VBP with its gate parked at VSS, MPAIDSW between VBP and a drain held at VDD by MPAIDDIODEP, and the switch pairs MNSTART and MNAID with both ends near VSS. Each was off with V_GS or V_SG near zero. Every one of them now meets its line through a switch whose gate is beyond both of its ends while the chain runs: MPAIDOUT through the p switch MPPOSW with PO pulled down (MNPODOWN), XPAID through the n switch MNPASW with NP pulled up (MPNPUP), MPAIDSW through a second p switch MPAIDSW2 with the node between them pulled down (MNMDOWN), and the middle nodes of the two n pairs lifted to VDD (MPSRUP, MPASUP). In the law bench at IREF_LOW (0.27 nA) at ff the worst of them reads 0.19% of its branch's current (MNSTART1 and MNAID1 on I_DAC), and MPPOSW, MNPASW and MPAIDSW2 read below 0.01%.
+
+**The DAC out of regulation at IREF_LOW (open).** The present DAC cannot reach the pin's low end. In the law bench at ff it gives 3.02 nA of I_DAC at IREF_LOW (0.27 nA) instead of about 0.77 nA, and the starving currents over IREF read 45.5 (n) and 67.3 (p) against 10.9 and 10.3 at 30 nA, a floor figure of 554%. Its unit array (0.6 um by 4 um a unit, 12 squares at TRIM = 32) passes about 1.3 nA at ff with V_SG = 0, so the array's diode node sits within a few mV of VDD and MPPASS, whose gate can rise no higher than VDD, cannot pinch off. The off trim switches MPSW0 to MPSW4, whose units float up to VDD, add 14 pA to 225 pA each (0.47% to 7.4% of I_DAC). The dac block bench at IREF_LOW reads G(0), G(63) and the LSB as 0.770, 1.211 and 0.70% of G(32) at tt, against at most 0.63, at least 1.37 and about 1.2%, and at ff the currents are not even ordered. bias_loop finds no loop gain above 1 at IREF_LOW at ff (0.28 to 0.33 at 1 Hz) and 40.85 degrees at IREF_HIGH, ss and TRIM = 63, where MPPASS is left 0.07 V.
+
+The three attempts below were simulated as netlists beside the project on lsp_stack_diode loads, with operating points, sweeps and a power-up transient from a 1 us supply ramp with a bench source as in the macro harness. None was applied. Each puts the output copies in their own branch, so the pin sits one gate drop below VDD, and each uses units of 0.15 um by 16 um (2.4 um2), narrow enough that the array at V_SG = 0 passes about 0.15 nA at ff, well under I_DAC at IREF_LOW.
+
+**Plain mirror, reference diode at the pin (first attempt).** A reference of W/L 0.26, a fixed part of 48 units and the 63 switched units, each bit steered to IDAC or to a VSS dump by p switches of 0.15 um by 0.5 um a unit. G(0), G(63) and the LSB hold at 0.60, 1.387 and 1.25% of G(32) from 0.25 nA to 300 nA at every corner, G(32) stays within 1.3% over the range at tt and ss, and the pin sits at 0.52 V at 300 nA, ss and 1.08 V. At ff G(32) reads 3.90 at 0.25 nA, 2.98 at 1.25 nA and 2.87 at 30 nA. The reference runs at V_SD = V_SG = 65 mV there, 2.2 U_T, and the copies' gate-drain overlaps, whose drains sit near VBN, draw about 46 pA of tunnelling current from the pin, about 4 pA a micron of drain edge. The gate line carries the whole array and is charged by IREF alone, so I_DAC settles to 3% 4.78 us after the start of the ramp at 30 nA and tt, against 1.72 us for the present DAC on the same load.
+
+**Follower-buffered reference (second attempt).** The reference's drain at the pin and the gate line driven from the pin by a PMOS follower (0.5 um by 2 um, with a 1 um by 1 um diode pulling the line up) saturates the reference, but G(32) still reads 3.29 at 0.25 nA at ff against 2.86 at 30 nA, and the pin falls to -0.18 V at 300 nA, ss and 1.08 V, since the follower adds its own gate drop. A follower whose drop is large enough at ff and IREF_LOW is too large at ss and IREF_HIGH, because both grow with the logarithm of the current and with the threshold.
+
+**Regulated mirror (third attempt).** A sense copy of 28 units drains into the pin, and the pin drives a p common source whose current an n stack pair mirrors into the sink of a small diode on the gate line, so the pin is held one gate drop (the common source's) below VDD and the sense runs saturated. The pin sits at 0.37 V at 300 nA, ss and 1.08 V. At ff and 0.27 nA the output at TRIM = 63 is 1.32 nA against 1.07 nA expected (+23%). The 32 units of the MSB pass 0.337 nA in their channels but their switch passes 0.390 nA, so the tunnelling current of the units' gate-drain overlaps, now fed by the line's diode, adds about 16% to the output, and the units at V_SD = 1.2 V carry about 8% more than the sense at 0.13 V. Without compensation the loop rings (the gate line, 0.67 pF, is a second pole near the pin's), and keeping it at 45 degrees needs either a pin capacitance that makes the loop as slow as the plain mirror or a line driver of several times IREF, against the 0.25 uW left in the power row at tt.
+
+**What the floor needs.** The array's gate line is charged by IREF alone unless current beyond I_DAC is spent on it, the units' drains near VBN draw gate current in proportion to their total drain edge (about 12 um for 2.4 um2 units at this density), and every diode on the line sits near 2 U_T at ff and IREF_LOW. A DAC that meets the floor, the start and the power row together was not found. Per-bit cascodes biased near the pin's level would remove the gate current and the V_SD difference, at the cost of a low-impedance bias node, but not the settling.
+
+**p starving current high at IREF_LOW (open, partly outside this block).** With the aid's outputs fixed, the law bench reads the p starving current over IREF at IREF_LOW as 14.95 against 10.52 at 30 nA at tt, while the n half reads 11.20 against 12.09. With 0.77 nA forced into lsp_bias and lsp_start attached as in lsp_top, the p diode MPDIODE carries 0.60 nA at tt and 1.68 nA at ff while the p copy XPCOPY sinks 0.41 nA and 0.67 nA, so lsp_start draws about 0.19 nA (tt) and 1.0 nA (ff) from VBP. Its filter device MPFILT (0.15 um by 40 um, gate at VSS, channel and well on VBP) alone passes 0.095 nA and 0.50 nA, most likely gate tunnelling through its 6 um2 of oxide, which sees about 1 V (not separated from its well current here). At ff XPCOPY itself carries 0.67 nA against the n diode's 0.77 nA, where half is expected. The n diode runs at V_DS = VBN there, and the copy at about 1.2 V.
