@@ -64,13 +64,20 @@ xbiasi2 outi2 aid vbni2 vbpi2 vdd 0 lsp_bias
 set wr_singlescale
 set wr_vecnames
 * a word such as 1n2 compares equal to any other in ngspice, so the loop runs on numbers
-* IREF_LOW and IREF_HIGH are the pin's range, 30 nA the 1 MHz point
-foreach current 0.27e-9 30e-9 300e-9
+* IREF_LOW and IREF_HIGH are the pin's range and 30 nA the 1 MHz point, with the 1.2 nA and
+* 260 nA points of the stability row
+foreach current 0.27e-9 1.2e-9 30e-9 260e-9 300e-9
   if $current eq 0.27e-9
     set point = "low"
   end
+  if $current eq 1.2e-9
+    set point = "1n2"
+  end
   if $current eq 30e-9
     set point = "30n"
+  end
+  if $current eq 260e-9
+    set point = "260n"
   end
   if $current eq 300e-9
     set point = "high"
