@@ -66,7 +66,7 @@ set wr_vecnames
 * a word such as 1n2 compares equal to any other in ngspice, so the loop runs on numbers
 * IREF_LOW and IREF_HIGH are the pin's range and 30 nA the 1 MHz point, with the 1.2 nA and
 * 260 nA points of the stability row
-foreach current 0.27e-9 1.2e-9 30e-9 260e-9 300e-9
+foreach current 0.27e-9 1.2e-9 30e-9 260e-9 350e-9
   if $current eq 0.27e-9
     set point = "low"
   end
@@ -79,7 +79,7 @@ foreach current 0.27e-9 1.2e-9 30e-9 260e-9 300e-9
   if $current eq 260e-9
     set point = "260n"
   end
-  if $current eq 300e-9
+  if $current eq 350e-9
     set point = "high"
   end
   foreach code 0 32 63

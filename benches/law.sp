@@ -137,7 +137,7 @@ save @n.xdac.xmpsw3.nsg13_lv_pmos[ids] @n.xdac.xmpsw4.nsg13_lv_pmos[ids]
 * IREF_LOW and IREF_HIGH are the pin's range. The last point removes IREF: a source that pushes
 * 1 pA into the pin stands for its leakage, because a pin left floating has no operating point
 * the solver can find.
-foreach current 0.27e-9 1.2e-9 3e-9 10e-9 30e-9 100e-9 300e-9 -1e-12
+foreach current 0.27e-9 1.2e-9 3e-9 10e-9 30e-9 100e-9 350e-9 -1e-12
   if $current eq 0.27e-9
     set point = "low"
   end
@@ -156,7 +156,7 @@ foreach current 0.27e-9 1.2e-9 3e-9 10e-9 30e-9 100e-9 300e-9 -1e-12
   if $current eq 100e-9
     set point = "100n"
   end
-  if $current eq 300e-9
+  if $current eq 350e-9
     set point = "high"
   end
   if $current lt 0

@@ -4,7 +4,7 @@ from .wave import WaveError, read_wrdata
 
 # IREF_LOW and IREF_HIGH are the ends of the pin's range
 IREF_LOW = 0.27e-9
-IREF_HIGH = 300e-9
+IREF_HIGH = 350e-9
 POINTS = (("low", IREF_LOW), ("1n2", 1.2e-9), ("3n", 3e-9), ("10n", 10e-9), ("30n", 30e-9), ("100n", 100e-9),
           ("high", IREF_HIGH))
 

@@ -62,7 +62,7 @@ let g32_points = vector(4)
 let g32_points = g32_points - 1
 let point_index = 0
 * IREF_LOW and IREF_HIGH are the pin's range, 30 nA the 1 MHz point
-foreach point 30n 0.27n 1.2n 300n
+foreach point 30n 0.27n 1.2n 350n
   alterparam iref_value=$point
   reset
   op
@@ -78,9 +78,9 @@ foreach point 30n 0.27n 1.2n 300n
     set suffix = "_1n2"
     let iref = 1.2e-9
   end
-  if $point eq 300n
+  if $point eq 350n
     set suffix = "_high"
-    let iref = 300e-9
+    let iref = 350e-9
   end
 
   * a failed operating point leaves no currents, so each ratio is preset and checked first
@@ -211,7 +211,7 @@ foreach point 30n 0.27n 1.2n 300n
   end
 
   * headroom at the top of the range: the pin for the external source, the output for the bias diode
-  if $point eq 300n
+  if $point eq 350n
     let pin_low = v(iref63)
     if v(iref0) lt pin_low
       let pin_low = v(iref0)
