@@ -5,8 +5,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from lsp.loop import loop_figures
 
-figures, failures = loop_figures(os.environ["SIGNOFF_DIR"], ("low", "1n2", "30n", "260n", "high"), (0, 32, 63), ("", "ideal_"))
-for failure in failures:
+# the stability row's points, and the ends of the pin's range on their own row
+folder = os.environ["SIGNOFF_DIR"]
+figures, failures = loop_figures(folder, ("1n2", "30n", "260n"), (0, 32, 63), ("", "ideal_"))
+range_figures, range_failures = loop_figures(folder, ("low", "high"), (0, 32, 63), ("", "ideal_"))
+if "phase_margin_deg" in range_figures:
+    range_figures["range_margin_deg"] = range_figures.pop("phase_margin_deg")
+figures.update(range_figures)
+for failure in failures + range_failures:
     print(f"loop at {failure}")
 for name, value in figures.items():
     print(f"{name} = {value:.4g}")

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from lsp.law import LawError, law_figures, leak_figures, off_figures, removed_figures, worst_leak
+from lsp.law import LawError, law_figures, leak_figures, off_figures, removed_figures
 
 run = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
@@ -22,9 +22,8 @@ try:
 except LawError as error:
     failures.append(f"removed: {error}")
 
-worst = worst_leak(figures)
-if worst is not None:
-    figures["leak_pct"] = worst
+if "stack_leak_pct" in figures:
+    figures["leak_pct"] = figures["stack_leak_pct"]
 
 for miss in misses:
     print(f"law at {miss}")

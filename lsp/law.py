@@ -225,9 +225,3 @@ def leak_figures(path, vdd, devices=DEVICES, steals=()):
         figures["stack_leak_pct"] = max(figures[f"leak_{device}_pct"] for device in devices)
     return figures, failures
 
-
-def worst_leak(figures):
-    """The worse of the stacks' and the off devices' figures, or None while either is missing."""
-    if "stack_leak_pct" not in figures or "off_pct" not in figures:
-        return None
-    return max(figures["stack_leak_pct"], figures["off_pct"])

@@ -1,7 +1,7 @@
 import pytest
 
 from lsp.law import (DEVICES, OFF_DEVICES, POINTS, RUN_STATE, LawError, floor_pct, law_figures, leak_figures,
-                     off_figures, removed_figures, worst_leak)
+                     off_figures, removed_figures)
 
 VDD = 1.2
 RUN_LEVELS = {"low": 0.001, "high": 1.19}
@@ -243,12 +243,6 @@ def test_off_run_with_aid_high_or_a_missing_device_fails(tmp_path):
     write_off(path, {}, p_branch=0.0)
     figures, failures = off_figures(path, VDD)
     assert "off_pct" not in figures and "p_branch" in failures[0]
-
-
-def test_worst_leak_takes_the_worse_group_and_needs_both():
-    assert worst_leak({"stack_leak_pct": 3.0, "off_pct": 7.0}) == pytest.approx(7.0)
-    assert worst_leak({"stack_leak_pct": 7.0, "off_pct": 3.0}) == pytest.approx(7.0)
-    assert worst_leak({"stack_leak_pct": 3.0}) is None
 
 
 def test_removed_point_reads_nanoamps_and_rejects_a_wrong_file(tmp_path):
