@@ -155,7 +155,7 @@ The rise at ff below 10 nA is the DAC's own leakage floor, noted above (open). `
 **The ring core carries the compression of the law (open).** Plain runs of the ring bench's deck at tt, with its bench bias currents scaled from the 1 MHz point (85 nA into the n diode for 30 nA of IREF), give 94.3 kHz, 1020 kHz and 4799 kHz at the points of 1.2 nA, 30 nA and 260 nA, a span of 51:1 against 216:1 for a proportional law. The ring's frequency grows as the starving current to the power 0.74 from the bottom point to the middle and 0.71 from the middle to the top, so the compression is spread over the whole range and is not confined to the bottom. At ss the middle and top points read 987.6 kHz and 4649 kHz, and at ff 1206 kHz and 5059 kHz. The waveforms of cell 1 at tt show three swings that grow with the current. C1's output falls from VDD by 0.31 V, 0.44 V and 0.60 V before C2's output starts to rise. C2's output first dips by 0.05 V, 0.075 V and 0.13 V below VSS through its input device's gate-drain capacitance, and the regenerator trips when it reaches 0.19 V, 0.29 V and 0.41 V, so C2's output swings 0.24 V, 0.37 V and 0.54 V. The plan counted only the first of these (0.19 V over the range), and took the regenerator's trip level as fixed near mid-supply. Two changes of the bias diodes were tried on the ring bench and not applied. With the n and p diodes' fingers as wide as the sources' (1.2 um and 1.5 um, the p diode at twice the length), the points read 91.85 kHz, 997 kHz and 4670 kHz, the same 51:1, so the diodes' finger width is not the cause. An n diode of 0.5 um segments, whose threshold is lower than that of the sources' 0.25 um segments, with VBP taken from an n copy of VBN as in lsp_bias, read 28.1 kHz (one period), 265 kHz and 2300 kHz at half the diode current (82:1), and 34.9 kHz, 270 kHz and 2296 kHz with half its width at a quarter of the current (66:1). 0.35 um segments read 487 kHz and 3219 kHz at the middle and top points (the bottom run stopped with "timestep too small"). The threshold difference expands the law only where the diode leaves weak inversion, near the top, while the ring compresses it over the whole range. Meeting both span rows with 5% margin needs a starving current that grows as about IREF to the power 1.2 over the whole range, or C2 and regenerator trip levels that do not move with the current.
 
 
-**The ring core floors near 250 kHz at ff (open).** The ring bench's deck was run alone at ss and ff with its bench bias currents scaled from IREF as at the 1 MHz point (85 nA into the n diode for 30 nA), at the points of 0.25, 0.35 and 1.2 nA and of 260, 300 and 400 nA (plain ngspice runs on the sign-off netlists, the low points with `chgtol=1e-16` and the bias set by the operating point before the release). At the top the ring reads 4649 kHz, 5088 kHz and 6058 kHz at ss and 5059 kHz, 5538 kHz and 6625 kHz at ff, so 5.25 MHz at ss needs about 316 nA, and IREF_HIGH is 350 nA. At ff the bottom is not reached at all. At the 0.25 nA, 0.35 nA and 1.2 nA points the first wave's slot is about 0.45 us, 0.47 us and 0.14 us, the frequency about 260 kHz, 265 kHz and 238 kHz, and after one or two waves the regenerated outputs R_k start to oscillate among themselves with a period of 25 ns to 70 ns while every A_k stands still. The points of 3 nA and 10 nA run at 294 kHz and 592 kHz, and 30 nA at 1206 kHz. The waveforms of cell 0 show the cause. While C2's output is still at its low level, the regenerator's output R drifts up from VSS at about 0.4 V/us and flips long before C2's output reaches its trip level. Its gating has already disabled the n half that holds R low, and the p half's device, whose gate Y is still high, passes its off current (about 0.1 nA a square at ff and 70 C) into a node of a few fF. The regenerator's snap feedback then completes the flip. At 1 MHz the node floats for about 0.1 us and moves a few mV, but below about 10 nA at ff it floats for microseconds, so the ring's slot is set by this leakage and not by the timed nodes. No IREF in the lock's window of 0.25 nA to 0.4 nA gives 47.5 kHz at ff with the present cells, and IREF_LOW stays at 0.27 nA. The gated stages of the ring need a holding path for the nodes that their gating leaves floating, for example a weak ungated copy of the output inverter driven from Y, before span_low can be met at ff. The low points at ss were not completed (the first runs from a supply ramp had not settled their bench bias in the run's time).
+**The ring core floors near 250 kHz at ff (open).** The ring bench's deck was run alone at ss and ff with its bench bias currents scaled from IREF as at the 1 MHz point (85 nA into the n diode for 30 nA), at the points of 0.25, 0.35 and 1.2 nA and of 260, 300 and 400 nA (plain ngspice runs on the sign-off netlists, the low points with `chgtol=1e-16` and the bias set by the operating point before the release). At the top the ring reads 4649 kHz, 5088 kHz and 6058 kHz at ss and 5059 kHz, 5538 kHz and 6625 kHz at ff, so 5.25 MHz at ss needs about 316 nA, and IREF_HIGH is 350 nA. At ff the bottom is not reached at all. At the 0.25 nA, 0.35 nA and 1.2 nA points the first wave's slot is about 0.45 us, 0.47 us and 0.14 us, the frequency about 260 kHz, 265 kHz and 238 kHz, and after one or two waves the regenerated outputs R_k start to oscillate among themselves with a period of 25 ns to 70 ns while every A_k stands still. The points of 3 nA and 10 nA run at 294 kHz and 592 kHz, and 30 nA at 1206 kHz. The waveforms of cell 0 show the cause. While C2's output is still at its low level, the regenerator's output R drifts up from VSS at about 0.4 V/us and flips long before C2's output reaches its trip level. Its gating has already disabled the n half that holds R low, and the p half's device, whose gate Y is still high, passes its off current (about 0.1 nA a square at ff and 70 C) into a node of a few fF. The regenerator's snap feedback then completes the flip. At 1 MHz the node floats for about 0.1 us and moves a few mV, but below about 10 nA at ff it floats for microseconds, so the ring's slot is set by this leakage and not by the timed nodes. No IREF in the lock's window of 0.25 nA to 0.4 nA gives 47.5 kHz at ff with the present cells, and IREF_LOW stays at 0.27 nA. The gated stages of the ring need a holding path for the nodes that their gating leaves floating, for example a weak ungated copy of the output inverter driven from Y, before span_low can be met at ff. A trial copy of the cells with a weak ungated inverter (0.15 um by 2 um each way) holding R from Y in the regenerator, and OUT from D in the delay stage, lengthened the first slot at 0.35 nA to about 1.2 us, but R of the next cell still drifted up before its timed edge and the ring lost its order after one wave, so Y, which the same gating leaves floating, needs a holding path too. That trial was not applied. The low points at ss were not completed (the first runs from a supply ramp had not settled their bench bias in the run's time).
 
 ### Leakage floor and the pin's range
 
