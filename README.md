@@ -44,7 +44,7 @@ beside them. The SPICE levels in `spice/` and the benches are hand-written.
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V, 0 C to 70 C |
-| IREF | current sunk from the pin | about 30 nA per MHz at TRIM = 32, typical. The pin sits two gate drops below VDD, so the source needs compliance down to 0.3 V |
+| IREF | current sunk from the pin | IREF_LOW = 0.27 nA to IREF_HIGH = 350 nA, about 30 nA for 1 MHz at TRIM = 32, typical. The pin sits two gate drops below VDD, 0.29 V at IREF_HIGH, ss and 1.08 V (dac block bench, schematic), so the source needs compliance down to 0.29 V |
 | EN | input | high runs the ring. Low stops it at rest once the wave in flight has finished |
 | TRIM[5:0] | input | binary trim word, 32 is mid-scale |
 | PH[3:0] | output, 10 fF | each phase pulses twice per CLK period, in the order PH0, PH1, PH2, PH3 |
