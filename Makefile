@@ -32,10 +32,9 @@ macro: netlist
 	@echo "phases plotted in build/macro_phases.png"
 
 # benches that one CI run cannot afford, one corner after another (they share a run folder)
-LONG_BENCHES := span steps sweep trim
 long: netlist
-	@status=0; for bench in $(LONG_BENCHES); do for corner in tt ss ff; do \
-	  LSP_LONG_RUNS=1 signoff sim signoff/lsp.toml $$bench --corner $$corner || status=1; done; done; \
+	@status=0; for corner in tt ss ff; do \
+	  LSP_LONG_RUNS=1 signoff sim signoff/lsp.toml sweep --corner $$corner || status=1; done; \
 	LSP_LONG_RUNS=1 signoff sim signoff/lsp.toml ten_khz --corner tt || status=1; exit $$status
 
 pytest: netlist

@@ -10,10 +10,6 @@ from lsp.session import error_lines
 
 # cost of one corner, from the runs noted in doc/failures.md
 DECKS = {
-    "span": ("benches/span.sp", "benches/span_post.py", "over an hour at tt, where its 6 us at 260 nA alone took "
-             "about 40 CPU minutes"),
-    "steps": ("benches/steps.sp", "benches/steps_post.py", "about 100 CPU minutes at tt for 259 us of the whole "
-              "macro"),
     "ten_khz": ("benches/ten_khz.sp", "benches/ten_khz_post.py", "several hundred us of the whole macro, "
                 "over an hour by the cost of the macro bench (not run on this circuit)"),
 }

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .netlist import flatten, subcircuits
 from .session import Session
 from .wave import crossings, read_wrdata
 
@@ -11,6 +12,10 @@ OUTPUTS = ("v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)", "v(clk)", "i(vdd)")
 BIAS_LINES = ("v(xdut.vbn)", "v(xdut.vbp)")
 TRIM_BITS = 6
 IREF_1MHZ = 30e-9
+
+# the pin's lowest and highest currents, at which the span is judged
+IREF_LOW = 0.27e-9
+IREF_HIGH = 300e-9
 STEADY_SPREAD = 0.03
 RAMP = 1e-6
 FIRST_CHECK = 4
@@ -269,3 +274,302 @@ class MacroRuns:
 
     def close(self):
         self.session.close()
+
+
+# the blocks that set the frequency, driven through pauses of one transient
+CORE_TAPS = tuple(f"v(a{index})" for index in range(4)) + tuple(f"v(r{index})" for index in range(4))
+CORE_STATE = ("v(run)", "v(aid)", "v(vbn)", "v(vbp)", "v(en)")
+CORE_CLOCK = "r0"
+
+# edges of the changes that a paused run makes
+LOGIC_EDGE = 2e-9
+REFERENCE_EDGE = 20e-9
+
+# a read is the frequency of the last READ_PERIODS periods once they agree within READ_SPREAD
+READ_PERIODS = 2
+READ_SPREAD = 0.005
+MOST_READ_PERIODS = 8
+
+
+def cpu_seconds(pid):
+    """User and system CPU time of a running process, from /proc."""
+    text = Path(f"/proc/{pid}/stat").read_text()
+    fields = text.rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def core_devices(netlist, root):
+    """Kit devices of lsp_core from the run's cell netlist, the project's SPICE levels and the core."""
+    root = Path(root)
+    paths = sorted((root / "spice").glob("*.spice")) + [root / "benches" / "core.spice"]
+    return flatten(subcircuits(Path(netlist).read_text(), *(path.read_text() for path in paths)), "lsp_core")
+
+
+def core_deck_text(header, netlist, root, options=""):
+    """The DAC, bias, start and ring with their harness, on the sign-off tool's header and cells."""
+    harness = (Path(root) / "benches" / "core_harness.spice").read_text()
+    harness = harness.replace("$ROOT", str(Path(root)))
+    option = f".option {options}\n" if options else ""
+    return f"""* LargeSpanPulser trim DAC, bias, start and ring, driven by a command bench
+.include {header}
+.include {netlist}
+{harness}
+{option}.end
+"""
+
+
+def law_frequency(iref, code=32):
+    """A first guess of f from the ring's law, for the pause lengths of a run."""
+    if not iref > 0:
+        raise ValueError(f"reference current {iref} A is not positive")
+    trim_parameters(code)
+    return 1e6 * (iref / IREF_1MHZ) ** 0.72 * (1 + 0.012 * (code - 32))
+
+
+def agreeing_frequency(t, clk, vdd, since, periods=READ_PERIODS, spread=READ_SPREAD):
+    """Frequency of the last periods after since, None until they agree within spread."""
+    t = np.asarray(t, dtype=float)
+    recent = t >= since
+    if recent.sum() < 2:
+        return None
+    return settled_frequency(t[recent], np.asarray(clk, dtype=float)[recent], vdd, periods, spread)
+
+
+class CoreRuns:
+    """DAC, bias, start and ring in one ngspice process, so every run sees the same mismatch draw.
+
+    A run starts from power-up with EN low. It pauses at chosen times, and while it is paused
+    IREF, TRIM, the supply and EN can be changed. The bias is settled with the ring stopped,
+    where a period costs a tenth of a running one.
+    """
+
+    def __init__(self, folder, header, netlist, root, vdd, vectors=CORE_TAPS + CORE_STATE, options=""):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.supply = vdd
+        self.vectors = list(vectors)
+        for needed in (f"v({CORE_CLOCK})", "v(vbn)", "v(vbp)", "v(aid)", "v(run)"):
+            if needed not in self.vectors:
+                self.vectors.append(needed)
+        self.count = 0
+        self.period = None
+        self.stop = 0.0
+        self.code = None
+        self.iref = None
+        self.enabled = False
+        self.events = []
+        self.window = None
+        self.levels = {}
+        self.rise = None
+        deck = self.folder / "core.sp"
+        deck.write_text(core_deck_text(header, netlist, root, options))
+        self.session = Session(deck, cwd=self.folder)
+        self.session.command("set wr_singlescale")
+        self.session.command("set wr_vecnames")
+
+    def power_up(self, iref, code, period, supply=None, length=2000, enable_at=None):
+        """A new transient from power-up with EN low, paused once the supply has ramped.
+
+        The largest step is a two-hundredth of period, and the run may go on for length periods.
+        EN rises at enable_at where it is given, without a pause.
+        """
+        self.supply = self.vdd if supply is None else supply
+        self.code, self.iref, self.period = code, iref, period
+        self.session.command("destroy all")
+        self.session.alter(iref=f"{iref:.6g}", supply=f"{self.supply:g}", **trim_parameters(code))
+        self.levels = {REFERENCE_SOURCE: iref, "vdd": self.supply, "ven": 0.0}
+        self.levels.update({f"vt{name[1:]}": self.supply * bit for name, bit in trim_parameters(code).items()})
+        self.enabled = False
+        self.events = [(0.0, "power-up")]
+        self.rise = None
+        if enable_at is not None:
+            self.stop = 0.0
+            self.schedule_enable(enable_at)
+
+        # delete drops the save list with the old stops, so the saves go back in
+        self.session.command("delete all")
+        self.session.command("save " + " ".join(self.vectors))
+        self.stop = RAMP + period
+        self.session.command(f"stop when time = {self.stop:.6g}")
+        last = RAMP + length * period
+        self.session.command(f"tran {period / 500:.4g} {last:.6g} 0 {period / 200:.4g}", expected=PAUSED)
+
+    def wait(self, periods):
+        """Resume for a number of periods."""
+        self.wait_time(periods * self.period)
+
+    def wait_time(self, seconds):
+        """Resume for a time."""
+        self.stop += seconds
+        self.session.command(f"stop when time = {self.stop:.6g}")
+        self.session.command("resume", expected=PAUSED)
+
+    def _rising(self, since):
+        waves = self.waves((f"v({CORE_CLOCK})",))
+        rising, _ = crossings(waves.time, waves[CORE_CLOCK], self.supply / 2)
+        return waves, rising[rising > since]
+
+    def run_periods(self, count):
+        """Resume until count whole periods of R0 have passed, and return how many did.
+
+        The run gives up once no edge has come for three periods of the latest estimate.
+        """
+        since = self.stop
+        self.wait(count + 0.05)
+        while True:
+            _, rising = self._rising(since)
+            if rising.size >= 2:
+                self.period = float(rising[-1] - rising[-2])
+            if rising.size >= count + 1:
+                return count
+            last = rising[-1] if rising.size else since
+            if self.stop - last >= 3 * self.period:
+                return max(rising.size - 1, 0)
+            self.wait(max(last + 1.05 * self.period - self.stop, 0.1 * self.period) / self.period)
+
+    def schedule(self, source, points):
+        """Give a piecewise-linear source new corners (time, level) after the pause.
+
+        The source holds its level up to the pause. At very low IREF the run stops with
+        "timestep too small" on the first step after any alter, so changes that fall in
+        such a state are scheduled ahead from a pause with normal currents.
+        """
+        before = self.levels.get(source, 0.0)
+        corners = [(0.0, before)] + ([(self.stop, before)] if self.stop > 0 else [])
+        corners += [(float(time), float(level)) for time, level in points]
+        if any(later <= earlier for (earlier, _), (later, _) in zip(corners, corners[1:])):
+            raise ValueError(f"the corners of {source} do not follow the pause in time order")
+        self.levels[source] = corners[-1][1]
+        text = " ".join(f"{time:.9g} {level:.6g}" for time, level in corners)
+        self.session.command(f"alter {source} pwl = [ {text} ]")
+
+    def schedule_enable(self, time):
+        """EN rises at a later time without a pause; the next read counts from it."""
+        self.schedule("ven", [(time, 0.0), (time + LOGIC_EDGE, self.supply)])
+        self.levels["ven"] = 0.0
+        self.rise = time
+        self.events.append((time, "EN high"))
+
+    def _ramp(self, source, level, edge):
+        self.schedule(source, [(self.stop + edge, level)])
+
+    def change(self, iref=None, code=None, supply=None):
+        """Ramp IREF, the trim word or the supply of the paused run to new values."""
+        if iref is not None:
+            self.iref = iref
+            self._ramp(REFERENCE_SOURCE, iref, REFERENCE_EDGE)
+            self.events.append((self.stop, f"IREF {iref * 1e9:.4g} nA"))
+        if supply is not None:
+            self.supply = supply
+            self._ramp("vdd", supply, RAMP)
+            self.events.append((self.stop, f"supply {supply:g} V"))
+        if code is not None:
+            trim_parameters(code)
+            self.code = code
+            self.events.append((self.stop, f"TRIM {code}"))
+        if code is not None or supply is not None:
+            for name, bit in trim_parameters(self.code).items():
+                self._ramp(f"vt{name[1:]}", self.supply * bit, LOGIC_EDGE)
+            if self.enabled:
+                self._ramp("ven", self.supply, LOGIC_EDGE)
+
+    def enable(self, on):
+        """Drive EN in the paused run; low stops the ring once the wave in flight ends."""
+        self.enabled = on
+        self._ramp("ven", self.supply if on else 0.0, LOGIC_EDGE)
+        self.events.append((self.stop, "EN high" if on else "EN low"))
+
+    def waves(self, vectors=None):
+        """The run so far, for the named vectors or every saved one."""
+        self.count += 1
+        name = f"run{self.count}.txt"
+        self.session.command(f"wrdata {name} " + " ".join(vectors or self.vectors))
+        return read_wrdata(self.folder / name)
+
+    def _bias_state(self, since):
+        waves = self.waves(("v(vbn)", "v(vbp)", "v(aid)", "v(run)"))
+        recent = waves.time >= since
+        if recent.sum() < 2:
+            raise RuntimeError("no points in the last settling chunk")
+        moved = max(abs(float(waves[name][recent][-1] - waves[name][recent][0])) for name in ("vbn", "vbp"))
+        aid = float(waves["aid"][-1]) > self.supply / 2
+        run = float(waves["run"][-1]) > self.supply / 2
+        return moved, aid, run
+
+    def settled_before(self, time, chunk=SETTLE_PERIODS, move=BIAS_MOVE):
+        """Run with EN low up to time, and say why the bias was not settled there, or None.
+
+        The test is that of settle, over the chunk before time.
+        """
+        while self.stop < time - chunk * self.period:
+            self.wait(min(chunk, (time - chunk * self.period - self.stop) / self.period))
+        since = self.stop
+        self.wait_time(time - self.stop)
+        moved, aid, run = self._bias_state(since)
+        if moved >= move:
+            return f"a line moving {moved * 1e3:.3g} mV over the last {chunk} periods"
+        if aid and run:
+            return "the start aid still on"
+        return None
+
+    def settle(self, chunk=SETTLE_PERIODS, most=MAX_SETTLES, move=BIAS_MOVE):
+        """With EN low, resume chunk by chunk until the bias has settled; the periods it took.
+
+        Settled means that VBN and VBP each move less than move over a chunk, and that the
+        start aid has ended or the start circuit holds the ring in reset (RUN low). A start
+        circuit that re-arms while EN is low keeps its aid on until EN rises.
+        """
+        if self.enabled:
+            raise RuntimeError("the bias is settled with the ring stopped, and EN is high")
+        begin = self.stop
+        for count in range(1, most + 1):
+            since = self.stop
+            self.wait(chunk)
+            moved, aid, run = self._bias_state(since)
+            if moved < move and (not aid or not run):
+                return (self.stop - begin) / self.period
+        state = "the aid still on" if aid else f"a line moving {moved * 1e3:.3g} mV a chunk"
+        raise RuntimeError(f"the bias did not settle in {most} chunks of {chunk} periods with EN low, "
+                           f"{state}")
+
+    def read(self, periods=READ_PERIODS, spread=READ_SPREAD, most=MOST_READ_PERIODS):
+        """Raise EN and run until the last periods agree within spread, at most most periods.
+
+        Returns the frequency, or None when no periods agreed, and the time EN rose. EN stays
+        high, and window holds the first and last edge of the periods that agreed. Where EN
+        was scheduled to rise, the read counts from that rise.
+        """
+        if self.rise is not None and self.rise >= self.stop - 1e-15:
+            since = self.rise
+            self.enabled = True
+            self.levels["ven"] = self.supply
+        else:
+            self.enable(True)
+            since = self.stop
+        self.rise = None
+        self.window = None
+        self.wait_time(since + (periods + 0.3) * self.period - self.stop)
+        while True:
+            waves, rising = self._rising(since)
+            f = agreeing_frequency(waves.time, waves[CORE_CLOCK], self.supply, since, periods, spread)
+            if f is not None:
+                self.period = 1 / f
+                self.window = (float(rising[-(periods + 1)]), float(rising[-1]))
+                return f, since
+            if rising.size >= 2:
+                self.period = float(rising[-1] - rising[-2])
+            if rising.size > most or self.stop - since >= (most + 1) * self.period:
+                return None, since
+
+            # pause again just after the next rising edge
+            if rising.size:
+                self.wait(max(rising[-1] + 1.05 * self.period - self.stop, 0.1 * self.period) / self.period)
+            else:
+                self.wait(0.5)
+
+    def close(self):
+        self.session.close()
+
+    def cpu_seconds(self):
+        """CPU time of the ngspice process so far."""
+        return cpu_seconds(self.session.process.pid)

@@ -1,147 +1,120 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
 from . import measure
-from .wave import WaveError, check_supply, check_time, crossings, pulses
+from .ring import phases_from_taps
+from .wave import WaveError, check_supply, check_time, pulses
 
 PHASES = ("ph0", "ph1", "ph2", "ph3")
+
+# a pulse may still start this many periods after EN falls, while the wave in flight ends
+IN_FLIGHT = 1.25
 
 
 @dataclass
 class Timeline:
-    supply_ready: float
-    changes: tuple
-    stop: float
+    """What the steps run did and when.
+
+    steady holds (label, begin, end) windows in which the bench saw the periods agree,
+    enables the (rise, fall) times of EN with None for a fall after the end, start the EN
+    rise from which the start is counted, and unsettled the labels of runs whose periods
+    never agreed.
+    """
+
+    steady: tuple
+    enables: tuple
     start: float
     end: float
-    settle: float = 3.5
+    unsettled: tuple = field(default_factory=tuple)
 
-    def segments(self):
-        """(label, start, end) of every stretch in which the ring runs at fixed IREF and TRIM."""
-        bounds = [("power_up", self.supply_ready)] + list(self.changes)
-        segments = [(label, begin, end)
-                    for (label, begin), (_, end) in zip(bounds, bounds[1:] + [("stop", self.stop)])]
-        return segments + [("restart", self.start, self.end)]
+    def __post_init__(self):
+        for label, begin, end in self.steady:
+            if not begin < end:
+                raise WaveError(f"steady window {label} does not run forward")
+        for rise, fall in self.enables:
+            if fall is not None and not rise < fall:
+                raise WaveError(f"EN falls at {fall} s, before it rose at {rise} s")
+        if not any(abs(rise - self.start) < 1e-12 for rise, _ in self.enables):
+            raise WaveError(f"the start at {self.start} s is not an EN rise")
+        if not self.start < self.end:
+            raise WaveError("the run ends before the start that it measures")
+
+    def quiet(self, period):
+        """Stretches with EN low, once the wave in flight has had time to end.
+
+        period gives the running period at a time, for the wave in flight at each fall of EN.
+        """
+        stretches, before = [], 0.0
+        for rise, fall in sorted(self.enables):
+            if rise > before:
+                stretches.append((before, rise))
+            before = None if fall is None else fall + IN_FLIGHT * period(fall)
+            if before is None:
+                break
+        if before is not None and before < self.end:
+            stretches.append((before, self.end))
+        return stretches
 
 
-def _final_period(t, clk, vdd, begin, end):
-    rising, _ = crossings(t, clk, vdd / 2)
-    inside = rising[(rising > begin) & (rising <= end)]
-    if inside.size < 2:
-        return None
-    return float(inside[-1] - inside[-2])
+def _sequence_breaks(rows, count):
+    """Pulses over the whole run that do not follow the previous one in phase order."""
+    return [f"PH{row.phase} follows PH{before.phase} at {row.start * 1e6:.4f} us"
+            for before, row in zip(rows, rows[1:]) if row.phase != (before.phase + 1) % count]
 
 
-def _sequence_breaks(t, phases, vdd, begin, end):
-    """Pulses in the window that do not follow the previous one in phase order."""
-    rows = sorted((start, index) for index, y in enumerate(phases)
-                  for start, _ in pulses(t, y, vdd) if begin <= start < end)
-    count = len(phases)
-    return [f"PH{after} follows PH{before} at {time * 1e6:.4f} us"
-            for (_, before), (time, after) in zip(rows, rows[1:]) if after != (before + 1) % count]
+def problems(t, phases, clk, vdd, timeline):
+    """Order problems of the run, one line each.
 
-
-def problems(waves, vdd, timeline):
-    """Order problems over the run, one line each, and the steady window of every segment.
-
-    Overlaps count anywhere. Missing, extra or misordered pulses count in the steady part
-    of each segment, which starts settle periods after the change that opened it. Across
-    the changes the phases must keep their order, and while EN is low no pulse may start
-    once the wave in flight has ended."""
-    t = check_time(waves.time)
+    Overlaps count anywhere, and so does a pulse out of phase order, since the ring stops at
+    rest and starts again with PH0. Missing or extra pulses count in the steady windows, and
+    no pulse may start while EN is low once the wave in flight has ended.
+    """
+    t = check_time(t)
     vdd = check_supply(vdd)
-    if t[-1] < timeline.end - 1e-9:
+    if t[-1] < timeline.end - 1e-12:
         raise WaveError(f"the record ends at {t[-1] * 1e6:.3f} us, before {timeline.end * 1e6:.3f} us")
-    phases = [waves[name] for name in PHASES]
-    clk = waves["clk"]
-
-    found, windows = [], {}
-    for label, begin, end in timeline.segments():
-        period = _final_period(t, clk, vdd, begin, end)
-        if period is None or begin + timeline.settle * period >= end - period:
-            found.append(f"{label}: fewer than {timeline.settle + 1:g} periods between "
-                         f"{begin * 1e6:.3f} and {end * 1e6:.3f} us")
-            continue
-        windows[label] = (begin + timeline.settle * period, end, period)
-
-    listed = measure.order_problems(t, phases, clk, vdd, [window[:2] for window in windows.values()])
+    listed = measure.order_problems(t, phases, clk, vdd, [window[1:] for window in timeline.steady])
     if listed is None:
         raise WaveError("no complete pulse in the run")
-    found += listed
+    found = list(listed)
 
-    # order across the changes, from the first steady window of each run
-    stop_period = windows.get(timeline.segments()[-2][0], (0, 0, None))[2]
-    if stop_period is None:
-        stop_period = _final_period(t, clk, vdd, timeline.supply_ready, timeline.stop)
-    if stop_period is None:
-        found.append("no CLK period before EN falls")
-        stop_period = 0.0
-    quiet = timeline.stop + 1.25 * stop_period
-    first = windows.get("power_up", (timeline.supply_ready, None, None))[0]
-    found += _sequence_breaks(t, phases, vdd, first, quiet)
-    restart = windows.get("restart", (timeline.start, None, None))[0]
-    found += _sequence_breaks(t, phases, vdd, restart, timeline.end)
+    rows = sorted(measure.Pulse(start, end, index) for index, y in enumerate(phases)
+                  for start, end in pulses(t, y, vdd))
+    found += _sequence_breaks(rows, len(phases))
 
-    # quiet with EN low
-    found += [f"PH{index} starts at {start * 1e6:.4f} us with EN low"
-              for index, y in enumerate(phases) for start, _ in pulses(t, y, vdd)
-              if quiet <= start < timeline.start]
-    return found, windows
+    rising, lengths = measure.periods(t, clk, vdd)
+
+    def period(time):
+        before = np.flatnonzero(rising[1:] <= time)
+        return float(lengths[before[-1]]) if before.size else 0.0
+
+    for begin, end in timeline.quiet(period):
+        found += [f"PH{row.phase} starts at {row.start * 1e6:.4f} us with EN low"
+                  for row in rows if begin <= row.start < end]
+    found += [f"{label}: the periods never agreed" for label in timeline.unsettled]
+    return found
 
 
-def figures(waves, vdd, timeline):
-    """order_errors, start_periods from the EN rise, and the frequency of each segment."""
-    found, windows = problems(waves, vdd, timeline)
+def figures(t, phases, clk, vdd, timeline):
+    """order_errors, start_periods from the start's EN rise, and the frequency of each steady window."""
+    found = problems(t, phases, clk, vdd, timeline)
     result = {"order_errors": len(found)}
-    start = measure.start_periods(waves.time, [waves[name] for name in PHASES], waves["clk"], vdd,
-                                  timeline.start, timeline.end)
+    start = measure.start_periods(t, phases, clk, vdd, timeline.start, timeline.end)
     if start is not None:
         result["start_periods"] = start
-    t = waves.time
-    for label, (begin, end, period) in windows.items():
-        result[f"f_{label}_khz"] = 1e-3 / period
-
-        # largest time step in the window against T/200 of its period
-        inside = (t >= begin) & (t <= end)
-        if inside.sum() > 1:
-            result[f"step_{label}_t200"] = float(np.max(np.diff(t[inside]))) * 200 / period
+    for label, begin, end in timeline.steady:
+        rising, lengths = measure.periods(t, clk, vdd)
+        inside = lengths[(rising[:-1] >= begin - 1e-12) & (rising[1:] <= end + 1e-12)]
+        if inside.size:
+            result[f"f_{label}_khz"] = 1e-3 / float(np.mean(inside))
     return result, found
 
 
-CHANGES = (("low", "t_low"), ("high", "t_high"), ("back", "t_back"), ("run", "t_run"),
-           ("trim0", "t_trim0"), ("trim32", "t_trim32"))
-
-
-def deck_parameters(text):
-    """Plain numbers of the .param lines of a deck; expressions are left out."""
-    values = {}
-    for line in text.splitlines():
-        if not line.lower().startswith(".param"):
-            continue
-        for pair in line.split()[1:]:
-            name, _, value = pair.partition("=")
-            try:
-                values[name.lower()] = float(value)
-            except ValueError:
-                continue
-    return values
-
-
-def timeline_from_deck(text, supply_ready=0.9e-6):
-    """The steps timeline from the deck's times in us and the stop time of its tran line."""
-    values = deck_parameters(text)
-    names = [name for _, name in CHANGES] + ["t_stop", "t_start"]
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise WaveError("the deck has no number for " + ", ".join(missing))
-    tran = [line.split() for line in text.splitlines() if line.strip().lower().startswith("tran ")]
-    if len(tran) != 1 or len(tran[0]) < 3:
-        raise WaveError("the deck has no single tran line with a stop time")
-    end = float(tran[0][2].lower().rstrip("u"))
-    times = [values[name] for name in names] + [end]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise WaveError(f"the deck's times do not rise: {times}")
-    return Timeline(supply_ready=supply_ready,
-                    changes=tuple((label, values[name] * 1e-6) for label, name in CHANGES),
-                    stop=values["t_stop"] * 1e-6, start=values["t_start"] * 1e-6, end=end * 1e-6)
+def figures_from_taps(waves, vdd, timeline):
+    """figures with PH_k formed from A_k and R_k, and CLK taken as R_0."""
+    taps = [waves[f"a{index}"] for index in range(4)]
+    regenerated = [waves[f"r{index}"] for index in range(4)]
+    t, phases = phases_from_taps(waves.time, taps, regenerated, vdd)
+    clk = np.interp(t, waves.time, waves["r0"])
+    return figures(t, phases, clk, vdd, timeline)

@@ -142,9 +142,48 @@ class Characterisation:
         y0, y1 = self._log_f[segment], self._log_f[segment + 1]
         return float(math.exp(y0 + (y1 - y0) * (x - x0) / (x1 - x0)))
 
+    def scaled(self, factor):
+        """The same law with every frequency multiplied by factor, as at another supply."""
+        factor = _positive(factor, "scale factor")
+        return Characterisation(self.gains, {code: f * factor for code, f in self.frequencies.items()})
+
     def exponents(self):
         """The law's exponent d log f / d log G on each segment."""
         return [float(v) for v in np.diff(self._log_f) / np.diff(self._log_g)]
+
+
+def second_code(gains, f32, exponent=0.9, target=TARGET):
+    """The code that a law of the given exponent in G predicts for target from f at code 32.
+
+    It is never 32 itself, so the two codes give the law's local slope.
+    """
+    if len(gains) != CODES:
+        raise ValueError(f"{len(gains)} gains, one for each of the {CODES} codes needed")
+    wanted = _positive(gains[32], "G(32)") * (_positive(target, "target") / _positive(f32, "f at code 32")) ** (
+        1 / _positive(exponent, "exponent"))
+    distance = [abs(math.log(_positive(g, f"G({code})") / wanted)) for code, g in enumerate(gains)]
+    code = int(np.argmin(distance))
+    if code == 32:
+        code = 33 if f32 < target else 31
+    return code
+
+
+def nominal_ends(characterisation, code, readings, nominal=1.2):
+    """The code that the search picks at the nominal supply, and its frequency at the other supplies.
+
+    readings holds f at code at each supply, one of them nominal. The law at the nominal supply
+    is the characterisation scaled to the reading there, and f at the nominal code at a supply
+    is the reading at that supply times the law's ratio between the two codes, so it is the
+    reading itself where the two codes agree.
+    """
+    readings = {float(supply): _positive(f, f"f at {supply} V") for supply, f in readings.items()}
+    if nominal not in readings or len(readings) < 2:
+        raise ValueError(f"readings at {nominal} V and at least one other supply are needed")
+    predicted = characterisation.frequency(code)
+    law = characterisation.scaled(readings[nominal] / predicted)
+    chosen, _ = search(law)
+    ratio = characterisation.frequency(chosen) / predicted
+    return chosen, {supply: f * ratio for supply, f in readings.items() if supply != nominal}
 
 
 def search(characterisation, bits=6):

@@ -1,9 +1,12 @@
+import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from lsp.bench import IREF_1MHZ, REFERENCE_SOURCE, deck_text, environment, mismatch_sample, settled_frequency, trim_parameters
+from lsp.bench import (IREF_1MHZ, REFERENCE_SOURCE, CoreRuns, agreeing_frequency, core_deck_text, core_devices, cpu_seconds,
+                       deck_text, environment, law_frequency, mismatch_sample, settled_frequency, trim_parameters)
+from lsp.netlist import output_currents
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -90,3 +93,122 @@ def test_mismatch_sample_from_the_seed(monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "seven")
     with pytest.raises(RuntimeError):
         mismatch_sample()
+
+
+def test_agreeing_frequency_known_answer():
+    t, clk = square([1e-6] * 4)
+    assert agreeing_frequency(t, clk, VDD, 0.0) == pytest.approx(1e6, rel=1e-3)
+    t, clk = square([0.5e-6] * 4)
+    assert agreeing_frequency(t, clk, VDD, 0.0) == pytest.approx(2e6, rel=1e-3)
+
+
+def test_agreeing_frequency_reads_only_after_since():
+    t, clk = square([2e-6, 2e-6, 1e-6, 1e-6, 1e-6])
+    assert agreeing_frequency(t, clk, VDD, 0.0, periods=3) is None
+    assert agreeing_frequency(t, clk, VDD, 4.2e-6, periods=2) == pytest.approx(1e6, rel=1e-3)
+    assert agreeing_frequency(t, clk, VDD, 6.2e-6, periods=2) is None
+
+
+# rising edges sit mid-period, so the last two periods read 1.006 us and 1.012 us, or the reverse order
+@pytest.mark.parametrize("lengths", [[1e-6, 1e-6, 1e-6, 1.012e-6, 1.012e-6], [1.012e-6, 1.012e-6, 1.012e-6, 1e-6, 1e-6]])
+def test_agreeing_frequency_needs_the_spread_in_either_order(lengths):
+    t, clk = square(lengths)
+    assert agreeing_frequency(t, clk, VDD, 0.0, periods=2, spread=0.005) is None
+    assert agreeing_frequency(t, clk, VDD, 0.0, periods=2, spread=0.01) is not None
+
+
+def test_law_frequency_guess():
+    assert law_frequency(IREF_1MHZ) == pytest.approx(1e6)
+    assert law_frequency(10 * IREF_1MHZ) == pytest.approx(1e6 * 10 ** 0.72)
+    assert law_frequency(IREF_1MHZ, 0) < law_frequency(IREF_1MHZ, 32) < law_frequency(IREF_1MHZ, 63)
+    with pytest.raises(ValueError):
+        law_frequency(0.0)
+    with pytest.raises(ValueError):
+        law_frequency(IREF_1MHZ, 64)
+
+
+def test_core_deck_holds_header_cells_harness_and_options():
+    text = core_deck_text("/run/header.spice", "/run/cells.spice", ROOT, "chgtol=1e-16")
+    lines = text.splitlines()
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert f".include {ROOT}/benches/core.spice" in lines
+    assert ".option chgtol=1e-16" in lines
+    assert lines[-1] == ".end"
+    assert "$ROOT" not in text
+    assert ".option" not in core_deck_text("/h", "/n", ROOT)
+
+
+def test_core_runs_alter_sources_of_the_core_deck():
+    names = {line.split()[0] for line in core_deck_text("/h", "/n", ROOT).splitlines() if line[:1].isalpha()}
+    for source in [REFERENCE_SOURCE, "vdd", "ven"] + [f"vt{bit}" for bit in range(6)]:
+        assert source in names
+    enable = [line for line in core_deck_text("/h", "/n", ROOT).splitlines() if line.startswith("ven ")]
+    assert enable == ["ven en_source 0 pwl(0 0 1 0)"]
+
+
+class Recorder:
+    def __init__(self):
+        self.sent = []
+
+    def command(self, text, expected=()):
+        self.sent.append(text)
+        return []
+
+
+def paused_runs(stop=5e-6):
+    runs = CoreRuns.__new__(CoreRuns)
+    runs.session = Recorder()
+    runs.stop, runs.supply, runs.code, runs.iref, runs.enabled = stop, VDD, 32, IREF_1MHZ, False
+    runs.events = []
+    runs.levels = {REFERENCE_SOURCE: IREF_1MHZ, "vdd": VDD, "ven": 0.0}
+    runs.levels.update({f"vt{name[1:]}": VDD * bit for name, bit in trim_parameters(32).items()})
+    return runs
+
+
+def test_changes_ramp_from_the_pause():
+    runs = paused_runs()
+    runs.change(iref=150e-9)
+    assert runs.session.sent == [f"alter {REFERENCE_SOURCE} pwl = [ 0 3e-08 5e-06 3e-08 5.02e-06 1.5e-07 ]"]
+    runs.session.sent.clear()
+    runs.enable(True)
+    assert runs.session.sent == ["alter ven pwl = [ 0 0 5e-06 0 5.002e-06 1.2 ]"]
+    assert runs.events[-1] == (5e-6, "EN high")
+
+
+def test_trim_change_moves_only_the_bits_through_their_levels():
+    runs = paused_runs()
+    runs.change(code=16)
+    sent = dict(line.split(" pwl = ", 1) for line in runs.session.sent)
+    assert sent["alter vt5"] == "[ 0 1.2 5e-06 1.2 5.002e-06 0 ]"
+    assert sent["alter vt4"] == "[ 0 0 5e-06 0 5.002e-06 1.2 ]"
+    assert sent["alter vt0"] == "[ 0 0 5e-06 0 5.002e-06 0 ]"
+    assert "alter ven" not in sent
+    with pytest.raises(ValueError):
+        runs.change(code=64)
+
+
+def test_core_instantiates_the_start_circuit_once():
+    lines = (ROOT / "benches" / "core.spice").read_text().splitlines()
+    assert sum(line.split()[-1] == "lsp_start" for line in lines if line[:1].lower() == "x") == 1
+
+
+def test_core_devices_find_the_dac_output():
+    cells = "\n".join(path.read_text() for path in sorted((ROOT / "build" / "spice").glob("lsp_*.spice"))
+                      if path.name != "lsp_ring_netlist.spice")
+    netlist = ROOT / "build" / "core_cells.spice"
+    netlist.write_text(cells)
+    devices = core_devices(netlist, ROOT)
+    paths = {path.split(".")[0] for path, _, _, _ in devices}
+    assert {"xdac", "xbias", "xstart", "xring"} <= paths
+    assert not any(path.startswith(("xpulse", "xbuf")) for path in paths)
+    found = output_currents(devices, "xdac", "idac")
+    assert found and all(name.startswith("@n.xdut.xdac.") for name, _ in found)
+
+
+def test_cpu_seconds_of_this_process():
+    before = cpu_seconds(os.getpid())
+    total = sum(index * index for index in range(2_000_000))
+    assert total > 0
+    assert cpu_seconds(os.getpid()) >= before >= 0
+    with pytest.raises(OSError):
+        cpu_seconds(2 ** 30)

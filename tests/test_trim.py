@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from lsp.trim import (Characterisation, additivity_error, error_pct, gains_from_bits, hold_means, search,
-                      supply_residual_pct)
+from lsp.trim import (Characterisation, additivity_error, error_pct, gains_from_bits, hold_means, nominal_ends,
+                      search, second_code, supply_residual_pct)
 
 LSB = 0.0125
 
@@ -232,3 +232,73 @@ def test_additivity_needs_a_check_code():
         additivity_error(table, held_bits(table, codes=(0, 1, 2, 4, 8, 16, 32, 63)))
     with pytest.raises(ValueError):
         additivity_error(table, held_bits(table) | {31: 0.0})
+
+
+@pytest.mark.parametrize("f32, expected", [(0.9e6, 42), (1.1e6, 24), (0.75e6, 62)])
+def test_second_code_from_a_slope_of_0_9(f32, expected):
+    # G = 0.6 + 0.0125 code, so G(32) = 1 and code k has G = 1 + 0.0125 (k - 32)
+    table = gains()
+    code = second_code(table, f32)
+    assert code == expected
+    wanted = (1e6 / f32) ** (1 / 0.9)
+    assert abs(table[code] - wanted) <= LSB / 2
+
+
+@pytest.mark.parametrize("f32, expected", [(0.999e6, 33), (1.001e6, 31)])
+def test_second_code_is_never_32(f32, expected):
+    assert second_code(gains(), f32) == expected
+
+
+@pytest.mark.parametrize("bad", [
+    lambda table: (table[:63], 1e6),
+    lambda table: (table, 0.0),
+    lambda table: (table, float("nan")),
+    lambda table: (table[:5] + [None] + table[6:], 1e6),
+])
+def test_second_code_of_garbled_input_fails(bad):
+    with pytest.raises(ValueError):
+        second_code(*bad(gains()))
+
+
+def test_scaled_law_keeps_its_slope():
+    table = gains()
+    model = Characterisation(table, measured(table, exponent=0.85))
+    faster = model.scaled(1.1)
+    assert faster.exponents() == pytest.approx(model.exponents())
+    for code in (0, 20, 32, 63):
+        assert faster.frequency(code) == pytest.approx(1.1 * model.frequency(code), rel=1e-12)
+    with pytest.raises(ValueError):
+        model.scaled(0.0)
+
+
+def test_nominal_ends_are_the_reads_when_the_codes_agree():
+    table = gains()
+    model = Characterisation(table, measured(table, f32=1.0e6, exponent=1.0))
+    readings = {1.08: 0.97e6, 1.2: 1.0e6, 1.32: 1.02e6}
+    code, ends = nominal_ends(model, 32, readings)
+    assert code == 32
+    assert ends == {1.08: pytest.approx(0.97e6), 1.32: pytest.approx(1.02e6)}
+    assert supply_residual_pct(ends) == pytest.approx(3.0)
+
+
+def test_nominal_search_follows_the_reading_at_1v2():
+    # trimmed at 1.08 V to code 32; at 1.2 V the same code runs 10% fast, so the search there goes
+    # down by about 8 codes, and every end scales by the law's ratio between the two codes
+    table = gains()
+    model = Characterisation(table, measured(table, f32=1.0e6, exponent=1.0))
+    readings = {1.08: 1.0e6, 1.2: 1.1e6, 1.32: 1.15e6}
+    code, ends = nominal_ends(model, 32, readings)
+    assert code == 25
+    ratio = table[25] / table[32]
+    assert ends[1.08] == pytest.approx(1.0e6 * ratio)
+    assert ends[1.32] == pytest.approx(1.15e6 * ratio)
+    assert 1.1e6 * ratio == pytest.approx(1e6, abs=0.006e6)
+
+
+@pytest.mark.parametrize("bad", [{1.08: 1e6, 1.32: 1e6}, {1.2: 1e6}, {1.2: 1e6, 1.08: None},
+                                 {1.2: 1e6, 1.08: float("nan")}, {1.2: 0.0, 1.08: 1e6}])
+def test_nominal_ends_of_missing_or_garbled_reads_fail(bad):
+    table = gains()
+    model = Characterisation(table, measured(table))
+    with pytest.raises(ValueError):
+        nominal_ends(model, 32, bad)
