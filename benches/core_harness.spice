@@ -11,8 +11,7 @@ rdd vdd_source vdd 1
 
 * reference current from a bench source with its compliance near 0 V, and the pin's wire
 * The current is read from viset, in A as volts. The sources that a paused run alters are
-* piecewise linear, so every change is a ramp with its own breakpoints: a value stepped at
-* the pause stops the next step with "timestep too small" at low IREF.
+* piecewise linear, so that every change is a ramp.
 viset iref_set 0 pwl(0 {iref} 1 {iref})
 bref iref 0 i=v(iref_set)*(1-exp(-v(iref)/20m))
 rref iref 0 1T

@@ -3,7 +3,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from lsp.bench import CORE_STATE, IREF_HIGH, IREF_LOW, RAMP, CoreRuns, environment, law_frequency
+from lsp.bench import (CORE_STATE, IREF_HIGH, IREF_LOW, RAMP, STEP_SCALES, CoreRuns, environment, law_frequency,
+                       stopped_step)
 from lsp.measure import periods
 from lsp.session import NgspiceError
 
@@ -15,27 +16,24 @@ PERIODS = 2
 SPREAD = 0.01
 MOST_PERIODS = 10
 
-# EN rises at a fixed time, once the bias has settled with the ring stopped, since at IREF_LOW
-# the run stops with "timestep too small" on the step after any alter of a source
-ENABLE_PERIODS = 48
+# EN rises at a fixed count of periods from power-up, by when the bias has settled with the ring
+# stopped; it is set before the transient starts, so that its edge is a breakpoint. At IREF_LOW the
+# start aid ends after about 21 periods at tt.
 CHUNK = 4
 
-# a point that stops in a regenerative snap is run again in a new process with this charge tolerance,
-# which costs two to three times as much a period
-RETRY_OPTIONS = "chgtol=1e-16"
 
 VECTORS = ("v(r0)",) + CORE_STATE
-POINTS = (("high", IREF_HIGH, "f_high_mhz", 1e-6), ("low", IREF_LOW, "f_low_khz", 1e-3))
+POINTS = (("high", IREF_HIGH, "f_high_mhz", 1e-6, 48), ("low", IREF_LOW, "f_low_khz", 1e-3, 64))
 
 
-def point(runs, iref):
+def point(runs, iref, enable_periods, scale):
     """Frequency at TRIM = 32 from a bias settled with the ring stopped, or None with the reason."""
     period = 1 / law_frequency(iref, CODE)
-    enable_at = RAMP + ENABLE_PERIODS * period
-    runs.power_up(iref, CODE, period, enable_at=enable_at)
+    enable_at = RAMP + enable_periods * period
+    runs.power_up(iref, CODE, period, enable_at=enable_at, largest=scale * period / 200)
     why = runs.settled_before(enable_at, CHUNK)
     if why:
-        return None, f"the bias had not settled when EN rose after {ENABLE_PERIODS} periods: {why}", 0, None
+        return None, f"the bias had not settled when EN rose after {enable_periods} periods: {why}", 0, None
     f, since = runs.read(PERIODS, SPREAD, MOST_PERIODS)
     if f is None:
         return None, f"no {PERIODS} periods agreed within {100 * SPREAD:g}% in {MOST_PERIODS} periods", 0, None
@@ -49,23 +47,22 @@ def main():
     sys.stdout.reconfigure(line_buffering=True)
     folder, header, netlist, vdd = environment()
     status, cost = 0, 0.0
-    for name, iref, figure, scale in POINTS:
-        runs = CoreRuns(folder, header, netlist, ROOT, vdd, vectors=VECTORS)
-        try:
+    for name, iref, figure, scale, enable_periods in POINTS:
+        used = 0.0
+        for attempt, step in enumerate(STEP_SCALES):
+            runs = CoreRuns(folder, header, netlist, ROOT, vdd, vectors=VECTORS)
             try:
-                f, why, running, drift = point(runs, iref)
+                f, why, running, drift = point(runs, iref, enable_periods, step)
+                break
             except NgspiceError as error:
-                if "timestep too small" not in str(error).lower():
+                stop = stopped_step(error)
+                if stop is None or attempt == len(STEP_SCALES) - 1:
                     raise
-                cost += runs.cpu_seconds()
+                print(f"span: the {name} point stopped ({stop}), so it runs again with its largest step "
+                      f"at {STEP_SCALES[attempt + 1]:g} of T/200")
+            finally:
+                used += runs.cpu_seconds()
                 runs.close()
-                print(f"span: the {name} point stopped with timestep too small, so it runs again in a new "
-                      f"process with {RETRY_OPTIONS}")
-                runs = CoreRuns(folder, header, netlist, ROOT, vdd, vectors=VECTORS, options=RETRY_OPTIONS)
-                f, why, running, drift = point(runs, iref)
-        finally:
-            used = runs.cpu_seconds()
-            runs.close()
         cost += used
         print(f"span: {name} point at {iref * 1e9:.4g} nA, {used:.0f} CPU s")
         if f is None:
@@ -79,4 +76,9 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (NgspiceError, RuntimeError, OSError) as error:
+        print(f"span: not finished: {str(error).splitlines()[0]}")
+        print("\n".join(str(error).splitlines()[1:4]))
+        sys.exit(1)

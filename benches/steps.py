@@ -3,7 +3,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from lsp.bench import IREF_1MHZ, REFERENCE_EDGE, REFERENCE_SOURCE, CoreRuns, environment, law_frequency
+from lsp.bench import IREF_1MHZ, STEP_SCALES, CoreRuns, environment, law_frequency, stopped_step
+from lsp.session import NgspiceError
 from lsp.steps import Timeline, figures_from_taps
 
 # TRIM stepped while the ring runs, then IREF removed and restored with EN low, then IREF stepped
@@ -11,16 +12,19 @@ TRIM_FROM = 0
 TRIM_TO = 32
 IREF_STEP = 5
 OFF_TIME = 20e-6
-REMOVAL_LEAD = 0.1e-6
 RETURN_LEAD = 1e-6
 
-# a settled run has two periods within 1% before a step, and three after the start from EN
+# a run has settled once two periods agree within 1%
+START_PERIODS = 2
 BEFORE_PERIODS = 2
-START_PERIODS = 3
 SPREAD = 0.01
-MOST_BEFORE = 8
 MOST_START = 14
-AFTER_STEP = 3
+MOST_BEFORE = 8
+
+# periods run before and after each step; the TRIM step starts one period after EN rises on
+# lines settled with the ring stopped, and the IREF step once the restart has settled
+BEFORE_TRIM = 1
+AFTER_STEP = 2
 
 # bias settling with the ring stopped
 CHUNK = 3
@@ -47,8 +51,8 @@ class Log:
         return f
 
     def stop(self):
-        self.runs.enable(False)
         self.enables.append((self.rise, self.runs.stop))
+        self.runs.enable(False)
         self.rise = None
 
     def cost(self, label):
@@ -57,32 +61,31 @@ class Log:
         self.cpu = now
 
 
-def main():
-    sys.stdout.reconfigure(line_buffering=True)
+def run(scale, spent):
     folder, header, netlist, vdd = environment()
     runs = CoreRuns(folder, header, netlist, ROOT, vdd)
+    runs.step_scale = scale
     try:
         log = Log(runs)
 
         # trim step while running
         runs.power_up(IREF_1MHZ, TRIM_FROM, 1 / law_frequency(IREF_1MHZ, TRIM_FROM))
         runs.settle(CHUNK, MOST_CHUNKS)
-        log.read("trim_from", BEFORE_PERIODS, MOST_BEFORE)
+        log.rise = runs.stop
+        runs.enable(True)
+        runs.run_periods(BEFORE_TRIM)
         runs.change(code=TRIM_TO)
         runs.run_periods(AFTER_STEP)
         log.stop()
         log.cost("the TRIM step")
 
-        # IREF removed and restored with EN low, then EN high; the changes are scheduled from the
-        # settled pause, because a source altered while IREF is off stops the run
+        # IREF removed and restored with EN low, then EN high
         runs.settle(CHUNK, MOST_CHUNKS)
-        off = runs.stop + REMOVAL_LEAD
-        back = off + OFF_TIME
-        runs.schedule(REFERENCE_SOURCE, [(off, IREF_1MHZ), (off + REFERENCE_EDGE, 0.0),
-                                         (back, 0.0), (back + REFERENCE_EDGE, IREF_1MHZ)])
-        runs.events += [(off, "IREF 0 nA"), (back, f"IREF {IREF_1MHZ * 1e9:g} nA")]
-        runs.schedule_enable(back + RETURN_LEAD)
-        start = runs.rise
+        runs.change(iref=0.0)
+        runs.wait_time(OFF_TIME)
+        runs.change(iref=IREF_1MHZ)
+        runs.wait_time(RETURN_LEAD)
+        start = runs.stop
         settled = log.read("restart", START_PERIODS, MOST_START)
         restarted = runs.stop
         log.cost("the restart after IREF returned")
@@ -101,8 +104,8 @@ def main():
         log.cost("the IREF step")
 
         waves = runs.waves()
-        cost = runs.cpu_seconds()
     finally:
+        spent.append(runs.cpu_seconds())
         runs.close()
 
     for time, event in runs.events:
@@ -116,9 +119,31 @@ def main():
         print(f"{name} = {value:.6g}")
     if "start_periods" not in result:
         print("steps: no steady run after EN rose once IREF had returned, so start_periods is not printed")
-    print(f"cpu_min = {cost / 60:.3g}")
+    print(f"cpu_min = {sum(spent) / 60:.3g}")
     return 0
 
 
+def main():
+    # line by line, so that a run stopped late still shows the figures it reached
+    sys.stdout.reconfigure(line_buffering=True)
+    spent = []
+    for attempt, scale in enumerate(STEP_SCALES):
+        try:
+            return run(scale, spent)
+        except NgspiceError as error:
+            stop = stopped_step(error)
+            if stop is None or attempt == len(STEP_SCALES) - 1:
+                raise
+            print(f"steps: the run stopped ({stop}), so it runs again with its largest step at "
+                  f"{STEP_SCALES[attempt + 1]:g} of T/200")
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (NgspiceError, RuntimeError, OSError, ValueError) as error:
+        lines = str(error).splitlines() or [type(error).__name__]
+        print(f"steps: not finished: {lines[0]}")
+        for line in lines[1:4]:
+            print(line)
+        sys.exit(1)

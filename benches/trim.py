@@ -5,8 +5,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from lsp.bench import CORE_STATE, IREF_1MHZ, CoreRuns, core_devices, environment, mismatch_sample
+from lsp.bench import (CORE_STATE, IREF_1MHZ, STEP_SCALES, CoreRuns, core_devices, environment, mismatch_sample,
+                       stopped_step)
 from lsp.netlist import output_currents
+from lsp.session import NgspiceError
 from lsp.trim import (ADDITIVITY, BIT_CODES, CHECK_CODES, DAC_SETTLED, TARGET, TOP, Characterisation,
                       additivity_error, error_pct, gains_from_bits, hold_means, nominal_ends, search, second_code,
                       supply_residual_pct)
@@ -77,9 +79,7 @@ def frequency_at(runs, code, supply):
     return f
 
 
-def main():
-    # line by line, so that a run stopped late still shows the figures it reached
-    sys.stdout.reconfigure(line_buffering=True)
+def run(scale, spent):
     if mismatch_sample() is not None:
         print(SAMPLES_NOT_RUN.format(minutes=10 * MINUTES_PER_SAMPLE))
         return 1
@@ -87,6 +87,7 @@ def main():
     folder, header, netlist, vdd = environment()
     devices = output_currents(core_devices(netlist, ROOT), "xdac", "idac")
     runs = CoreRuns(folder, header, netlist, ROOT, vdd, vectors=CORE_STATE + tuple(name for name, _ in devices))
+    runs.step_scale = scale
     try:
         table = gains(runs, devices, vdd)
         print(f"g32 = {table[32]:.6g}")
@@ -108,15 +109,15 @@ def main():
         for trial, count, kept in trials:
             print(f"trim: code {trial} predicts {model.frequency(trial) * 1e-6:.6g} MHz, count {count}, "
                   f"{'kept' if kept else 'dropped'}")
-        if code in readings:
-            verified = readings[code]
-            print(f"trim: code {code} was read in the characterisation, and that read verifies it")
-        else:
-            verified = frequency_at(runs, code, vdd)
         print(f"code = {code}")
         print(f"f_pred_mhz = {model.frequency(code) * 1e-6:.6g}")
+        if code in readings:
+            verified = readings[code]
+            print(f"trim: code {code} was read for the characterisation, and that read is its verification")
+        else:
+            verified = frequency_at(runs, code, vdd)
+            print(f"pred_err_pct = {100 * (verified / model.frequency(code) - 1):.6g}")
         print(f"f_verify_mhz = {verified * 1e-6:.6g}")
-        print(f"pred_err_pct = {100 * (verified / model.frequency(code) - 1):.6g}")
         print(f"freq_err_pct = {error_pct(verified):.6g}")
 
         # the chosen code at the other supplies, then the search at 1.2 V
@@ -126,7 +127,7 @@ def main():
                 at[supply] = frequency_at(runs, code, supply)
         nominal_code, ends = nominal_ends(model, code, at, NOMINAL)
     finally:
-        cost = runs.cpu_seconds()
+        spent.append(runs.cpu_seconds())
         runs.close()
 
     print(f"code_nominal = {nominal_code}")
@@ -136,9 +137,31 @@ def main():
     for supply, f in sorted(ends.items()):
         print(f"f_{round(supply * 100)}_mhz = {f * 1e-6:.6g}")
     print(f"supply_resid_pct = {supply_residual_pct(ends):.6g}")
-    print(f"cpu_min = {cost / 60:.3g}")
+    print(f"cpu_min = {sum(spent) / 60:.3g}")
     return 0
 
 
+def main():
+    # line by line, so that a run stopped late still shows the figures it reached
+    sys.stdout.reconfigure(line_buffering=True)
+    spent = []
+    for attempt, scale in enumerate(STEP_SCALES):
+        try:
+            return run(scale, spent)
+        except NgspiceError as error:
+            stop = stopped_step(error)
+            if stop is None or attempt == len(STEP_SCALES) - 1:
+                raise
+            print(f"trim: the run stopped ({stop}), so it runs again with its largest step at "
+                  f"{STEP_SCALES[attempt + 1]:g} of T/200")
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (NgspiceError, RuntimeError, OSError, ValueError) as error:
+        lines = str(error).splitlines() or [type(error).__name__]
+        print(f"trim: not finished: {lines[0]}")
+        for line in lines[1:4]:
+            print(line)
+        sys.exit(1)

@@ -15,7 +15,7 @@ IREF_1MHZ = 30e-9
 
 # the pin's lowest and highest currents, at which the span is judged
 IREF_LOW = 0.27e-9
-IREF_HIGH = 300e-9
+IREF_HIGH = 350e-9
 STEADY_SPREAD = 0.03
 RAMP = 1e-6
 FIRST_CHECK = 4
@@ -298,6 +298,17 @@ def cpu_seconds(pid):
     return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
+# A run that stops with "timestep too small" in a regenerative snap is made again in a new
+# process with a shorter largest step, because whether it stops there turns on the step history.
+STEP_SCALES = (1.0, 0.8, 0.64)
+
+
+def stopped_step(error):
+    """The simulator's "timestep too small" line of an error, or None."""
+    lines = [line.strip() for line in str(error).splitlines() if "timestep too small" in line.lower()]
+    return lines[0] if lines else None
+
+
 def core_devices(netlist, root):
     """Kit devices of lsp_core from the run's cell netlist, the project's SPICE levels and the core."""
     root = Path(root)
@@ -361,17 +372,18 @@ class CoreRuns:
         self.window = None
         self.levels = {}
         self.rise = None
+        self.step_scale = 1.0
         deck = self.folder / "core.sp"
         deck.write_text(core_deck_text(header, netlist, root, options))
         self.session = Session(deck, cwd=self.folder)
         self.session.command("set wr_singlescale")
         self.session.command("set wr_vecnames")
 
-    def power_up(self, iref, code, period, supply=None, length=2000, enable_at=None):
+    def power_up(self, iref, code, period, supply=None, length=2000, enable_at=None, largest=None):
         """A new transient from power-up with EN low, paused once the supply has ramped.
 
-        The largest step is a two-hundredth of period, and the run may go on for length periods.
-        EN rises at enable_at where it is given, without a pause.
+        The largest step is step_scale times a two-hundredth of period unless largest gives
+        it, and the run may go on for length periods. EN rises at enable_at where it is given, without a pause.
         """
         self.supply = self.vdd if supply is None else supply
         self.code, self.iref, self.period = code, iref, period
@@ -382,8 +394,8 @@ class CoreRuns:
         self.enabled = False
         self.events = [(0.0, "power-up")]
         self.rise = None
+        self.stop = 0.0
         if enable_at is not None:
-            self.stop = 0.0
             self.schedule_enable(enable_at)
 
         # delete drops the save list with the old stops, so the saves go back in
@@ -392,7 +404,8 @@ class CoreRuns:
         self.stop = RAMP + period
         self.session.command(f"stop when time = {self.stop:.6g}")
         last = RAMP + length * period
-        self.session.command(f"tran {period / 500:.4g} {last:.6g} 0 {period / 200:.4g}", expected=PAUSED)
+        largest = self.step_scale * period / 200 if largest is None else largest
+        self.session.command(f"tran {largest / 2.5:.4g} {last:.6g} 0 {largest:.4g}", expected=PAUSED)
 
     def wait(self, periods):
         """Resume for a number of periods."""
@@ -430,9 +443,10 @@ class CoreRuns:
     def schedule(self, source, points):
         """Give a piecewise-linear source new corners (time, level) after the pause.
 
-        The source holds its level up to the pause. At very low IREF the run stops with
-        "timestep too small" on the first step after any alter, so changes that fall in
-        such a state are scheduled ahead from a pause with normal currents.
+        The source holds its level up to the pause. ngspice takes the corners of an altered
+        source as breakpoints only when the transient starts, so a corner set during a run
+        can fall inside a step; such a jump stops the run with "timestep too small" at low
+        IREF. Changes during a run therefore ramp from the pause to a pause of their own.
         """
         before = self.levels.get(source, 0.0)
         corners = [(0.0, before)] + ([(self.stop, before)] if self.stop > 0 else [])
@@ -444,7 +458,7 @@ class CoreRuns:
         self.session.command(f"alter {source} pwl = [ {text} ]")
 
     def schedule_enable(self, time):
-        """EN rises at a later time without a pause; the next read counts from it."""
+        """EN rises at a time given before the transient starts; the next read counts from it."""
         self.schedule("ven", [(time, 0.0), (time + LOGIC_EDGE, self.supply)])
         self.levels["ven"] = 0.0
         self.rise = time
@@ -473,11 +487,18 @@ class CoreRuns:
             if self.enabled:
                 self._ramp("ven", self.supply, LOGIC_EDGE)
 
+        # pause where the slowest ramp ends, so that its corner is a time point
+        edges = [edge for changed, edge in ((iref, REFERENCE_EDGE), (supply, RAMP), (code, LOGIC_EDGE))
+                 if changed is not None]
+        if edges:
+            self.wait_time(max(edges))
+
     def enable(self, on):
         """Drive EN in the paused run; low stops the ring once the wave in flight ends."""
         self.enabled = on
         self._ramp("ven", self.supply if on else 0.0, LOGIC_EDGE)
         self.events.append((self.stop, "EN high" if on else "EN low"))
+        self.wait_time(LOGIC_EDGE)
 
     def waves(self, vectors=None):
         """The run so far, for the named vectors or every saved one."""
@@ -544,8 +565,8 @@ class CoreRuns:
             self.enabled = True
             self.levels["ven"] = self.supply
         else:
-            self.enable(True)
             since = self.stop
+            self.enable(True)
         self.rise = None
         self.window = None
         self.wait_time(since + (periods + 0.3) * self.period - self.stop)

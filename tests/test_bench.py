@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lsp.bench import (IREF_1MHZ, REFERENCE_SOURCE, CoreRuns, agreeing_frequency, core_deck_text, core_devices, cpu_seconds,
-                       deck_text, environment, law_frequency, mismatch_sample, settled_frequency, trim_parameters)
+from lsp.bench import (IREF_1MHZ, REFERENCE_SOURCE, STEP_SCALES, CoreRuns, agreeing_frequency, core_deck_text,
+                       core_devices, cpu_seconds, deck_text, environment, law_frequency, mismatch_sample,
+                       settled_frequency, stopped_step, trim_parameters)
 from lsp.netlist import output_currents
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -165,20 +166,23 @@ def paused_runs(stop=5e-6):
     return runs
 
 
-def test_changes_ramp_from_the_pause():
+def test_changes_ramp_from_the_pause_to_a_pause_at_their_end():
     runs = paused_runs()
     runs.change(iref=150e-9)
-    assert runs.session.sent == [f"alter {REFERENCE_SOURCE} pwl = [ 0 3e-08 5e-06 3e-08 5.02e-06 1.5e-07 ]"]
+    assert runs.session.sent == [f"alter {REFERENCE_SOURCE} pwl = [ 0 3e-08 5e-06 3e-08 5.02e-06 1.5e-07 ]",
+                                 "stop when time = 5.02e-06", "resume"]
     runs.session.sent.clear()
     runs.enable(True)
-    assert runs.session.sent == ["alter ven pwl = [ 0 0 5e-06 0 5.002e-06 1.2 ]"]
-    assert runs.events[-1] == (5e-6, "EN high")
+    assert runs.session.sent == ["alter ven pwl = [ 0 0 5.02e-06 0 5.022e-06 1.2 ]",
+                                 "stop when time = 5.022e-06", "resume"]
+    assert runs.events[-1] == (5.02e-6, "EN high")
 
 
 def test_trim_change_moves_only_the_bits_through_their_levels():
     runs = paused_runs()
     runs.change(code=16)
-    sent = dict(line.split(" pwl = ", 1) for line in runs.session.sent)
+    sent = dict(line.split(" pwl = ", 1) for line in runs.session.sent if line.startswith("alter"))
+    assert runs.session.sent[-2:] == ["stop when time = 5.002e-06", "resume"]
     assert sent["alter vt5"] == "[ 0 1.2 5e-06 1.2 5.002e-06 0 ]"
     assert sent["alter vt4"] == "[ 0 0 5e-06 0 5.002e-06 1.2 ]"
     assert sent["alter vt0"] == "[ 0 0 5e-06 0 5.002e-06 0 ]"
@@ -212,3 +216,20 @@ def test_cpu_seconds_of_this_process():
     assert cpu_seconds(os.getpid()) >= before >= 0
     with pytest.raises(OSError):
         cpu_seconds(2 ** 30)
+
+
+def test_scheduled_corners_must_follow_the_pause():
+    runs = paused_runs()
+    runs.schedule(REFERENCE_SOURCE, [(6e-6, IREF_1MHZ), (6.02e-6, 0.0), (26e-6, 0.0), (26.02e-6, IREF_1MHZ)])
+    assert runs.session.sent == [f"alter {REFERENCE_SOURCE} pwl = [ 0 3e-08 5e-06 3e-08 6e-06 3e-08 6.02e-06 0 "
+                                 "2.6e-05 0 2.602e-05 3e-08 ]"]
+    with pytest.raises(ValueError):
+        runs.schedule("ven", [(4e-6, VDD)])
+
+
+def test_stopped_step_finds_the_simulator_line():
+    error = RuntimeError("ngspice rejected 'resume':\ndoAnalyses: TRAN:  Timestep too small; time = 3.27e-06, "
+                         "timestep = 1.9e-19: trouble with node \"vdd\"\nsimulation aborted")
+    assert stopped_step(error).startswith("doAnalyses: TRAN:  Timestep too small; time = 3.27e-06")
+    assert stopped_step(RuntimeError("ngspice rejected 'op':\nError: no such vector")) is None
+    assert STEP_SCALES[0] == 1.0 and all(later < earlier for earlier, later in zip(STEP_SCALES, STEP_SCALES[1:]))
