@@ -30,7 +30,7 @@ MOST_CHUNKS = 20
 
 SAMPLES_NOT_RUN = ("trim: mismatch samples are not run in CI, because ten samples of this bench would take "
                    "about {minutes} CPU minutes, ten times its cost at a corner")
-MINUTES_PER_SAMPLE = 8
+MINUTES_PER_SAMPLE = 9
 
 
 def gains(runs, vectors, supply):

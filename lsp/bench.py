@@ -1,5 +1,6 @@
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -281,9 +282,8 @@ CORE_TAPS = tuple(f"v(a{index})" for index in range(4)) + tuple(f"v(r{index})" f
 CORE_STATE = ("v(run)", "v(aid)", "v(vbn)", "v(vbp)", "v(en)")
 CORE_CLOCK = "r0"
 
-# edges of the changes that a paused run makes
+# edge of EN's rise when it is set before the transient starts
 LOGIC_EDGE = 2e-9
-REFERENCE_EDGE = 20e-9
 
 # a read is the frequency of the last READ_PERIODS periods once they agree within READ_SPREAD
 READ_PERIODS = 2
@@ -304,9 +304,13 @@ STEP_SCALES = (1.0, 0.8, 0.64)
 
 
 def stopped_step(error):
-    """The simulator's "timestep too small" line of an error, or None."""
-    lines = [line.strip() for line in str(error).splitlines() if "timestep too small" in line.lower()]
-    return lines[0] if lines else None
+    """Where the simulator gave up with a step below its floor, as a plain phrase, or None."""
+    for line in str(error).splitlines():
+        if "timestep too small" in line.lower():
+            found = re.search(r"time = ([-+0-9.eE]+)", line)
+            where = f" at {float(found.group(1)) * 1e6:.4g} us" if found else ""
+            return f"the step fell below the simulator's floor{where}"
+    return None
 
 
 def core_devices(netlist, root):
@@ -376,6 +380,17 @@ class CoreRuns:
         deck = self.folder / "core.sp"
         deck.write_text(core_deck_text(header, netlist, root, options))
         self.session = Session(deck, cwd=self.folder)
+
+        # every command goes to a log with the CPU time spent before it, to show where a run stalls
+        self.log = open(self.folder / "core_commands.log", "a")
+        command = self.session.command
+
+        def logged(text, expected=()):
+            self.log.write(f"{self.cpu_seconds():9.1f} s  {text}\n")
+            self.log.flush()
+            return command(text, expected)
+
+        self.session.command = logged
         self.session.command("set wr_singlescale")
         self.session.command("set wr_vecnames")
 
@@ -402,7 +417,7 @@ class CoreRuns:
         self.session.command("delete all")
         self.session.command("save " + " ".join(self.vectors))
         self.stop = RAMP + period
-        self.session.command(f"stop when time = {self.stop:.6g}")
+        self.session.command(f"stop when time = {self.stop:.12g}")
         last = RAMP + length * period
         largest = self.step_scale * period / 200 if largest is None else largest
         self.session.command(f"tran {largest / 2.5:.4g} {last:.6g} 0 {largest:.4g}", expected=PAUSED)
@@ -414,7 +429,7 @@ class CoreRuns:
     def wait_time(self, seconds):
         """Resume for a time."""
         self.stop += seconds
-        self.session.command(f"stop when time = {self.stop:.6g}")
+        self.session.command(f"stop when time = {self.stop:.12g}")
         self.session.command("resume", expected=PAUSED)
 
     def _rising(self, since):
@@ -443,10 +458,9 @@ class CoreRuns:
     def schedule(self, source, points):
         """Give a piecewise-linear source new corners (time, level) after the pause.
 
-        The source holds its level up to the pause. ngspice takes the corners of an altered
-        source as breakpoints only when the transient starts, so a corner set during a run
-        can fall inside a step; such a jump stops the run with "timestep too small" at low
-        IREF. Changes during a run therefore ramp from the pause to a pause of their own.
+        ngspice takes the corners of a source as breakpoints only when the transient starts,
+        so this is for changes set before it starts. A corner set during a run can fall
+        inside a step, and at low IREF that stops the run at the next step.
         """
         before = self.levels.get(source, 0.0)
         corners = [(0.0, before)] + ([(self.stop, before)] if self.stop > 0 else [])
@@ -454,7 +468,7 @@ class CoreRuns:
         if any(later <= earlier for (earlier, _), (later, _) in zip(corners, corners[1:])):
             raise ValueError(f"the corners of {source} do not follow the pause in time order")
         self.levels[source] = corners[-1][1]
-        text = " ".join(f"{time:.9g} {level:.6g}" for time, level in corners)
+        text = " ".join(f"{time:.12g} {level:.6g}" for time, level in corners)
         self.session.command(f"alter {source} pwl = [ {text} ]")
 
     def schedule_enable(self, time):
@@ -464,18 +478,20 @@ class CoreRuns:
         self.rise = time
         self.events.append((time, "EN high"))
 
-    def _ramp(self, source, level, edge):
-        self.schedule(source, [(self.stop + edge, level)])
+    def _set(self, source, level):
+        """Set a source to a new level at the pause; the harness's RC gives the edge."""
+        self.levels[source] = level
+        self.session.command(f"alter {source} pwl = [ 0 {level:.6g} 1 {level:.6g} ]")
 
     def change(self, iref=None, code=None, supply=None):
-        """Ramp IREF, the trim word or the supply of the paused run to new values."""
+        """Set IREF, the trim word or the supply of the paused run to new values."""
         if iref is not None:
             self.iref = iref
-            self._ramp(REFERENCE_SOURCE, iref, REFERENCE_EDGE)
+            self._set(REFERENCE_SOURCE, iref)
             self.events.append((self.stop, f"IREF {iref * 1e9:.4g} nA"))
         if supply is not None:
             self.supply = supply
-            self._ramp("vdd", supply, RAMP)
+            self._set("vdd", supply)
             self.events.append((self.stop, f"supply {supply:g} V"))
         if code is not None:
             trim_parameters(code)
@@ -483,22 +499,15 @@ class CoreRuns:
             self.events.append((self.stop, f"TRIM {code}"))
         if code is not None or supply is not None:
             for name, bit in trim_parameters(self.code).items():
-                self._ramp(f"vt{name[1:]}", self.supply * bit, LOGIC_EDGE)
+                self._set(f"vt{name[1:]}", self.supply * bit)
             if self.enabled:
-                self._ramp("ven", self.supply, LOGIC_EDGE)
-
-        # pause where the slowest ramp ends, so that its corner is a time point
-        edges = [edge for changed, edge in ((iref, REFERENCE_EDGE), (supply, RAMP), (code, LOGIC_EDGE))
-                 if changed is not None]
-        if edges:
-            self.wait_time(max(edges))
+                self._set("ven", self.supply)
 
     def enable(self, on):
         """Drive EN in the paused run; low stops the ring once the wave in flight ends."""
         self.enabled = on
-        self._ramp("ven", self.supply if on else 0.0, LOGIC_EDGE)
+        self._set("ven", self.supply if on else 0.0)
         self.events.append((self.stop, "EN high" if on else "EN low"))
-        self.wait_time(LOGIC_EDGE)
 
     def waves(self, vectors=None):
         """The run so far, for the named vectors or every saved one."""
@@ -590,6 +599,7 @@ class CoreRuns:
 
     def close(self):
         self.session.close()
+        self.log.close()
 
     def cpu_seconds(self):
         """CPU time of the ngspice process so far."""

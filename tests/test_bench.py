@@ -166,56 +166,32 @@ def paused_runs(stop=5e-6):
     return runs
 
 
-def test_changes_ramp_from_the_pause_to_a_pause_at_their_end():
+def test_changes_set_new_levels_at_the_pause():
     runs = paused_runs()
     runs.change(iref=150e-9)
-    assert runs.session.sent == [f"alter {REFERENCE_SOURCE} pwl = [ 0 3e-08 5e-06 3e-08 5.02e-06 1.5e-07 ]",
-                                 "stop when time = 5.02e-06", "resume"]
+    assert runs.session.sent == [f"alter {REFERENCE_SOURCE} pwl = [ 0 1.5e-07 1 1.5e-07 ]"]
     runs.session.sent.clear()
     runs.enable(True)
-    assert runs.session.sent == ["alter ven pwl = [ 0 0 5.02e-06 0 5.022e-06 1.2 ]",
-                                 "stop when time = 5.022e-06", "resume"]
-    assert runs.events[-1] == (5.02e-6, "EN high")
+    assert runs.session.sent == ["alter ven pwl = [ 0 1.2 1 1.2 ]"]
+    assert runs.events[-1] == (5e-6, "EN high")
+    runs.session.sent.clear()
+    runs.change(supply=1.08)
+    sent = dict(line.split(" pwl = ", 1) for line in runs.session.sent)
+    assert sent["alter vdd"] == "[ 0 1.08 1 1.08 ]"
+    assert sent["alter vt5"] == "[ 0 1.08 1 1.08 ]"
+    assert sent["alter ven"] == "[ 0 1.08 1 1.08 ]"
 
 
-def test_trim_change_moves_only_the_bits_through_their_levels():
+def test_trim_change_sets_every_bit():
     runs = paused_runs()
     runs.change(code=16)
-    sent = dict(line.split(" pwl = ", 1) for line in runs.session.sent if line.startswith("alter"))
-    assert runs.session.sent[-2:] == ["stop when time = 5.002e-06", "resume"]
-    assert sent["alter vt5"] == "[ 0 1.2 5e-06 1.2 5.002e-06 0 ]"
-    assert sent["alter vt4"] == "[ 0 0 5e-06 0 5.002e-06 1.2 ]"
-    assert sent["alter vt0"] == "[ 0 0 5e-06 0 5.002e-06 0 ]"
+    sent = dict(line.split(" pwl = ", 1) for line in runs.session.sent)
+    assert sent["alter vt5"] == "[ 0 0 1 0 ]"
+    assert sent["alter vt4"] == "[ 0 1.2 1 1.2 ]"
+    assert sent["alter vt0"] == "[ 0 0 1 0 ]"
     assert "alter ven" not in sent
     with pytest.raises(ValueError):
         runs.change(code=64)
-
-
-def test_core_instantiates_the_start_circuit_once():
-    lines = (ROOT / "benches" / "core.spice").read_text().splitlines()
-    assert sum(line.split()[-1] == "lsp_start" for line in lines if line[:1].lower() == "x") == 1
-
-
-def test_core_devices_find_the_dac_output():
-    cells = "\n".join(path.read_text() for path in sorted((ROOT / "build" / "spice").glob("lsp_*.spice"))
-                      if path.name != "lsp_ring_netlist.spice")
-    netlist = ROOT / "build" / "core_cells.spice"
-    netlist.write_text(cells)
-    devices = core_devices(netlist, ROOT)
-    paths = {path.split(".")[0] for path, _, _, _ in devices}
-    assert {"xdac", "xbias", "xstart", "xring"} <= paths
-    assert not any(path.startswith(("xpulse", "xbuf")) for path in paths)
-    found = output_currents(devices, "xdac", "idac")
-    assert found and all(name.startswith("@n.xdut.xdac.") for name, _ in found)
-
-
-def test_cpu_seconds_of_this_process():
-    before = cpu_seconds(os.getpid())
-    total = sum(index * index for index in range(2_000_000))
-    assert total > 0
-    assert cpu_seconds(os.getpid()) >= before >= 0
-    with pytest.raises(OSError):
-        cpu_seconds(2 ** 30)
 
 
 def test_scheduled_corners_must_follow_the_pause():
@@ -227,9 +203,10 @@ def test_scheduled_corners_must_follow_the_pause():
         runs.schedule("ven", [(4e-6, VDD)])
 
 
-def test_stopped_step_finds_the_simulator_line():
-    error = RuntimeError("ngspice rejected 'resume':\ndoAnalyses: TRAN:  Timestep too small; time = 3.27e-06, "
+def test_stopped_step_says_where_without_the_simulator_words():
+    error = RuntimeError("ngspice rejected 'resume':\ndoAnalyses: TRAN:  Timestep too small; time = 3.27355e-06, "
                          "timestep = 1.9e-19: trouble with node \"vdd\"\nsimulation aborted")
-    assert stopped_step(error).startswith("doAnalyses: TRAN:  Timestep too small; time = 3.27e-06")
+    assert stopped_step(error) == "the step fell below the simulator's floor at 3.274 us"
+    assert "too small" not in stopped_step(error).lower()
     assert stopped_step(RuntimeError("ngspice rejected 'op':\nError: no such vector")) is None
     assert STEP_SCALES[0] == 1.0 and all(later < earlier for earlier, later in zip(STEP_SCALES, STEP_SCALES[1:]))

@@ -154,3 +154,13 @@ The rise at ff below 10 nA is the DAC's own leakage floor, noted above (open). `
 
 **The ring core carries the compression of the law (open).** Plain runs of the ring bench's deck at tt, with its bench bias currents scaled from the 1 MHz point (85 nA into the n diode for 30 nA of IREF), give 94.3 kHz, 1020 kHz and 4799 kHz at the points of 1.2 nA, 30 nA and 260 nA, a span of 51:1 against 216:1 for a proportional law. The ring's frequency grows as the starving current to the power 0.74 from the bottom point to the middle and 0.71 from the middle to the top, so the compression is spread over the whole range and is not confined to the bottom. At ss the middle and top points read 987.6 kHz and 4649 kHz, and at ff 1206 kHz and 5059 kHz. The waveforms of cell 1 at tt show three swings that grow with the current. C1's output falls from VDD by 0.31 V, 0.44 V and 0.60 V before C2's output starts to rise. C2's output first dips by 0.05 V, 0.075 V and 0.13 V below VSS through its input device's gate-drain capacitance, and the regenerator trips when it reaches 0.19 V, 0.29 V and 0.41 V, so C2's output swings 0.24 V, 0.37 V and 0.54 V. The plan counted only the first of these (0.19 V over the range), and took the regenerator's trip level as fixed near mid-supply. Two changes of the bias diodes were tried on the ring bench and not applied. With the n and p diodes' fingers as wide as the sources' (1.2 um and 1.5 um, the p diode at twice the length), the points read 91.85 kHz, 997 kHz and 4670 kHz, the same 51:1, so the diodes' finger width is not the cause. An n diode of 0.5 um segments, whose threshold is lower than that of the sources' 0.25 um segments, with VBP taken from an n copy of VBN as in lsp_bias, read 28.1 kHz (one period), 265 kHz and 2300 kHz at half the diode current (82:1), and 34.9 kHz, 270 kHz and 2296 kHz with half its width at a quarter of the current (66:1). 0.35 um segments read 487 kHz and 3219 kHz at the middle and top points (the bottom run stopped with "timestep too small"). The threshold difference expands the law only where the diode leaves weak inversion, near the top, while the ring compresses it over the whole range. Meeting both span rows with 5% margin needs a starving current that grows as about IREF to the power 1.2 over the whole range, or C2 and regenerator trip levels that do not move with the current.
 
+
+### Span, trim and steps on the frequency-setting blocks
+
+**Charge tolerance triples the cost of a period.** With `chgtol=1e-16` the DAC, bias, start and ring take about 7300 time points a period at 1 MHz against 2400 without it, and 72 against 35 CPU s a period at 0.27 nA (plain runs of the core at tt). Both runs at 0.27 nA completed and read the same periods within 0.1%, so the span, trim and steps benches run without it.
+
+**No operating point of the core at some trim codes.** An `op` of the core with EN low converges in about 3 s at codes 0, 2, 16 and 32 at tt and lands in the run state, but at code 1 it fails after 110 s of gmin stepping, source stepping and a transient operating point. The trim bench therefore still holds its ten codes in turn in the transient from power-up.
+
+**Corners of an altered source are not breakpoints.** ngspice sets breakpoints for the corners of a PWL or pulse source only when a transient starts. A source altered while the run is paused keeps its new corners as values alone (a test circuit stepped from 1.75 us to 2.16 us over a 1 ns edge altered in at 2.0 us), so an EN edge altered in at a pause fell inside a step of up to T/200. At 0.27 nA (tt) the span's run stopped with "timestep too small" at node vdd on the step after EN was altered, at the same time with and without `chgtol=1e-16`, and the steps run stopped the same way at its EN rise 1 us after IREF returned. Every change of a paused run now ramps from the pause to a pause of its own at the ramp's end, and the span bench sets EN's rise before the transient starts. Both runs then completed.
+
+**Stop at the release of RUN at ss and 0.27 nA.** The span's low point at ss stopped with "timestep too small" at node vdd at 3.27 us, where lsp_start releases RUN, with a largest step of T/200 (148.6 ns). A plain run of the same circuit with 148.3 ns passed that point, so whether a run stops there turns on its step history. The same point with `chgtol=1e-16` had not reached 31 us after 11 CPU minutes and was stopped by hand. A run that stops this way is now made again in a new process with its largest step at 0.8 and then 0.64 of T/200, and the point at ss then passed the release at 0.8.
