@@ -527,14 +527,15 @@ class CoreRuns:
         return moved, aid, run
 
     def settled_before(self, time, chunk=SETTLE_PERIODS, move=BIAS_MOVE):
-        """Run with EN low up to time, and say why the bias was not settled there, or None.
+        """Run with EN low up to just before time, and say why the bias was not settled, or None.
 
-        The test is that of settle, over the chunk before time.
+        The test is that of settle, over the chunk that ends a fiftieth of a period before time.
         """
-        while self.stop < time - chunk * self.period:
-            self.wait(min(chunk, (time - chunk * self.period - self.stop) / self.period))
+        end = time - self.period / 50
+        while self.stop < end - chunk * self.period:
+            self.wait(min(chunk, (end - chunk * self.period - self.stop) / self.period))
         since = self.stop
-        self.wait_time(time - self.stop)
+        self.wait_time(end - self.stop)
         moved, aid, run = self._bias_state(since)
         if moved >= move:
             return f"a line moving {moved * 1e3:.3g} mV over the last {chunk} periods"
