@@ -37,7 +37,7 @@ def point(runs, iref, enable_periods, scale):
         print(f"span: at {iref * 1e9:.4g} nA, {unsettled} when EN rose after {enable_periods} periods")
     f, since = runs.read(PERIODS, SPREAD, MOST_PERIODS)
     if f is None:
-        return None, f"no {PERIODS} periods agreed within {100 * SPREAD:g}% in {MOST_PERIODS} periods", 0, None
+        return None, runs.reason, 0, None
     waves = runs.waves(("v(r0)",))
     recent = waves.time >= since
     _, lengths = periods(waves.time[recent], waves["r0"][recent], runs.supply)

@@ -45,7 +45,7 @@ class Log:
         self.rise = since
         if f is None:
             self.unsettled.append(label)
-            print(f"steps: {label}, no {periods} periods agreed within {100 * SPREAD:g}% in {most} periods")
+            print(f"steps: {label}, {self.runs.reason}")
         else:
             self.steady.append((label, *self.runs.window))
         return f

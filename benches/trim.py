@@ -72,8 +72,7 @@ def frequency_at(runs, code, supply):
     settled = runs.settle(CHUNK, MOST_CHUNKS)
     f, since = runs.read(PERIODS, SPREAD, MOST_PERIODS)
     if f is None:
-        raise RuntimeError(f"no {PERIODS} periods agreed within {100 * SPREAD:g}% in {MOST_PERIODS} periods "
-                           f"at code {code} and {supply:g} V")
+        raise RuntimeError(f"at code {code} and {supply:g} V, {runs.reason}")
     print(f"trim: code {code} at {supply:g} V reads {f * 1e-6:.6g} MHz, bias settled in {settled:.0f} periods, "
           f"{(runs.stop - since) * f:.1f} periods running, {runs.cpu_seconds() - before:.0f} CPU s")
     return f

@@ -290,6 +290,13 @@ READ_PERIODS = 2
 READ_SPREAD = 0.005
 MOST_READ_PERIODS = 8
 
+# A running read pauses every tenth of a period and gives up once it has taken more time points
+# than POINTS_PER_PERIOD for each period run, with one period's worth to spare. A running period
+# takes about 2400 points at 1 MHz and 2700 at 0.27 nA (tt); at ff and 0.27 nA the run took
+# about 4000 points a microsecond once EN rose.
+READ_PIECE = 0.1
+POINTS_PER_PERIOD = 10000
+
 
 def cpu_seconds(pid):
     """User and system CPU time of a running process, from /proc."""
@@ -376,6 +383,7 @@ class CoreRuns:
         self.window = None
         self.levels = {}
         self.rise = None
+        self.reason = None
         self.step_scale = 1.0
         deck = self.folder / "core.sp"
         deck.write_text(core_deck_text(header, netlist, root, options))
@@ -431,6 +439,24 @@ class CoreRuns:
         self.stop += seconds
         self.session.command(f"stop when time = {self.stop:.12g}")
         self.session.command("resume", expected=PAUSED)
+
+    def points(self):
+        """Time points of the run so far."""
+        return int(self.session.values("length(time)")["length(time)"])
+
+    def _run_to(self, time, since, first):
+        """Resume to time in pieces, or say why the run was given up.
+
+        The count of time points since since may not pass POINTS_PER_PERIOD a period run.
+        """
+        while self.stop < time - 1e-15:
+            self.wait_time(min(time - self.stop, READ_PIECE * self.period))
+            taken = self.points() - first
+            allowed = POINTS_PER_PERIOD * ((self.stop - since) / self.period + 1)
+            if taken > allowed:
+                return (f"{taken} time points in {(self.stop - since) / self.period:.2f} periods after EN rose, "
+                        f"more than {POINTS_PER_PERIOD} a period")
+        return None
 
     def _rising(self, since):
         waves = self.waves((f"v({CORE_CLOCK})",))
@@ -566,7 +592,7 @@ class CoreRuns:
     def read(self, periods=READ_PERIODS, spread=READ_SPREAD, most=MOST_READ_PERIODS):
         """Raise EN and run until the last periods agree within spread, at most most periods.
 
-        Returns the frequency, or None when no periods agreed, and the time EN rose. EN stays
+        Returns the frequency, or None with the reason in reason, and the time EN rose. EN stays
         high, and window holds the first and last edge of the periods that agreed. Where EN
         was scheduled to rise, the read counts from that rise.
         """
@@ -579,8 +605,10 @@ class CoreRuns:
             self.enable(True)
         self.rise = None
         self.window = None
-        self.wait_time(since + (periods + 0.3) * self.period - self.stop)
-        while True:
+        self.reason = None
+        first = self.points()
+        self.reason = self._run_to(since + (periods + 0.3) * self.period, since, first)
+        while self.reason is None:
             waves, rising = self._rising(since)
             f = agreeing_frequency(waves.time, waves[CORE_CLOCK], self.supply, since, periods, spread)
             if f is not None:
@@ -590,13 +618,16 @@ class CoreRuns:
             if rising.size >= 2:
                 self.period = float(rising[-1] - rising[-2])
             if rising.size > most or self.stop - since >= (most + 1) * self.period:
+                self.reason = f"no {periods} periods agreed within {100 * spread:g}% in {most} periods"
                 return None, since
 
             # pause again just after the next rising edge
             if rising.size:
-                self.wait(max(rising[-1] + 1.05 * self.period - self.stop, 0.1 * self.period) / self.period)
+                target = self.stop + max(rising[-1] + 1.05 * self.period - self.stop, 0.1 * self.period)
             else:
-                self.wait(0.5)
+                target = self.stop + 0.5 * self.period
+            self.reason = self._run_to(target, since, first)
+        return None, since
 
     def close(self):
         self.session.close()

@@ -210,3 +210,31 @@ def test_stopped_step_says_where_without_the_simulator_words():
     assert "too small" not in stopped_step(error).lower()
     assert stopped_step(RuntimeError("ngspice rejected 'op':\nError: no such vector")) is None
     assert STEP_SCALES[0] == 1.0 and all(later < earlier for earlier, later in zip(STEP_SCALES, STEP_SCALES[1:]))
+
+
+class Counter(Recorder):
+    def __init__(self, per_piece):
+        super().__init__()
+        self.count, self.per_piece = 0, per_piece
+
+    def command(self, text, expected=()):
+        if text == "resume":
+            self.count += self.per_piece
+        return super().command(text, expected)
+
+    def values(self, *names):
+        return {name: float(self.count) for name in names}
+
+
+@pytest.mark.parametrize("per_piece, stopped_after", [(400, None), (3000, 6), (20000, 1)])
+def test_a_run_is_given_up_by_its_count_of_time_points(per_piece, stopped_after):
+    runs = paused_runs(stop=0.0)
+    runs.period = 1e-6
+    runs.session = Counter(per_piece)
+    why = runs._run_to(2.3e-6, 0.0, 0)
+    resumes = runs.session.sent.count("resume")
+    if stopped_after is None:
+        assert why is None and resumes == 23
+    else:
+        assert resumes == stopped_after
+        assert f"{per_piece * stopped_after} time points" in why

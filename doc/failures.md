@@ -159,10 +159,10 @@ The rise at ff below 10 nA is the DAC's own leakage floor, noted above (open). `
 
 **Charge tolerance triples the cost of a period.** With `chgtol=1e-16` the DAC, bias, start and ring take about 7300 time points a period at 1 MHz against 2400 without it, and 72 against 35 CPU s a period at 0.27 nA (plain runs of the core at tt). Both runs at 0.27 nA completed and read the same periods within 0.1%, so the span, trim and steps benches run without it.
 
-**No operating point of the core at some trim codes.** An `op` of the core with EN low converges in about 3 s at codes 0, 2, 16 and 32 at tt and lands in the run state, but at code 1 it fails after 110 s of gmin stepping, source stepping and a transient operating point. The trim bench therefore still holds its ten codes in turn in the transient from power-up.
+**No operating point of the core at some trim codes.** An `op` of the core with EN low converges in about 3 s at codes 0, 2, 16 and 32 at tt and lands in the run state, but at code 1 it fails after 110 s, ending in a failed transient operating point. The trim bench therefore still holds its ten codes in turn in the transient from power-up.
 
 **Corners of an altered source are not breakpoints.** ngspice sets breakpoints for the corners of a PWL or pulse source only when a transient starts. A source altered while the run is paused keeps its new corners as values alone (a test circuit stepped from 1.75 us to 2.16 us over a 1 ns edge altered in at 2.0 us), so an EN edge altered in at a pause fell inside a step of up to T/200. At 0.27 nA (tt) the span's run stopped with "timestep too small" at node vdd on the step after EN was altered, at the same time with and without `chgtol=1e-16`, and the steps run stopped the same way at its EN rise 1 us after IREF returned. A ramp from the pause to a pause of its own at the ramp's end passed at tt, but at ss the trim run then crawled on the 2 ns of EN's ramp for several CPU minutes without reaching its end, in two runs that were stopped by hand. A paused run now sets each new level at the pause, and an RC in each bench driver gives the edge (2 ns for EN and the trim word, 20 ns for IREF, 100 ns for the supply). The span bench sets EN's rise before the transient starts, where its corners are breakpoints.
 
-**Stop at the release of RUN at ss and 0.27 nA.** The span's low point at ss stopped with "timestep too small" at node vdd at 3.27 us, where lsp_start releases RUN, with a largest step of T/200 (148.6 ns). A plain run of the same circuit with 148.3 ns passed that point, so whether a run stops there turns on its step history. The same point with `chgtol=1e-16` had not reached 31 us after 11 CPU minutes and was stopped by hand. A run that stops this way is now made again in a new process with its largest step at 0.8 and then 0.64 of T/200, and the point at ss then passed the release at 0.8.
+**Stop at the release of RUN at ss and 0.27 nA.** The span's low point at ss stopped with "timestep too small" at node vdd at 3.27 us, where lsp_start releases RUN, with a largest step of T/200 (148.6 ns). A plain run of the same circuit with 148.3 ns passed that point, so whether a run stops there turns on its step history. The same point with `chgtol=1e-16` had not reached 31 us after 11 CPU minutes and was stopped by hand. A run that stops this way is now made again in a new process with its largest step at 0.8 and then 0.64 of T/200. At 0.8 the point at ss passed the release and stopped the same way 2.5 periods after EN rose, and at 0.64 it completed.
 
 **Span's low point crawls at ff (open).** At ff, 1.32 V and 70 C with IREF of 0.27 nA, the span's low point settles with the ring stopped in about 90 CPU s, but once EN rises the run spent over eight CPU minutes without reaching 2.3 periods of the law's guess (68 us), in two runs (`signoff sim` of the span bench). The first run was stopped by hand. The ring's starving currents at ff and this IREF sit on the DAC's leakage floor noted above, and where the time steps go has not been traced.
