@@ -293,7 +293,7 @@ MOST_READ_PERIODS = 8
 # A running read pauses every tenth of a period and gives up once it has taken more time points
 # than POINTS_PER_PERIOD for each period run, with one period's worth to spare. A running period
 # takes about 2400 points at 1 MHz and 2700 at 0.27 nA (tt); at ff and 0.27 nA the run took
-# about 4000 points a microsecond once EN rose.
+# about 3000 points a microsecond once EN rose.
 READ_PIECE = 0.1
 POINTS_PER_PERIOD = 10000
 

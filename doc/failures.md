@@ -165,4 +165,4 @@ The rise at ff below 10 nA is the DAC's own leakage floor, noted above (open). `
 
 **Stop at the release of RUN at ss and 0.27 nA.** The span's low point at ss stopped with "timestep too small" at node vdd at 3.27 us, where lsp_start releases RUN, with a largest step of T/200 (148.6 ns). A plain run of the same circuit with 148.3 ns passed that point, so whether a run stops there turns on its step history. The same point with `chgtol=1e-16` had not reached 31 us after 11 CPU minutes and was stopped by hand. A run that stops this way is now made again in a new process with its largest step at 0.8 and then 0.64 of T/200. At 0.8 the point at ss passed the release and stopped the same way 2.5 periods after EN rose, and at 0.64 it completed.
 
-**Span's low point has no frequency at ff (open).** At ff, 1.32 V and 70 C with IREF of 0.27 nA, the span's low point settles with the ring stopped in about 90 CPU s, but once EN rises the run takes about 4000 time points a microsecond, against about 2700 a whole period at tt. A first run spent over eight CPU minutes without reaching 2.3 periods of the law's guess and was stopped by hand. The bench now gives a read up once it has taken more than 10,000 time points for each period run, and at ff it gave the point up after 23,703 points in 0.23 periods (`signoff sim` of the span bench, 420 CPU s for the point), so `span.f_low_khz` has no value at ff. Plain runs of the ring bench's deck at ff with bench currents for 0.25 nA, 0.35 nA and 1.2 nA show the cause: the regenerator outputs drift up by leakage while they are gated and flip early (a first wave of about 260 kHz), and then the R nodes chatter at 25 ns to 70 ns, so no IREF from 0.25 nA to 0.4 nA gives 47.5 kHz at ff with the present ring cells. IREF_LOW stays 0.27 nA and IREF_HIGH is 350 nA, where ss reaches 5.66 MHz.
+**Span's low point has no frequency at ff (open).** At ff, 1.32 V and 70 C with IREF of 0.27 nA, the span's low point settles with the ring stopped in about 90 CPU s, but once EN rises the run takes about 3000 time points a microsecond, against about 2700 for a whole period at tt. A first run spent over eight CPU minutes without reaching 2.3 periods of the law's guess and was stopped by hand. The bench now gives a read up once it has taken more than 10,000 time points for each period run, and at ff it gave the point up after 23,703 points in 0.23 periods (`signoff sim` of the span bench, 420 CPU s for the point), so `span.f_low_khz` has no value at ff. Plain runs of the ring bench's deck at ff with bench currents for 0.25 nA, 0.35 nA and 1.2 nA show the cause: the regenerator outputs drift up by leakage while they are gated and flip early (a first wave of about 260 kHz), and then the R nodes chatter at 25 ns to 70 ns, so no IREF from 0.25 nA to 0.4 nA gives 47.5 kHz at ff with the present ring cells. IREF_LOW stays 0.27 nA and IREF_HIGH is 350 nA, where ss reaches 5.66 MHz.
