@@ -174,3 +174,15 @@ The three attempts below were simulated as netlists beside the project on lsp_st
 **What the floor needs.** The array's gate line is charged by IREF alone unless current beyond I_DAC is spent on it, the units' drains near VBN draw gate current in proportion to their total drain edge (about 12 um for 2.4 um2 units at this density), and every diode on the line sits near 2 U_T at ff and IREF_LOW. A DAC that meets the floor, the start and the power row together was not found. Per-bit cascodes biased near the pin's level would remove the gate current and the V_SD difference, at the cost of a low-impedance bias node, but not the settling.
 
 **p starving current high at IREF_LOW (open, partly outside this block).** With the aid's outputs fixed, the law bench reads the p starving current over IREF at IREF_LOW as 14.95 against 10.52 at 30 nA at tt, while the n half reads 11.20 against 12.09. With 0.77 nA forced into lsp_bias and lsp_start attached as in lsp_top, the p diode MPDIODE carries 0.60 nA at tt and 1.68 nA at ff while the p copy XPCOPY sinks 0.41 nA and 0.67 nA, so lsp_start draws about 0.19 nA (tt) and 1.0 nA (ff) from VBP. Its filter device MPFILT (0.15 um by 40 um, gate at VSS, channel and well on VBP) alone passes 0.095 nA and 0.50 nA, most likely gate tunnelling through its 6 um2 of oxide, which sees about 1 V (not separated from its well current here). At ff XPCOPY itself carries 0.67 nA against the n diode's 0.77 nA, where half is expected. The n diode runs at V_DS = VBN there, and the copy at about 1.2 V.
+
+### Span, trim and steps on the frequency-setting blocks
+
+**Charge tolerance triples the cost of a period.** With `chgtol=1e-16` the DAC, bias, start and ring take about 7300 time points a period at 1 MHz against 2400 without it, and 72 against 35 CPU s a period at 0.27 nA (plain runs of the core at tt). Both runs at 0.27 nA completed and read the same periods within 0.1%, so the span, trim and steps benches run without it.
+
+**No operating point of the core at some trim codes.** An `op` of the core with EN low converges in about 3 s at codes 0, 2, 16 and 32 at tt and lands in the run state, but at code 1 it fails after 110 s, ending in a failed transient operating point. The trim bench therefore still holds its ten codes in turn in the transient from power-up.
+
+**Corners of an altered source are not breakpoints.** ngspice sets breakpoints for the corners of a PWL or pulse source only when a transient starts. A source altered while the run is paused keeps its new corners as values alone (a test circuit stepped from 1.75 us to 2.16 us over a 1 ns edge altered in at 2.0 us), so an EN edge altered in at a pause fell inside a step of up to T/200. At 0.27 nA (tt) the span's run stopped with "timestep too small" at node vdd on the step after EN was altered, at the same time with and without `chgtol=1e-16`, and the steps run stopped the same way at its EN rise 1 us after IREF returned. A ramp from the pause to a pause of its own at the ramp's end passed at tt, but at ss the trim run then crawled on the 2 ns of EN's ramp for several CPU minutes without reaching its end, in two runs that were stopped by hand. A paused run now sets each new level at the pause, and an RC in each bench driver gives the edge (2 ns for EN and the trim word, 20 ns for IREF, 100 ns for the supply). The span bench sets EN's rise before the transient starts, where its corners are breakpoints.
+
+**Stop at the release of RUN at ss and 0.27 nA.** The span's low point at ss stopped with "timestep too small" at node vdd at 3.27 us, where lsp_start releases RUN, with a largest step of T/200 (148.6 ns). A plain run of the same circuit with 148.3 ns passed that point, so whether a run stops there turns on its step history. The same point with `chgtol=1e-16` had not reached 31 us after 11 CPU minutes and was stopped by hand. A run that stops this way is now made again in a new process with its largest step at 0.8 and then 0.64 of T/200. At 0.8 the point at ss passed the release and stopped the same way 2.5 periods after EN rose, and at 0.64 it completed.
+
+**Span's low point has no frequency at ff (open).** At ff, 1.32 V and 70 C with IREF of 0.27 nA, the span's low point settles with the ring stopped in about 90 CPU s, but once EN rises the run takes about 3000 time points a microsecond, against about 2700 for a whole period at tt. A first run spent over eight CPU minutes without reaching 2.3 periods of the law's guess and was stopped by hand. The bench now gives a read up once it has taken more than 10,000 time points for each period run, and at ff it gave the point up after 23,703 points in 0.23 periods (`signoff sim` of the span bench, 420 CPU s for the point), so `span.f_low_khz` has no value at ff. Plain runs of the ring bench's deck at ff with bench currents for 0.25 nA, 0.35 nA and 1.2 nA show the cause: the regenerator outputs drift up by leakage while they are gated and flip early (a first wave of about 260 kHz), and then the R nodes chatter at 25 ns to 70 ns, so no IREF from 0.25 nA to 0.4 nA gives 47.5 kHz at ff with the present ring cells. IREF_LOW stays 0.27 nA and IREF_HIGH is 350 nA, where ss reaches 5.66 MHz.
