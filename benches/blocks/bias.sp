@@ -60,11 +60,14 @@ let supply = -i(vdd)
 let running = v(run)
 let aiding = v(aid)
 let supplyv = v(vdd)
-linearize supplyv running aiding isn isp supply
 
 * A failed meas keeps its old value, so every value is preset and checked, and a run that
-* stopped early prints no figure.
-let complete = time[length(time) - 1] ge 39.9u
+* stopped early prints no figure. The end is read before linearize, which fills in to the
+* requested stop.
+let ended = time[length(time) - 1]
+set ended = "$&ended"
+linearize supplyv running aiding isn isp supply
+let complete = $ended ge 39.9u
 let vfinal = supplyv[length(supplyv) - 1]
 let t90 = -1
 let release = -1
