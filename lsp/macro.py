@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from . import measure
 from .gating import gating_errors
-from .wave import WaveError, pulses
+from .wave import WaveError, crossings, pulses
 
 PHASES = ("ph0", "ph1", "ph2", "ph3")
 
@@ -15,6 +15,7 @@ class Timeline:
     pulse: float
     end: float
     period: float = 1e-6
+    late_pulse: float = None
 
 
 def _starts_between(t, phases, vdd, start, end):
@@ -41,7 +42,8 @@ def figures(waves, vdd, timeline, stages=()):
     if errors is None:
         return {}
 
-    # the stopped ring stays quiet, and the enable pulse gives one period
+    # The stopped ring stays quiet, and the enable pulse gives one period. A pulse after the
+    # re-arm gives none, because it ends before the release, so it lies in the last quiet window.
     quiet = [(first_stop + 1.25 * timeline.period, timeline.restart),
              (second_stop + 1.25 * timeline.period, timeline.pulse),
              (timeline.pulse + 2 * timeline.period, timeline.end)]
@@ -55,7 +57,10 @@ def figures(waves, vdd, timeline, stages=()):
     if not widths:
         raise WaveError("no pulse in the second steady window")
     width = min(widths)
-    for stop in (first_stop, second_stop, timeline.pulse):
+    edges = [first_stop, second_stop, timeline.pulse]
+    if timeline.late_pulse is not None:
+        edges.append(timeline.late_pulse)
+    for stop in edges:
         errors += _runts(t, phases, vdd, stop - timeline.period, stop + 3 * timeline.period, width)
 
     result = {"order_errors": errors}
@@ -76,6 +81,32 @@ def figures(waves, vdd, timeline, stages=()):
             t, [(waves[gate_input], waves[gate]) for gate_input, gate in stages], vdd,
             start=timeline.supply_ready)
     return result
+
+
+def ramp_figures(waves, vdd, supply_ready, end):
+    """Overlaps over a power-up run and the start from the supply's 90% point, in periods.
+
+    The start is None when the run holds no steady period followed only by steady ones."""
+    t = waves.time
+    phases = [waves[name] for name in PHASES]
+    overlaps = len(measure.overlaps(t, phases, vdd))
+    start = measure.start_periods(t, phases, waves["clk"], vdd, supply_ready, end)
+    return overlaps, start
+
+
+def worst_start(*starts):
+    """The longest of the starts, or None when any of them is missing."""
+    if not starts or any(start is None for start in starts):
+        return None
+    return max(starts)
+
+
+def event_time(waves, name, vdd, after, rising=True):
+    """First crossing of vdd/2 by the named signal after a time, or None."""
+    up, down = crossings(waves.time, waves[name], vdd / 2)
+    edges = up if rising else down
+    later = edges[edges > after]
+    return float(later[0]) if later.size else None
 
 
 def ring_stages(top="xdut"):

@@ -111,3 +111,61 @@ def test_order_at_end_counts_an_overlap_in_the_last_periods():
 def test_order_at_end_with_too_few_edges():
     from lsp.macro import order_at_end
     assert order_at_end(synthetic([(1.2e-6, 1)]), VDD) == (None, None)
+
+
+REARM = Timeline(supply_ready=0.9e-6, stops=(7.31e-6, 15.87e-6), restart=9.31e-6,
+                 pulse=16.6e-6, end=20.5e-6, late_pulse=19.5e-6)
+REARM_CLEAN = [(1.2e-6, 6), (9.36e-6, 7), (16.65e-6, 1)]
+
+
+def test_rearmed_timeline_clean():
+    result = figures(synthetic(REARM_CLEAN), VDD, REARM)
+    assert result["order_errors"] == 0
+
+
+def test_pulse_after_rearm_counts():
+    stray = synthetic(REARM_CLEAN, extra=[(0, 19.6e-6, 19.7e-6), (1, 19.75e-6, 19.85e-6)])
+    assert figures(stray, VDD, REARM)["order_errors"] == 2
+
+
+def test_ramp_start_known_answer():
+    from lsp.macro import ramp_figures
+    overlaps, start = ramp_figures(synthetic([(2.45e-6, 12)]), VDD, supply_ready=1.2e-6, end=15e-6)
+    assert overlaps == 0
+    assert start == pytest.approx((2.45e-6 + 0.8 * SLOT - 1.2e-6) / PERIOD, abs=0.01)
+
+
+def test_ramp_overlap_counts():
+    from lsp.macro import ramp_figures
+    overlap = (1, 3.0e-6 + 0.1 * SLOT, 3.0e-6 + 0.6 * SLOT)
+    overlaps, _ = ramp_figures(synthetic([(3.0e-6, 10)], extra=[overlap]), VDD, 1.2e-6, 15e-6)
+    assert overlaps == 1
+
+
+def test_ramp_without_steady_period():
+    from lsp.macro import ramp_figures
+    _, start = ramp_figures(synthetic([]), VDD, 1.2e-6, 15e-6)
+    assert start is None
+
+
+def test_worst_start_either_order():
+    from lsp.macro import worst_start
+    assert worst_start(1.4, 2.6) == 2.6
+    assert worst_start(2.6, 1.4) == 2.6
+    assert worst_start(1.4, None) is None
+    assert worst_start(None, 1.4) is None
+    assert worst_start() is None
+
+
+def test_event_time_known_answer():
+    from lsp.macro import event_time
+    waves = synthetic(CLEAN)
+    assert event_time(waves, "ph1", VDD, 1.0e-6) == pytest.approx(1.2e-6 + SLOT, abs=2e-9)
+    assert event_time(waves, "ph1", VDD, 1.0e-6, rising=False) == pytest.approx(1.2e-6 + 1.8 * SLOT, abs=2e-9)
+    assert event_time(waves, "ph1", VDD, 25e-6) is None
+
+
+def test_event_time_missing_vector_fails():
+    from lsp.macro import event_time
+    with pytest.raises(KeyError):
+        event_time(synthetic(CLEAN), "xdut.run", VDD, 0.0)

@@ -154,3 +154,15 @@ The rise at ff below 10 nA is the DAC's own leakage floor, noted above (open). `
 
 **The ring core carries the compression of the law (open).** Plain runs of the ring bench's deck at tt, with its bench bias currents scaled from the 1 MHz point (85 nA into the n diode for 30 nA of IREF), give 94.3 kHz, 1020 kHz and 4799 kHz at the points of 1.2 nA, 30 nA and 260 nA, a span of 51:1 against 216:1 for a proportional law. The ring's frequency grows as the starving current to the power 0.74 from the bottom point to the middle and 0.71 from the middle to the top, so the compression is spread over the whole range and is not confined to the bottom. At ss the middle and top points read 987.6 kHz and 4649 kHz, and at ff 1206 kHz and 5059 kHz. The waveforms of cell 1 at tt show three swings that grow with the current. C1's output falls from VDD by 0.31 V, 0.44 V and 0.60 V before C2's output starts to rise. C2's output first dips by 0.05 V, 0.075 V and 0.13 V below VSS through its input device's gate-drain capacitance, and the regenerator trips when it reaches 0.19 V, 0.29 V and 0.41 V, so C2's output swings 0.24 V, 0.37 V and 0.54 V. The plan counted only the first of these (0.19 V over the range), and took the regenerator's trip level as fixed near mid-supply. Two changes of the bias diodes were tried on the ring bench and not applied. With the n and p diodes' fingers as wide as the sources' (1.2 um and 1.5 um, the p diode at twice the length), the points read 91.85 kHz, 997 kHz and 4670 kHz, the same 51:1, so the diodes' finger width is not the cause. An n diode of 0.5 um segments, whose threshold is lower than that of the sources' 0.25 um segments, with VBP taken from an n copy of VBN as in lsp_bias, read 28.1 kHz (one period), 265 kHz and 2300 kHz at half the diode current (82:1), and 34.9 kHz, 270 kHz and 2296 kHz with half its width at a quarter of the current (66:1). 0.35 um segments read 487 kHz and 3219 kHz at the middle and top points (the bottom run stopped with "timestep too small"). The threshold difference expands the law only where the diode leaves weak inversion, near the top, while the ring compresses it over the whole range. Meeting both span rows with 5% margin needs a starving current that grows as about IREF to the power 1.2 over the whole range, or C2 and regenerator trip levels that do not move with the current.
 
+
+### Start for slow ramps and re-arm
+
+**End of the start aid kicks the lines (open, lsp_bias).** When AID falls, the aid diode stack XAIDDIODE keeps its gate on VBN while its drain is switched off, and its channel draws about 9 fC from VBN as it collapses. With a 1 ns fall of AID on the bias block bench at tt (30 nA, ring load merged at mid-supply), the n starving current dips by 7.5% and recovers with the run-state time constant of about 1 us, while the p current spikes up to 1.4 times for less than 0.1 us. A private copy of lsp_bias with the aid stack diode-connected on its switched node (gate and drain on AN) removed the gate charge, leaving a kick of +3.6% with 19 fingers, but the aid level then moves with the drop across MNAID1 and MNAID2 (17.5% high with 15 fingers, 3.9% low with 19). In the whole macro the kick moves the period by 1% to 2%. A slower fall of AID is worse, because the series switches of lsp_bias are then half off together: a 200 ns fall dropped the n current by 30%.
+
+**Start of the aid collapses VBN at an enable (open, lsp_bias).** While the ring runs, MNPARK holds the replica line VR at VSS. When AID rises, IDAC has to charge VR and the gates hung on it before MPAIDOUT conducts, while the fifteen aid fingers already sink current from VBN. On the bias block bench at tt the n current fell to 9% of its value within 0.8 us of AID rising and recovered about 1.6 us after. In the macro the first period after an enable is 28% long at tt and 37% long at ss, which sets the start from enable near 2 periods.
+
+**Short aid timer ended inside the DAC's power-up overshoot.** A single aid timer of about two periods, started at power-up and again at each enable, ended 0.37 us after VDD reached 90% at tt, because its replica counted the DAC's overshoot. The lines then crept with the run-state time constant, and the start from power-up took 4.35 periods (macro at tt, plain run). Counting from the release did not help at ff, where the overshoot runs the replica at 2.8 times its current. A second filter on the aid timer's gate (0.15/40 um PMOS with 11 um by 11 um to VDD) delayed the release to 3.5 T after the bias current reached 90% at ss. The present circuit keeps the power-up aid timer as it was and adds a separate enable aid timer, cleared by the re-arm, which counts from each release.
+
+**Macro runs stopped with "timestep too small".** The macro deck on the present circuit stopped at 8.93 us at tt (the re-arm, with the aid switching off) and at 5.0 us at ss (ring running, no event). With `chgtol=1e-16` both runs went through, at about twice the cost.
+
+**Completion check of the bias block bench read the linearized time.** The bench tested its last time point after `linearize`, which fills in to the requested stop, so a run cut short by "timestep too small" still printed figures. The end is now read before `linearize`. The bench also sets `chgtol=1e-16`, without which it stopped at the pin when the enable aid ended.
