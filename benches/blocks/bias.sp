@@ -2,11 +2,11 @@
 
 .param ramp=1u
 .param iref_nom=30n
-.param glitch=12u
-.param stopped=14u
-.param removed=16u
-.param restored=22u
-.param started=26u
+.param glitch=24u
+.param stopped=26u
+.param removed=28u
+.param restored=34u
+.param started=38u
 .param edge=10n
 
 * charge tolerance for the fF nodes: with the default the run stops with "timestep too small"
@@ -63,7 +63,7 @@ xp ps vbp vdd vdd sg13_lv_pmos w=60u l=2.4u ng=40 m=1
 .control
 set num_threads=1
 save v(vdd) v(run) v(aid) v(rest) i(vsensen) i(vsensep) i(vdd)
-tran 10n 32u 0 20n
+tran 10n 44u 0 20n
 
 let isn = abs(i(vsensen))
 let isp = abs(i(vsensep))
@@ -79,7 +79,7 @@ let supplyv = v(vdd)
 let ended = time[length(time) - 1]
 set ended = "$&ended"
 linearize supplyv running aiding resting isn isp supply
-let complete = $ended ge 31.9u
+let complete = $ended ge 43.9u
 let vfinal = supplyv[length(supplyv) - 1]
 let t90 = -1
 let nsettled = -1
@@ -97,24 +97,25 @@ let natrelease = -1
 let dip = -1
 if complete
   meas tran t90 when supplyv=0.9*vfinal rise=1
-  meas tran nsettled avg isn from=10u to=11u
-  meas tran psettled avg isp from=10u to=11u
-  meas tran supplysettled avg supply from=10u to=11u
+  meas tran nsettled avg isn from=22u to=23u
+  meas tran psettled avg isp from=22u to=23u
+  meas tran supplysettled avg supply from=22u to=23u
   meas tran release when running=0.5*vfinal rise=1
   meas tran aidend when aiding=0.5*vfinal fall=1
-  meas tran glitchlow min running from=11.9u to=13.9u
+  meas tran glitchlow min running from=23.9u to=25.9u
   meas tran rearm when running=0.5*vfinal fall=1
-  meas tran aidrest max aiding from=15u to=25.9u
+  meas tran aidrest max aiding from=27.5u to=37.9u
   meas tran enrelease when running=0.5*vfinal rise=2
   meas tran enaidend when aiding=0.5*vfinal fall=2
 end
 let valid = complete * (t90 gt 0) * (nsettled gt 0) * (psettled gt 0) * (release gt t90) * (aidend gt release)
-let valid = valid * (rearm gt 14u) * (enrelease gt 26u) * (enaidend gt enrelease)
+let valid = valid * (aidend lt 21u) * (rearm gt 26u) * (enrelease gt 38u) * (enaidend gt enrelease)
 
 if valid
   meas tran bias90 when isn=0.9*nsettled rise=1
   meas tran natrelease find isn at=release
-  meas tran dip min isn from=aidend to=10u
+  let dipend = aidend + 3u
+  meas tran dip min isn from=aidend to=dipend
   let releaseus = (release - t90) * 1e6
   let afterbiasus = (release - bias90) * 1e6
   let errorpct = 100 * (natrelease - nsettled) / nsettled
@@ -124,10 +125,10 @@ if valid
   let pna = psettled * 1e9
   let supplyna = supplysettled * 1e9
   let glitchrearms = glitchlow lt 0.5 * vfinal
-  let rearmus = (rearm - 14u) * 1e6
+  let rearmus = (rearm - 26u) * 1e6
   let aidatrest = aidrest gt 0.5 * vfinal
-  let enreleaseus = (enrelease - 26u) * 1e6
-  let enaidus = (enaidend - 26u) * 1e6
+  let enreleaseus = (enrelease - 38u) * 1e6
+  let enaidus = (enaidend - 38u) * 1e6
   echo "release_us = $&releaseus"
   echo "release_after_bias_us = $&afterbiasus"
   echo "n_error_at_release_pct = $&errorpct"
