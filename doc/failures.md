@@ -165,6 +165,6 @@ The rise at ff below 10 nA is the DAC's own leakage floor, noted above (open). `
 
 **Start after a 20 us supply ramp over three periods (open).** The macro bench's second run ramps VDD over 20 us with EN high. The start from VDD reaching 90% reads 5.18 periods at tt, 3.21 at ss and 5.48 at ff against at most 3 (plain runs of the macro deck with the sign-off headers, present circuit). While the supply ramps, the IREF pin follows VDD at two gate drops below it, and the pin's capacitance (the bench's 100 fF wire and the DAC's capacitors) draws C dV/dt beside IREF, about a third of 30 nA at 54 mV/us to 66 mV/us. The DAC copies the sum, so the ring runs 17% to 20% fast until the ramp ends (815 ns against 1008 ns at ss, 709 ns to 817 ns against 974 ns at tt). At ss the power-up aid was still on when the ramp ended, and the period settled within one period of the end. At tt and ff it had ended at 19.2 us and 11.7 us, and the lines crept back with the run-state time constant over five periods. Three circuits were tried: a single short aid timer (above), the present circuit, and the present circuit with the power-up aid timer counting from the release, which at tt still ended the aid at 19.4 us (the replica runs fast during the ramp) and read 5.18 periods again. A start within three periods after a slow ramp needs the DAC's output to stay within 3% while the supply ramps, which lsp_start cannot give, and an aid that lasts past the end of the ramp. A 100 us ramp was not run on the macro: it would take about two CPU hours with the ring released near 0.65 V.
 
-**Macro runs stopped with "timestep too small".** The macro deck on the present circuit stopped at 8.93 us at tt (the re-arm, with the aid switching off) and at 5.0 us at ss (ring running, no event). With `chgtol=1e-16` both runs went through, at about twice the cost.
+**Macro runs stopped with "timestep too small".** The macro deck on the present circuit stopped at 8.93 us at tt (the re-arm, with the aid switching off) and at 5.0 us at ss (ring running, no event). With `chgtol=1e-16` both runs went through, at about twice the cost: the macro bench took 60, 44 and 76 CPU minutes at tt, ss and ff. The rest bench stopped the same way at 5.94 us at tt, at its re-arm, and now sets `chgtol=1e-16` as well.
 
 **Completion check of the bias block bench read the linearized time.** The bench tested its last time point after `linearize`, which fills in to the requested stop, so a run cut short by "timestep too small" still printed figures. The end is now read before `linearize`. The bench also sets `chgtol=1e-16`, without which it stopped at the pin when the enable aid ended.
