@@ -175,6 +175,22 @@ The three attempts below were simulated as netlists beside the project on lsp_st
 
 **p starving current high at IREF_LOW (open, partly outside this block).** With the aid's outputs fixed, the law bench reads the p starving current over IREF at IREF_LOW as 14.95 against 10.52 at 30 nA at tt, while the n half reads 11.20 against 12.09. With 0.77 nA forced into lsp_bias and lsp_start attached as in lsp_top, the p diode MPDIODE carries 0.60 nA at tt and 1.68 nA at ff while the p copy XPCOPY sinks 0.41 nA and 0.67 nA, so lsp_start draws about 0.19 nA (tt) and 1.0 nA (ff) from VBP. Its filter device MPFILT (0.15 um by 40 um, gate at VSS, channel and well on VBP) alone passes 0.095 nA and 0.50 nA, most likely gate tunnelling through its 6 um2 of oxide, which sees about 1 V (not separated from its well current here). At ff XPCOPY itself carries 0.67 nA against the n diode's 0.77 nA, where half is expected. The n diode runs at V_DS = VBN there, and the copy at about 1.2 V.
 
+### Start for slow ramps and re-arm
+
+**A re-arming lsp_start, measured and not applied (open).** A rework of lsp_start (commits ec3155f to b3da944, kept in the history by the merge c77fc62) clears its release timer through a rest timer on REST once the ring has been at rest with EN low for about 1.3 periods, and adds an enable aid timer that counts from each release. On its macro bench (plain runs with the sign-off headers) it keeps 0 order errors, power 1.249 uW at tt, starts of 1.46, 1.94 and 1.89 periods from a 1 us supply ramp and 1.99, 2.02 and 2.13 periods from enable at tt, ss and ff, and gives one period for a 20 ns EN pulse before the re-arm and none after it. EN glitches of 5 ns to 600 ns at tt neither re-armed it nor cut a pulse. It was not applied, because the start after a 20 us supply ramp misses three periods at every corner and because its macro bench needs `chgtol=1e-16` at 44 to 76 CPU minutes a corner, which the CI budget cannot hold with span, trim and steps. The notes below were measured on that rework, which they call the reworked circuit.
+
+**End of the start aid kicks the lines (open, lsp_bias).** When AID falls, the aid diode stack XAIDDIODE keeps its gate on VBN while its drain is switched off, and its channel draws about 9 fC from VBN as it collapses. With a 1 ns fall of AID on the bias block bench at tt (30 nA, ring load merged at mid-supply), the n starving current dips by 7.5% and recovers with the run-state time constant of about 1 us, while the p current spikes up to 1.4 times for less than 0.1 us. A private copy of lsp_bias with the aid stack diode-connected on its switched node (gate and drain on AN) removed the gate charge, leaving a kick of +3.6% with 19 fingers, but the aid level then moves with the drop across MNAID1 and MNAID2 (17.5% high with 15 fingers, 3.9% low with 19). In the whole macro the kick moves the period by 1% to 2%. A slower fall of AID is worse, because the series switches of lsp_bias are then half off together: a 200 ns fall dropped the n current by 30%.
+
+**Start of the aid collapses VBN at an enable (open, lsp_bias).** While the ring runs, MNPARK holds the replica line VR at VSS. When AID rises, IDAC has to charge VR and the gates hung on it before MPAIDOUT conducts, while the fifteen aid fingers already sink current from VBN. On the bias block bench at tt the n current fell to 9% of its value within 0.8 us of AID rising and recovered about 1.6 us after. In the macro the first period after an enable is 28% long at tt and 37% long at ss, which sets the start from enable near 2 periods.
+
+**Short aid timer ended inside the DAC's power-up overshoot.** A single aid timer of about two periods, started at power-up and again at each enable, ended 0.37 us after VDD reached 90% at tt, because its replica counted the DAC's overshoot. The lines then crept with the run-state time constant, and the start from power-up took 4.35 periods (macro at tt, plain run). Counting from the release did not help at ff, where the overshoot runs the replica at 2.8 times its current. A second filter on the aid timer's gate (0.15/40 um PMOS with 11 um by 11 um to VDD) delayed the release to 3.5 T after the bias current reached 90% at ss. The reworked circuit keeps the power-up aid timer as it was and adds a separate enable aid timer, cleared by the re-arm, which counts from each release.
+
+**Start after a 20 us supply ramp over three periods (open).** The macro bench's second run ramps VDD over 20 us with EN high. The start from VDD reaching 90% reads 5.18 periods at tt, 3.21 at ss and 5.48 at ff against at most 3 (plain runs of the macro deck with the sign-off headers, reworked circuit). While the supply ramps, the IREF pin follows VDD at two gate drops below it, and the pin's capacitance (the bench's 100 fF wire and the DAC's capacitors) draws C dV/dt beside IREF, about a third of 30 nA at 54 mV/us to 66 mV/us. The DAC copies the sum, so the ring runs 17% to 20% fast until the ramp ends (815 ns against 1008 ns at ss, 709 ns to 817 ns against 974 ns at tt). At ss the power-up aid was still on when the ramp ended, and the period settled within one period of the end. At tt and ff it had ended at 19.2 us and 11.7 us, and the lines crept back with the run-state time constant over five periods. Three circuits were tried: a single short aid timer (above), the reworked circuit, and the reworked circuit with the power-up aid timer counting from the release, which at tt still ended the aid at 19.4 us (the replica runs fast during the ramp) and read 5.18 periods again. A start within three periods after a slow ramp needs the DAC's output to stay within 3% while the supply ramps, which lsp_start cannot give, and an aid that lasts past the end of the ramp. A 100 us ramp was not run on the macro: it would take about two CPU hours with the ring released near 0.65 V.
+
+**Macro runs stopped with "timestep too small".** The macro deck on the reworked circuit stopped at 8.93 us at tt (the re-arm, with the aid switching off) and at 5.0 us at ss (ring running, no event). With `chgtol=1e-16` both runs went through, at about twice the cost: the macro bench took 60, 44 and 76 CPU minutes at tt, ss and ff. The rest bench stopped the same way at 5.94 us at tt, at its re-arm, and needed `chgtol=1e-16` as well.
+
+**Completion check of the bias block bench read the linearized time.** The bench tested its last time point after `linearize`, which fills in to the requested stop, so a run cut short by "timestep too small" still printed figures. The end is now read before `linearize`, on the applied circuit too. With the reworked circuit the bench also needed `chgtol=1e-16`, without which it stopped at the pin when the enable aid ended.
+
 ### Span, trim and steps on the frequency-setting blocks
 
 **Charge tolerance triples the cost of a period.** With `chgtol=1e-16` the DAC, bias, start and ring take about 7300 time points a period at 1 MHz against 2400 without it, and 72 against 35 CPU s a period at 0.27 nA (plain runs of the core at tt). Both runs at 0.27 nA completed and read the same periods within 0.1%, so the span, trim and steps benches run without it.
