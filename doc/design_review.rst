@@ -5,7 +5,8 @@ The plan was reviewed before design by working concrete cases through it, and it
 corrected where a case failed. A second review of the corrected plan added cases C1 to C4.
 The first circuit was then read as netlists and waveforms and measured (D1 to D7), the
 plan's second version was reviewed by reading (V1 to V6), and the second version as built
-was measured again (P1 and P2).
+was measured again (P1 and P2). The second circuit's review (E1 to E5) and the review of the third
+version of the plan (W1 to W5) follow, with the runs made for them.
 Each row gives the case, its severity, the fix and the run that covers it, with its result
 on the schematic at typical unless a corner is named. Runs that have not been made yet are
 marked so and stand in ``signoff/pending``.
@@ -23,7 +24,7 @@ marked so and stand in ``signoff/pending``.
      - The span at TRIM = 32 missed 5 MHz at ss and 50 kHz at ff with the first frequency law and its 5.7 ns fixed part per slot.
      - serious
      - Starved delay stage, so the fixed part is the regenerator and XOR only. IREF range of 1.2 nA to 260 nA with about 30 nA per MHz.
-     - ``span`` at every corner on the schematic: first circuit 124 kHz and 2.88 MHz at tt; present circuit under D2. The extracted ring is not drawn yet.
+     - ``span`` in CI at every corner on the DAC, bias, start and ring (schematic, TRIM = 32): 5.85, 5.66 and 6.10 MHz at IREF_HIGH (350 nA), and 24.7 and 16.0 kHz at IREF_LOW (0.27 nA) at tt and ss. At ff the low point gives no value, because the regenerated outputs flip by leakage (E2). The extracted ring is not drawn yet.
    * - R2
      - Sweep points scaled from the 1 MHz run landed at 52 kHz and 3.9 MHz, so the top of the range was never measured.
      - serious
@@ -123,17 +124,17 @@ marked so and stand in ``signoff/pending``.
      - CI took 58 to 77 minutes on 8 cores (262 CPU minutes), with the macro at a fixed 2 ns step and the trim search on transistors at 28 minutes a corner.
      - serious
      - Largest step a share of the period, trim by characterisation and one verifying run, CI within 30 minutes on 8 cores and 120 CPU minutes.
-     - ``span``, ``steps``, ``sweep``, ``trim`` and ``ten_khz`` refuse in CI and run under ``make long``, and ``.ci/run`` prints its times: 17.6 minutes wall and 63.6 CPU minutes on 8 cores on a clean clone of cb37011, with a steps run sharing the machine. ``trim`` characterises G from held bits and f at codes 16, 32 and 48. On the present circuit (about 50 CPU minutes a corner) it verifies 1.48% from 1 MHz at tt (code 31), 0.99% at ss (code 33) and 1.43% at ff (code 12), with the verified frequency 0.8% to 1.3% above the predicted one.
+     - ``span``, ``trim`` and ``steps`` run in CI on the frequency-setting blocks, about 84 CPU minutes over the three corners, and ``sweep`` and ``ten_khz`` under ``make long``. ``.ci/run`` prints its wall and CPU time (README).
    * - D7
      - The DAC's sense copy closes a loop on the IREF pin, and no run shows its stability.
      - moderate
      - Phase margin of at least 45 degrees at 1.2 nA and 260 nA at every corner, as the locked row ``bias_loop_stability``.
-     - ``bias_loop`` at every corner with lsp_bias as the load: 65.8 degrees at tt, 53.4 at ss and 65.1 at ff (clean-clone CI run), with G(32) of 2.83 at 260 nA at ss.
+     - ``bias_loop`` at every corner with lsp_bias as the load, at the row's points of 1.2 nA, 30 nA and 260 nA: 65.5 degrees at tt, 54.6 at ss and 64.9 at ff (``signoff sim``). The ends of the pin's range are on their own row, ``bias_loop_range``: 31.7 degrees at 350 nA at ss and no value at 0.27 nA at ff (open).
    * - V1
      - At ff and 70 C a long-L NMOS passes about 14 nA with its gate at VSS, about the whole 50 kHz source current, in the ring and in every IREF-scaled bias leg.
      - serious
      - Every IREF-scaled NMOS passes at most 5% of its 1.2 nA current with its gate at VSS at ff, for example as series stacks of short segments.
-     - ``law.leak_pct`` at ff: 2.0% (worst, the p aid's n stack), C1's n source 1.4% and C2's 1.1%. Every n source and bias leg is a stack of twenty 0.25 um segments.
+     - ``law.leak_pct`` at ff, now judged at IREF_LOW (0.27 nA): 3.5% for the worst NMOS stack (``signoff sim``), against 2.0% at 1.2 nA before. Every n source and bias leg is a stack of twenty 0.25 um segments.
    * - V2
      - At 260 nA at ss and 5 MHz at tt the source's C_gs stays near 75 fF to 98 fF against a 40 fF node, and V1 forbids the W/L that would cut it.
      - serious
@@ -153,9 +154,59 @@ marked so and stand in ``signoff/pending``.
      - EN low, IREF removed and restored, EN high one period later restarts from collapsed lines without blanking.
      - moderate
      - lsp_start re-arms when the bias current stops.
-     - Not met. The re-arm was built and removed: its memory tunnelled 4.4 nA into VBN, it left its run state at ff at low IREF, and a detector that compares the current with its memory cannot tell a removal from a 100:1 step at ff. The steps bench runs under ``make long`` only. On the present circuit at tt (plain run of its deck, ``chgtol=1e-16``) it reads a start of 6.14 periods from the EN rise after IREF returned, against 3, and 31 order errors, all in the two windows where the lines were still settling, with no overlap; ``steps_order`` and ``steps_start`` stand in ``signoff/pending``.
+     - Not met on the applied circuit. ``steps`` in CI: 0 order errors at every corner, start 7.46, 7.33 and 8.30 periods against 3. A re-arming lsp_start was built and measured but not applied (E5).
    * - V6
      - Scaling f(32) by G ignores the law's local slope of 0.88 to 0.92, so the prediction at ss and ff is 1.8% to 2.7% off.
      - moderate
      - f characterised at codes 16, 32 and 48 and interpolated in G.
-     - ``trim`` characterises f at codes 16, 32 and 48 and interpolates in G, under ``make long``. Not run on the present circuit.
+     - ``trim`` characterises f at code 32 and at a second code and interpolates in G: 0.78%, 0.54% and 0.23% from 1 MHz at tt, ss and ff (codes 30, 33 and 10), in CI.
+   * - E1
+     - IREF removed at ff, 1.32 V and 70 C left 11.6 nA (n) and 19.2 nA (p) of starving current, about what 1.1 nA to 1.7 nA of IREF gives, mostly through MPPASS (58 squares of PMOS at V_SG near 0) and the start aid's off outputs, and ``law_leakage`` counted NMOS only.
+     - serious
+     - No off device on the path of I_dac, VBN or VBP passes more than 1% of its branch at IREF_LOW at ff. The aid's outputs now reach VBN and VBP through switches whose gates sit beyond both ends while the chain runs. The DAC was not changed: three separate-branch mirrors were tried (``doc/failures.md``) and none met the floor, the start and the power row together.
+     - ``law`` at ff (``signoff sim``): with IREF removed 10.6 nA (n) and 16.7 nA (p). The aid's off devices read at most 0.19% of their branch at IREF_LOW, the DAC's off trim switch MPSW4 7.4%. ``law.floor_pct`` 554% at ff (open, ``signoff/pending``).
+   * - E2
+     - The ring's frequency grows as the 0.72 power of its current, so the 217:1 pin range of 1.2 nA to 260 nA gives only 51:1.
+     - serious
+     - The span is judged at the pin's IREF_LOW and IREF_HIGH. Runs of the ring alone at ss and ff set IREF_HIGH to 350 nA (5.25 MHz at ss needs about 316 nA). IREF_LOW stays 0.27 nA, because the ring at ff floors near 250 kHz at any current below about 3 nA (the regenerated outputs flip by leakage while gated).
+     - ``span`` in CI on the DAC, bias, start and ring: 5.85, 5.66 and 6.10 MHz at 350 nA, and 24.7 and 16.0 kHz at 0.27 nA at tt and ss. At ff the low point gives no value (open). Pin voltage at 350 nA, ss and 1.08 V: 0.29 V (dac block bench).
+   * - E3
+     - span, sweep, trim, steps and ten_khz refused in CI for their cost, so only function, the starts, power and the loop's stability were checked there.
+     - serious
+     - span, trim and steps run on the DAC, bias, start and ring alone, with the pulse former's input gates as tap loads, from a bias settled with the ring stopped, reading a period once two agree within a stated spread. sweep and ten_khz stay under ``make long``.
+     - ``trim`` in CI: 0.78%, 0.54% and 0.23% from 1 MHz at tt, ss and ff (codes 30, 33 and 10). ``steps.order_errors`` 0 at every corner. The three benches cost about 84 CPU minutes over the corners. ``.ci/run`` prints its times.
+   * - E4
+     - Power-up with a 20 us supply ramp took 5.05 periods at tt and 3.10 at ss.
+     - serious
+     - A reworked lsp_start (kept in the history, not applied) kept the aid on for longer, but the IREF pin's capacitance adds about a third to IREF while the supply ramps, so the ring runs 17% to 20% fast until the ramp ends. A start within three periods needs the DAC's output held while the supply ramps.
+     - Reworked circuit, macro deck with a second, 20 us ramp (plain runs): 5.18, 3.21 and 5.48 periods at tt, ss and ff (open, ``start_20us_ramp`` in ``signoff/pending``). The applied circuit's macro bench still ramps in 1 us.
+   * - E5
+     - Without a re-arm the ring starts 6.14 periods after EN once IREF has been removed and restored.
+     - moderate
+     - lsp_start re-arms once the ring has rested with EN low for about 1.3 periods (rest timer on REST). Built and measured, not applied, because its macro bench needs ``chgtol=1e-16`` at 44 to 76 CPU minutes a corner.
+     - ``steps`` in CI on the applied circuit: 7.46, 7.33 and 8.30 periods against 3 (open). The reworked circuit read 1.99 to 2.13 periods from enable on its macro bench and ignored EN glitches of 5 ns to 600 ns at tt.
+   * - W1
+     - A floor rule set with IREF removed forces every PMOS mirror device to at least 2 nA per square at 0.35 nA at ff, which does not fit the supply at ss and 400 nA.
+     - serious
+     - The floor is judged at IREF_LOW as the starving current over IREF within 10% of its value at 30 nA (row ``law_floor``), and the off devices at 1% each, printed at ff.
+     - ``law.floor_pct`` 42.1%, 8.97% and 554% at tt, ss and ff (open). At tt the p half is high because lsp_start draws about 0.19 nA from VBP at IREF_LOW.
+   * - W2
+     - The aid's off outputs added about 1.3 nA at each n source and 2.0 nA at each p source at ff.
+     - serious
+     - Each aid output reaches its line through a switch whose gate sits beyond both of its ends while the chain runs, with the middle nodes parked.
+     - ``law`` at ff, IREF_LOW: worst aid device 0.19% of its branch.
+   * - W3
+     - At ff the ring's exponent of 0.664 needs about 0.27 nA for 47.5 kHz, and ss reaches only about 5.2 MHz at 300 nA.
+     - serious
+     - Both ends run on the ring alone at ss and ff before the pin's range is chosen.
+     - Ring alone (plain runs, bench currents): ss 4649, 5088 and 6058 kHz at 260, 300 and 400 nA; ff 5059, 5538 and 6625 kHz. At ff the points of 0.25 nA to 3 nA run at 238 kHz to 294 kHz with the regenerated outputs flipping by leakage (``doc/failures.md``).
+   * - W4
+     - With every row in CI the run needs about 190 to 300 CPU minutes.
+     - serious
+     - CI budget of 30 minutes wall on 8 cores and 200 CPU minutes. Each core bench counts periods and gives up after a fixed count of time points.
+     - ``.ci/run`` on a clean clone prints its times (README).
+   * - W5
+     - A re-arm that detects the loss of IREF cannot tell it from a legal step down to IREF_LOW.
+     - serious
+     - The reworked lsp_start re-arms on REST alone, with nothing that watches IREF.
+     - Reworked circuit: no re-arm for EN glitches of 5 ns to 600 ns at tt, one period for a 20 ns EN pulse before the re-arm and none after it. Not applied (E5).
