@@ -128,8 +128,8 @@ set wr_vecnames
 * disturbs: the dac's output (IDAC), the n diode (VBN) or the p diode (VBP)
 save all
 save @n.xbias.xmnstart1.nsg13_lv_nmos[ids] @n.xbias.xmpstart.nsg13_lv_pmos[ids]
-save @n.xbias.xmnaid1.nsg13_lv_nmos[ids] @n.xbias.xmpposw.nsg13_lv_pmos[ids]
-save @n.xbias.xmnpasw.nsg13_lv_nmos[ids] @n.xbias.xmpaidsw2.nsg13_lv_pmos[ids]
+save @n.xbias.xmnaid1.nsg13_lv_nmos[ids] @n.xbias.xmpaidout.nsg13_lv_pmos[ids]
+save @n.xbias.xpaid.xm1.nsg13_lv_nmos[ids] @n.xbias.xmpaidsw.nsg13_lv_pmos[ids]
 save @n.xbias.xmpdiode.nsg13_lv_pmos[ids]
 save @n.xdac.xmpsw0.nsg13_lv_pmos[ids] @n.xdac.xmpsw1.nsg13_lv_pmos[ids] @n.xdac.xmpsw2.nsg13_lv_pmos[ids]
 save @n.xdac.xmpsw3.nsg13_lv_pmos[ids] @n.xdac.xmpsw4.nsg13_lv_pmos[ids]
@@ -187,15 +187,15 @@ foreach current 0.27e-9 1.2e-9 3e-9 10e-9 30e-9 100e-9 350e-9 -1e-12
     let mnstart1 = abs(@n.xbias.xmnstart1.nsg13_lv_nmos[ids]) + 0 * time
     let mpstart = abs(@n.xbias.xmpstart.nsg13_lv_pmos[ids]) + 0 * time
     let mnaid1 = abs(@n.xbias.xmnaid1.nsg13_lv_nmos[ids]) + 0 * time
-    let mpposw = abs(@n.xbias.xmpposw.nsg13_lv_pmos[ids]) + 0 * time
-    let mnpasw = abs(@n.xbias.xmnpasw.nsg13_lv_nmos[ids]) + 0 * time
-    let mpaidsw2 = abs(@n.xbias.xmpaidsw2.nsg13_lv_pmos[ids]) + 0 * time
+    let mpaidout = abs(@n.xbias.xmpaidout.nsg13_lv_pmos[ids]) + 0 * time
+    let xpaid = abs(@n.xbias.xpaid.xm1.nsg13_lv_nmos[ids]) + 0 * time
+    let mpaidsw = abs(@n.xbias.xmpaidsw.nsg13_lv_pmos[ids]) + 0 * time
     let mpsw0 = abs(@n.xdac.xmpsw0.nsg13_lv_pmos[ids]) + 0 * time
     let mpsw1 = abs(@n.xdac.xmpsw1.nsg13_lv_pmos[ids]) + 0 * time
     let mpsw2 = abs(@n.xdac.xmpsw2.nsg13_lv_pmos[ids]) + 0 * time
     let mpsw3 = abs(@n.xdac.xmpsw3.nsg13_lv_pmos[ids]) + 0 * time
     let mpsw4 = abs(@n.xdac.xmpsw4.nsg13_lv_pmos[ids]) + 0 * time
-    wrdata off.txt idac_branch p_branch mnstart1 mpstart mnaid1 mpposw mnpasw mpaidsw2 mpsw0 mpsw1 mpsw2 mpsw3 mpsw4 v(aid)
+    wrdata off.txt idac_branch p_branch mnstart1 mpstart mnaid1 mpaidout xpaid mpaidsw mpsw0 mpsw1 mpsw2 mpsw3 mpsw4 v(aid)
     let value = v(vbnr)[0]
     set dvbn = "$&value"
     let value = v(vbpr)[0]

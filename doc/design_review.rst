@@ -163,8 +163,8 @@ marked so and stand in ``signoff/pending``.
    * - E1
      - IREF removed at ff, 1.32 V and 70 C left 11.6 nA (n) and 19.2 nA (p) of starving current, about what 1.1 nA to 1.7 nA of IREF gives, mostly through MPPASS (58 squares of PMOS at V_SG near 0) and the start aid's off outputs, and ``law_leakage`` counted NMOS only.
      - serious
-     - No off device on the path of I_dac, VBN or VBP passes more than 1% of its branch at IREF_LOW at ff. The aid's outputs now reach VBN and VBP through switches whose gates sit beyond both ends while the chain runs. The DAC was not changed: three separate-branch mirrors were tried (``doc/failures.md``) and none met the floor, the start and the power row together.
-     - ``law`` at ff (``signoff sim``): with IREF removed 10.6 nA (n) and 16.7 nA (p). The aid's off devices read at most 0.19% of their branch at IREF_LOW, the DAC's off trim switch MPSW4 7.4%. ``law.floor_pct`` 554% at ff (open, ``signoff/pending``).
+     - No off device on the path of I_dac, VBN or VBP passes more than 1% of its branch at IREF_LOW at ff. Aid outputs behind switches whose gates sit beyond both ends while the chain runs were built but taken back, because the macro then stopped at ss (``doc/failures.md``). The DAC was not changed: three separate-branch mirrors were tried (``doc/failures.md``) and none met the floor, the start and the power row together.
+     - ``law`` at ff prints the starving currents with IREF removed and every off device over its branch at IREF_LOW. With the switched aid outputs: 10.6 nA (n) and 16.7 nA (p) with IREF removed, aid devices at most 0.19%, the DAC's off trim switch MPSW4 7.4%, and ``law.floor_pct`` 554% (open, ``signoff/pending``).
    * - E2
      - The ring's frequency grows as the 0.72 power of its current, so the 217:1 pin range of 1.2 nA to 260 nA gives only 51:1.
      - serious
@@ -194,7 +194,7 @@ marked so and stand in ``signoff/pending``.
      - The aid's off outputs added about 1.3 nA at each n source and 2.0 nA at each p source at ff.
      - serious
      - Each aid output reaches its line through a switch whose gate sits beyond both of its ends while the chain runs, with the middle nodes parked.
-     - ``law`` at ff, IREF_LOW: worst aid device 0.19% of its branch.
+     - ``law`` at ff, IREF_LOW: worst aid device 0.19% of its branch with the switched outputs, but the macro then stopped with "timestep too small" at ss, and the switches were taken back (open, ``doc/failures.md``).
    * - W3
      - At ff the ring's exponent of 0.664 needs about 0.27 nA for 47.5 kHz, and ss reaches only about 5.2 MHz at 300 nA.
      - serious

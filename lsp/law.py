@@ -32,7 +32,7 @@ DEVICES = ("c1", "c2", "diode", "pcopy", "replica", "naid", "aiddiode", "paid")
 # devices of the chain that are off while it runs, each with the branch it disturbs
 BRANCHES = ("idac_branch", "p_branch")
 OFF_DEVICES = (("mnstart1", "idac_branch"), ("mpstart", "idac_branch"), ("mnaid1", "idac_branch"),
-               ("mpposw", "idac_branch"), ("mnpasw", "p_branch"), ("mpaidsw2", "p_branch"),
+               ("mpaidout", "idac_branch"), ("xpaid", "p_branch"), ("mpaidsw", "p_branch"),
                ("mpsw0", "idac_branch"), ("mpsw1", "idac_branch"), ("mpsw2", "idac_branch"),
                ("mpsw3", "idac_branch"), ("mpsw4", "idac_branch"))
 

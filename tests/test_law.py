@@ -215,17 +215,17 @@ def write_off(path, currents, idac=1e-9, p_branch=0.5e-9, aid=0.001):
 
 def test_off_device_is_taken_over_its_own_branch(tmp_path):
     path = tmp_path / "off.txt"
-    write_off(path, {"mnpasw": 5e-12, "mpsw4": 5e-12})
+    write_off(path, {"xpaid": 5e-12, "mpsw4": 5e-12})
     figures, failures = off_figures(path, VDD)
     assert failures == []
-    assert figures["off_mnpasw_pct"] == pytest.approx(1.0)
+    assert figures["off_xpaid_pct"] == pytest.approx(1.0)
     assert figures["off_mpsw4_pct"] == pytest.approx(0.5)
     assert figures["off_pct"] == pytest.approx(1.0)
 
 
 def test_worst_off_device_in_either_order(tmp_path):
     path = tmp_path / "off.txt"
-    for first, second in (("mnstart1", "mpposw"), ("mpposw", "mnstart1")):
+    for first, second in (("mnstart1", "mpaidout"), ("mpaidout", "mnstart1")):
         write_off(path, {first: 30e-12, second: 10e-12})
         figures, failures = off_figures(path, VDD)
         assert failures == [] and figures["off_pct"] == pytest.approx(3.0)

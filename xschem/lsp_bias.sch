@@ -85,7 +85,7 @@ C {lab_pin.sym} 280 440 0 0 {name=l42 lab=PA}
 C {lab_pin.sym} 320 410 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 320 440 0 0 {name=l44 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 440 0 0 {name=MPAIDOUT w=8u l=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 470 0 0 {name=l45 lab=PO}
+C {lab_pin.sym} 580 470 0 0 {name=l45 lab=VBN}
 C {lab_pin.sym} 540 440 0 0 {name=l46 lab=PA}
 C {lab_pin.sym} 580 410 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 580 440 0 0 {name=l48 lab=VDD}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 660 680 0 0 {name=l64 lab=VSS}
 T {fifteen narrow fingers beside the n diode's two. With 0.58 um fingers the line sits within 0.3 mV of its running level at tt, ss and ff, so nothing moves when the aid ends, and it settles about eight times faster while AID is high.} 540 700 0 0 0.15 0.15 {}
 C {lsp_stack_paid.sym} 60 840 0 0 {name=XPAID}
 C {lab_pin.sym} 0 840 0 0 {name=l73 lab=VR}
-C {lab_pin.sym} 120 840 0 0 {name=l74 lab=NP}
+C {lab_pin.sym} 120 840 0 0 {name=l74 lab=VBP}
 C {lab_pin.sym} 120 860 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 120 880 0 0 {name=l76 lab=VSS}
 T {six IDAC into the p line while starting} 0 900 0 0 0.15 0.15 {}
@@ -125,12 +125,12 @@ C {lab_pin.sym} 940 840 0 0 {name=l86 lab=VBP}
 C {lab_pin.sym} 980 810 0 0 {name=l87 lab=VDD}
 C {lab_pin.sym} 980 840 0 0 {name=l88 lab=VDD}
 T {six p diodes beside the one, so the line holds its level} 940 885 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 840 0 0 {name=MPAIDSW w=0.6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1240 870 0 0 {name=l89 lab=M}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 840 0 0 {name=MPAIDSW w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1240 870 0 0 {name=l89 lab=VBP}
 C {lab_pin.sym} 1200 840 0 0 {name=l90 lab=AIDB}
 C {lab_pin.sym} 1240 810 0 0 {name=l91 lab=PD}
 C {lab_pin.sym} 1240 840 0 0 {name=l92 lab=VDD}
-T {drain-side switch, 0.3 um2 of gate so its channel charge barely moves VBP at the release, and short so that with MPAIDSW2 in series the aid diodes stay saturated at ss and IREF_HIGH} 1200 885 0 0 0.15 0.15 {}
+T {drain-side switch, small so its channel charge barely moves VBP at the release, and long for a low off current at ff} 1200 885 0 0 0.15 0.15 {}
 T {AID inverse} 0 1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1080 0 0 {name=MPINV w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1110 0 0 {name=l93 lab=AIDB}
@@ -155,52 +155,3 @@ C {lab_pin.sym} 920 1110 0 0 {name=l106 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1080 1080 0 0 {name=CWIDAC C=2f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1080 1050 0 0 {name=l107 lab=IDAC}
 C {lab_pin.sym} 1080 1110 0 0 {name=l108 lab=VSS}
-T {aid outputs held off while running} 0 1200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=MPSRUP w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1310 0 0 {name=l_MPSRUP_d lab=SR}
-C {lab_pin.sym} -20 1280 0 0 {name=l_MPSRUP_g lab=AID}
-C {lab_pin.sym} 20 1250 0 0 {name=l_MPSRUP_s lab=VDD}
-C {lab_pin.sym} 20 1280 0 0 {name=l_MPSRUP_b lab=VDD}
-T {lifts SR while running, so MNSTART1 sees its gate below both ends. Long, so it leaks little into the replica while AID is high} -20 1325 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1280 0 0 {name=MPASUP w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1310 0 0 {name=l_MPASUP_d lab=AS}
-C {lab_pin.sym} 240 1280 0 0 {name=l_MPASUP_g lab=AID}
-C {lab_pin.sym} 280 1250 0 0 {name=l_MPASUP_s lab=VDD}
-C {lab_pin.sym} 280 1280 0 0 {name=l_MPASUP_b lab=VDD}
-T {lifts AS while running, so MNAID1 sees its gate below both ends} 240 1325 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1280 0 0 {name=MPPOSW w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1310 0 0 {name=l_MPPOSW_d lab=VBN}
-C {lab_pin.sym} 500 1280 0 0 {name=l_MPPOSW_g lab=AIDB}
-C {lab_pin.sym} 540 1250 0 0 {name=l_MPPOSW_s lab=PO}
-C {lab_pin.sym} 540 1280 0 0 {name=l_MPPOSW_b lab=VDD}
-T {joins MPAIDOUT to VBN while AID is high. A p switch, because at ss and the top of the range VBN is too high for an n one} 500 1325 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1480 0 0 {name=MNPODOWN w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1450 0 0 {name=l_MNPODOWN_d lab=PO}
-C {lab_pin.sym} 500 1480 0 0 {name=l_MNPODOWN_g lab=AIDB}
-C {lab_pin.sym} 540 1510 0 0 {name=l_MNPODOWN_s lab=VSS}
-C {lab_pin.sym} 540 1480 0 0 {name=l_MNPODOWN_b lab=VSS}
-T {pulls PO down while running, so MPPOSW sees its gate far above both ends} 500 1525 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1280 0 0 {name=MNPASW w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 1250 0 0 {name=l_MNPASW_d lab=VBP}
-C {lab_pin.sym} 760 1280 0 0 {name=l_MNPASW_g lab=AID}
-C {lab_pin.sym} 800 1310 0 0 {name=l_MNPASW_s lab=NP}
-C {lab_pin.sym} 800 1280 0 0 {name=l_MNPASW_b lab=VSS}
-T {joins XPAID to VBP while AID is high} 760 1325 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1280 0 0 {name=MPNPUP w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1310 0 0 {name=l_MPNPUP_d lab=NP}
-C {lab_pin.sym} 1020 1280 0 0 {name=l_MPNPUP_g lab=AID}
-C {lab_pin.sym} 1060 1250 0 0 {name=l_MPNPUP_s lab=VDD}
-C {lab_pin.sym} 1060 1280 0 0 {name=l_MPNPUP_b lab=VDD}
-T {lifts NP while running, so MNPASW's gate is far below both ends} 1020 1325 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1480 0 0 {name=MPAIDSW2 w=0.6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1510 0 0 {name=l_MPAIDSW2_d lab=VBP}
-C {lab_pin.sym} -20 1480 0 0 {name=l_MPAIDSW2_g lab=AIDB}
-C {lab_pin.sym} 20 1450 0 0 {name=l_MPAIDSW2_s lab=M}
-C {lab_pin.sym} 20 1480 0 0 {name=l_MPAIDSW2_b lab=VDD}
-T {second drain-side switch. With M at VSS its gate sits V_SG above VBP while running} -20 1525 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1480 0 0 {name=MNMDOWN w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1450 0 0 {name=l_MNMDOWN_d lab=M}
-C {lab_pin.sym} 240 1480 0 0 {name=l_MNMDOWN_g lab=AIDB}
-C {lab_pin.sym} 280 1510 0 0 {name=l_MNMDOWN_s lab=VSS}
-C {lab_pin.sym} 280 1480 0 0 {name=l_MNMDOWN_b lab=VSS}
-T {pulls M down while running, so MPAIDSW2's gate is above both ends by the line's V_SG} 240 1525 0 0 0.15 0.15 {}

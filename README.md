@@ -155,10 +155,9 @@ on every configuration in `signoff/` and prints `signoff/pending`. It fails when
 schematic differs from its generator's output. `.ci/run` prints its wall and CPU time at the
 end.
 
-`make long` runs the benches that one CI run cannot afford, `span`, `steps`, `sweep` and
-`trim` at tt, ss and ff and `ten_khz` at tt, one after another, with `LSP_LONG_RUNS=1`.
-Without it these benches print why they are not run and exit 1, so their rows fail plainly
-and stay in `signoff/pending`.
+`make long` runs the benches that one CI run cannot afford, `sweep` at tt, ss and ff and
+`ten_khz` at tt, one after another, with `LSP_LONG_RUNS=1`. Without it these benches print
+why they are not run and exit 1, so their rows fail plainly and stay in `signoff/pending`.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -170,21 +169,23 @@ failed is on the pending list.
 |---|---|---|
 | macro | deck | 1 MHz, VDD ramped with EN high, EN stopped in two slots, restart, one 20 ns EN pulse |
 | rest | deck | EN low for 1 ms with the bias on, counting pulses |
-| law | deck | bias chain and C1 and C2 copies at IREF of 1.2 nA to 260 nA, each point a two-period transient from lsp_start's run state; starving current over IREF, and every IREF-scaled NMOS's current with its gate at VSS over its current at 1.2 nA |
-| bias_loop | deck | loop gain of the DAC's IREF pin loop by Middlebrook's double injection, at 1.2 nA, 35 nA and 260 nA and TRIM of 0, 32 and 63, with lsp_bias as the load |
+| law | deck | bias chain and C1 and C2 copies from IREF_LOW to IREF_HIGH and with IREF removed, each point a two-period transient from lsp_start's run state; starving current over IREF, the floor at IREF_LOW against 30 nA, every IREF-scaled NMOS stack's current with its gate at VSS over its current at IREF_LOW, and every off device's current over its branch at IREF_LOW |
+| bias_loop | deck | loop gain of the DAC's IREF pin loop by Middlebrook's double injection, at IREF_LOW, 1.2 nA, 30 nA, 260 nA and IREF_HIGH and TRIM of 0, 32 and 63, with lsp_bias as the load |
 | ring | deck | lsp_ring alone in `signoff/lsp_ring.toml`, on kit-device diodes fed by bench currents, phases formed from A_k and R_k |
-| span | deck run by `benches/long.py` | TRIM = 32 at IREF of 260 nA, then 1.2 nA; `make long` only |
-| steps | deck run by `benches/long.py` | IREF stepped from 1.65 nA to 165 nA and back, TRIM from 0 to 32, then EN low, IREF removed for 20 us, restored, EN high; `make long` only |
+| span | command on the DAC, bias, start and ring | TRIM = 32 at IREF_HIGH and IREF_LOW, each from a bias settled with EN low, read once two periods agree within 1%; about 5 to 10 CPU minutes a corner |
+| steps | command on the same blocks | TRIM from 0 to 32 while running, IREF removed for 20 us and restored with EN low, then EN high, IREF from 30 nA to 150 nA while running, phases formed from A_k and R_k; about 9 CPU minutes a corner |
 | sweep | command | secant search to 1 MHz, 5 MHz and 50 kHz in one ngspice process, asymmetry, gap, crowbar, energy, kick and ripple at each; `make long` only |
-| trim | command | DAC gains from held bits, the frequency at codes 16, 32 and 48, the search on that characterisation and one verifying run; `make long` only |
+| trim | command on the same blocks | DAC gains from held codes, f at code 32 and at the code that a slope of 0.9 predicts, the search on that characterisation, the verifying read, and the chosen code at the other supplies; about 9 to 12 CPU minutes a corner |
 | ten_khz | deck run by `benches/long.py` | IREF for 10 kHz by the 1 MHz law; `make long` only |
 | dac, dac_settle, bias, pulse | deck | block benches; no row uses them, so `signoff run` leaves them out and `signoff sim` runs them |
 
 Every transient runs with `reltol=1e-5` and `trtol=1`, because looser runs stop with
-"timestep too small" in the snaps of the regenerators and delay stages. The span and steps
-decks also set `chgtol=1e-16`, without which their runs at 1.2 nA and 1.65 nA stop the same
-way (see `doc/failures.md`). The whole macro costs about 30 to 40 CPU seconds per simulated
-microsecond at 1 MHz, which is why the long benches stay out of CI.
+"timestep too small" in the snaps of the regenerators and delay stages. The span, trim and
+steps benches simulate only the DAC, bias, start and ring, with the pulse former's input
+gates as the taps' loads, at about 30 CPU seconds a period. They run without `chgtol`, which
+triples the cost of a period, and a run that stops in a snap is repeated with a shorter
+largest step. The whole macro costs about 42 CPU seconds a 1 MHz period, so sweep and
+ten_khz stay out of CI.
 
 ## Files
 

@@ -159,7 +159,7 @@ The rise at ff below 10 nA is the DAC's own leakage floor, noted above (open). `
 
 ### Leakage floor and the pin's range
 
-**The start aid's off outputs on VBN and VBP.** MPAIDOUT sat on VBN with its gate parked at VDD, XPAID on VBP with its gate parked at VSS, MPAIDSW between VBP and a drain held at VDD by MPAIDDIODEP, and the switch pairs MNSTART and MNAID with both ends near VSS. Each was off with V_GS or V_SG near zero. Every one of them now meets its line through a switch whose gate is beyond both of its ends while the chain runs: MPAIDOUT through the p switch MPPOSW with PO pulled down (MNPODOWN), XPAID through the n switch MNPASW with NP pulled up (MPNPUP), MPAIDSW through a second p switch MPAIDSW2 with the node between them pulled down (MNMDOWN), and the middle nodes of the two n pairs lifted to VDD (MPSRUP, MPASUP). In the law bench at IREF_LOW (0.27 nA) at ff the worst of them reads 0.19% of its branch's current (MNSTART1 and MNAID1 on I_DAC), and MPPOSW, MNPASW and MPAIDSW2 read below 0.01%.
+**The start aid's off outputs on VBN and VBP (open).** MPAIDOUT sat on VBN with its gate parked at VDD, XPAID on VBP with its gate parked at VSS, MPAIDSW between VBP and a drain held at VDD by MPAIDDIODEP, and the switch pairs MNSTART and MNAID with both ends near VSS. Each was off with V_GS or V_SG near zero. A version of lsp_bias (commit 9c3f0a5) had every one of them meet its line through a switch whose gate is beyond both of its ends while the chain runs: MPAIDOUT through the p switch MPPOSW with PO pulled down (MNPODOWN), XPAID through the n switch MNPASW with NP pulled up (MPNPUP), MPAIDSW through a second p switch MPAIDSW2 with the node between them pulled down (MNMDOWN), and the middle nodes of the two n pairs lifted to VDD (MPSRUP, MPASUP). In the law bench at IREF_LOW (0.27 nA) at ff the worst of them read 0.19% of its branch's current (MNSTART1 and MNAID1 on I_DAC), and MPPOSW, MNPASW and MPAIDSW2 below 0.01%. The macro bench at tt kept its figures (0 order errors, 1.2524 uW, start 1.42 periods), but in the clean-clone CI run of c74a59b the macro at ss stopped with "timestep too small" at node vdd at 4.21 us, so `function` and the start rows had no value there. That version was taken back, and the law bench reads the aid's outputs of the applied lsp_bias (MPAIDOUT, XPAID and MPAIDSW) at IREF_LOW.
 
 **The DAC out of regulation at IREF_LOW (open).** The present DAC cannot reach the pin's low end. In the law bench at ff it gives 3.02 nA of I_DAC at IREF_LOW (0.27 nA) instead of about 0.77 nA, and the starving currents over IREF read 45.5 (n) and 67.3 (p) against 10.9 and 10.3 at 30 nA, a floor figure of 554%. Its unit array (0.6 um by 4 um a unit, 12 squares at TRIM = 32) passes about 1.3 nA at ff with V_SG = 0, so the array's diode node sits within a few mV of VDD and MPPASS, whose gate can rise no higher than VDD, cannot pinch off. The off trim switches MPSW0 to MPSW4, whose units float up to VDD, add 14 pA to 225 pA each (0.47% to 7.4% of I_DAC). The dac block bench at IREF_LOW reads G(0), G(63) and the LSB as 0.770, 1.211 and 0.70% of G(32) at tt, against at most 0.63, at least 1.37 and about 1.2%, and at ff the currents are not even ordered. bias_loop finds no loop gain above 1 at IREF_LOW at ff (0.28 to 0.33 at 1 Hz) and 31.7 degrees at IREF_HIGH (350 nA), ss and TRIM = 63, where the dac block bench leaves MPPASS 0.049 V, against 54.6 degrees at 260 nA.
 
