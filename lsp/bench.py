@@ -540,7 +540,7 @@ class CoreRuns:
         self.count += 1
         name = f"run{self.count}.txt"
         self.session.command(f"wrdata {name} " + " ".join(vectors or self.vectors))
-        return read_wrdata(self.folder / name)
+        return read_wrdata(self.folder / name, repeated_times=True)
 
     def _bias_state(self, since):
         waves = self.waves(("v(vbn)", "v(vbp)", "v(aid)", "v(run)"))

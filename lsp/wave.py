@@ -90,8 +90,11 @@ def _first_bad_row(path, body, width):
     return None
 
 
-def read_wrdata(path):
-    """Read ngspice wrdata output written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, repeated_times=False):
+    """Read ngspice wrdata output written with wr_singlescale and wr_vecnames.
+
+    With repeated_times, a row whose printed time equals the row before replaces it. A run
+    that was paused and resumed can hold two time points closer than the printed digits."""
     path = Path(path)
     text = path.read_text()
     lines = text.splitlines()
@@ -129,6 +132,9 @@ def read_wrdata(path):
     if not finite.all():
         row = int(np.flatnonzero(~finite)[0])
         raise WaveError(f"{path}: data row {row + 1} holds a value that is not finite")
+    if repeated_times:
+        later = np.append(np.diff(data[:, 0]) != 0, True)
+        data = data[later]
     steps = np.diff(data[:, 0])
     if (steps <= 0).any():
         row = int(np.flatnonzero(steps <= 0)[0]) + 1

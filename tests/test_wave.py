@@ -91,6 +91,20 @@ def test_bad_row_is_named(tmp_path):
         read_wrdata(write(tmp_path, GARBLED["short row"]))
 
 
+def test_repeated_time_keeps_the_later_row_only_when_asked(tmp_path):
+    path = write(tmp_path, GARBLED["repeated time"])
+    with pytest.raises(WaveError, match="does not increase"):
+        read_wrdata(path)
+    waves = read_wrdata(path, repeated_times=True)
+    assert list(waves.time) == [0.0, 1e-9]
+    assert waves["v(ph0)"][1] == pytest.approx(0.2)
+
+
+def test_time_going_back_raises_even_with_repeats_allowed(tmp_path):
+    with pytest.raises(WaveError, match="does not increase"):
+        read_wrdata(write(tmp_path, GARBLED["time going back"]), repeated_times=True)
+
+
 def test_missing_file_raises(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_wrdata(tmp_path / "absent.txt")
