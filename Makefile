@@ -40,8 +40,12 @@ long: netlist
 pytest: netlist
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into its own log, printed in order once both end
 signoff: netlist
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff

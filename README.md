@@ -64,48 +64,69 @@ is drawn yet). Only SIGNOFF PASS from `signoff run` signs anything off, and the 
 there yet: the rows that are not met or not built stand in `signoff/pending` with their
 reasons.
 
-The corner figures come from clean-clone runs of `.ci/run` on commits 62fe2e9, 4a61d55 and
-cb37011, which read the same figures (both configurations SIGNOFF OPEN). The last took 17.6
-minutes wall and 63.6 CPU minutes on 8 cores while a steps run shared the machine. The span figures come from plain ngspice runs
-of the span deck on the sign-off netlists of the same circuit, outside CI.
+The corner figures come from the clean-clone run of `.ci/run` on commit 6269389 (both configurations SIGNOFF OPEN, exit 0, 30.0 minutes wall and 146.6 CPU minutes on 8 cores, with `signoff run` taking the two configurations one after the other; they now run side by side).
+The law and bias_loop figures at tt and ss and the law figures at ff come from `signoff sim`
+runs of the same circuit.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | order errors at 1 MHz (`macro.order_errors`) | 0 | 0 | 0 | 0 |
 | supply power (`macro.power_uw`) | 1.25 uW | 6.62 uW | 1.92 uW | at most 1.5 uW at 1 MHz, tt |
 | frequency at IREF = 30 nA, TRIM = 32 (`macro.f_mhz`) | 1.02 MHz | 0.99 MHz | 1.21 MHz | |
-| start from power-up (`macro.start_pu_periods`) | 1.42 periods | 1.89 periods | 1.84 periods | at most 3 |
+| start from power-up, 1 us supply ramp (`macro.start_pu_periods`) | 1.42 periods | 1.89 periods | 1.84 periods | at most 3 |
 | start from enable (`macro.start_en_periods`) | 0.09 periods | 0.09 periods | 0.10 periods | at most 3 |
 | gated input edges not led by their gating signal (`macro.gating_errors`) | 0 | 37 | 0 | 0 |
 | pulses while stopped for 1 ms (`rest.extra_pulses`) | 0 | 0 | 0 | 0 |
-| worst gate-at-VSS current of an IREF-scaled NMOS over its 1.2 nA current (`law.leak_pct`) | 0.077% | 0.0022% | 2.0% | at most 5% at ff |
+| worst gate-at-VSS current of an IREF-scaled NMOS stack over its current at IREF_LOW (`law.leak_pct`) | 0.39% | 0.011% | 3.3% | at most 5% at ff |
+| starving current over IREF at IREF_LOW against 30 nA (`law.floor_pct`) | 45.1% | 9.1% | 638% | at most 10% |
 | IREF points where lsp_start leaves its run state (`law.run_state_misses`) | 0 | 0 | 0 | 0 |
-| spread of the n starving current over IREF, 1.2 nA to 260 nA (`law.starve_n_spread_pct`) | 1.3% | 13.8% | 53.7% | printed |
-| phase margin of the IREF pin loop (`bias_loop.phase_margin_deg`) | 65.8 degrees | 53.4 degrees | 65.1 degrees | at least 45 degrees |
+| phase margin of the IREF pin loop at 1.2 nA, 30 nA and 260 nA (`bias_loop.phase_margin_deg`) | 65.8 degrees | 53.4 degrees | 65.1 degrees | at least 45 degrees |
+| the same at IREF_LOW and IREF_HIGH (`bias_loop.range_margin_deg`) | 65.9 degrees | 30.9 degrees | no value | at least 45 degrees |
 | ring core alone, order errors (`ring.order_errors`, `signoff/lsp_ring.toml`) | 0 at 1.02 MHz | 0 at 0.99 MHz | 0 at 1.21 MHz | 0 |
-| frequency at IREF = 260 nA (`span.f_high_mhz`) | 4.83 MHz | 4.71 MHz | 5.07 MHz | at least 5 MHz |
-| frequency at IREF = 1.2 nA (`span`, last period before the run stopped) | 72 kHz (13.8 us, at 66 us) | 63 kHz (15.8 us, still slowing, at 43 us) | no figure (run stopped by hand) | at most 50 kHz |
+| frequency at IREF_HIGH = 350 nA (`span.f_high_mhz`) | 5.85 MHz | 5.66 MHz | 6.10 MHz | at least 5 MHz |
+| frequency at IREF_LOW = 0.27 nA (`span.f_low_khz`) | 24.7 kHz | 16.0 kHz | no value | at most 50 kHz |
+| error from 1 MHz after the search (`trim.freq_err_pct`) | 0.78% (code 30) | 0.54% (code 33) | 0.23% (code 10) | at most 3% |
+| distance from 1 MHz at TRIM = 32 (`trim.spread_pct`) | 2.26% | 0.66% | 22.5% | printed |
+| worst distance at 1.08 V and 1.32 V after a search at 1.2 V (`trim.supply_resid_pct`) | 2.67% | 2.93% | 0.97% | printed |
+| order errors over the steps (`steps.order_errors`) | 0 | 0 | 0 | 0 |
+| start from EN after IREF was removed and restored (`steps.start_periods`) | 7.46 periods | 7.33 periods | 8.30 periods | at most 3 |
 
 The macro's power at ss is read while the start aid is still on (it ends near 16 us at ss),
-and includes the crowbar current of the aid timer's trigger noted in `doc/failures.md`. The
-runs at 1.2 nA stopped with "timestep too small" at node vdd before the end of the deck at tt
-and ss, so `span.f_low_khz` has no value there, and the figure given is the last whole CLK
-period. The ff run was stopped by hand after 2.5 hours, before it had written its record.
+and includes the crowbar current of the aid timer's trigger noted in `doc/failures.md`. span,
+trim and steps simulate the DAC, bias, start and ring with the pulse former's input gates on
+the taps, and read the frequency on R0. At ff the span's low point gives no value, because
+the ring's regenerated outputs flip by leakage below about 3 nA of IREF (`doc/failures.md`).
+The floor at IREF_LOW is set by the DAC, whose unit array passes about 1.3 nA with V_SG = 0
+at ff, so I_DAC is about 3 nA at 0.27 nA. The start after IREF returns misses three periods
+because lsp_start does not re-arm.
+
+Runs of the ring alone on its bench bias currents, scaled from IREF as at the 1 MHz point
+(plain ngspice runs on the sign-off netlists), set the pin's range:
+
+| IREF point | 260 nA | 300 nA | 350 nA | 400 nA |
+|---|---|---|---|---|
+| ss | 4649 kHz | 5088 kHz | | 6058 kHz |
+| ff | 5059 kHz | 5538 kHz | | 6625 kHz |
+
+5.25 MHz at ss needs about 316 nA, so IREF_HIGH is 350 nA. At ff the points of 0.25 nA to
+3 nA run at 238 kHz to 294 kHz, set by leakage and not by IREF, so no IREF_LOW within 0.25 nA
+to 0.4 nA reaches 47.5 kHz there with the present ring cells, and IREF_LOW stays at 0.27 nA.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | trim DAC gain at code 32 (`dac.g32`) | 2.83 | | dac block bench, tt, `signoff sim` |
 | trim DAC G(0) and G(63) over G(32) | 0.590 and 1.397 | at most 0.63, at least 1.37 | dac block bench, tt, `signoff sim` |
 | trim DAC LSB and MSB carry step | 1.28% and 1.00 LSB | | dac block bench, tt, `signoff sim` |
+| trim DAC G(0), G(63) and LSB at IREF_LOW | 0.770, 1.211 and 0.70% | at most 0.63, at least 1.37 | dac block bench, tt, `signoff sim` |
+| IREF pin at IREF_HIGH, ss and 1.08 V | 0.29 V | | dac block bench, ss, `signoff sim` |
 | I_DAC settling to 3% at 35 nA, power-up and x10 step (`dac_settle`) | 0.62 T and 1.17 T | | dac_settle block bench, tt, `signoff sim` |
 | RUN and the end of AID after VDD reaches 90%, IREF 20 nA (`bias`) | 0.98 us and 33.2 us | | bias block bench, tt, `signoff sim` |
 | pulse former and buffers, energy a 1 MHz period with loads (`pulse.energy_pj`) | 0.254 pJ | | pulse block bench, tt, `signoff sim` |
 | pulse former skew, A to R (`pulse.skew_ns`) | 0.148 ns | | pulse block bench, tt, `signoff sim` |
 
-The long benches were run on the present circuit outside CI, at tt unless a figure says
-otherwise, with `signoff sim` and `LSP_LONG_RUNS=1` (sweep, trim) or as plain ngspice runs of
-their decks on the sign-off netlists (steps, and the ring deck with its bench bias currents
-scaled to the points of 1.2 nA, 30 nA and 260 nA).
+The sweep was run on the present circuit outside CI at tt, with `signoff sim` and
+`LSP_LONG_RUNS=1`, before the span, trim and steps benches moved to the frequency-setting
+blocks.
 
 | figure | tt | limit | run |
 |---|---|---|---|
@@ -114,27 +135,9 @@ scaled to the points of 1.2 nA, 30 nA and 260 nA).
 | crowbar at 1.03 MHz and at 3.47 MHz | 0.54% and 0.30% | at most 5% | sweep bench |
 | VBN and VBP ripple at 1.03 MHz | 6.6 mV and 19.3 mV | printed | sweep bench |
 | kick of one switch node on VBN and VBP at 1.03 MHz | 16.8 mV and 17.4 mV | printed | sweep bench |
-| steps: order errors and start from EN after IREF returned (`steps`) | 31 and 6.14 periods (ss: 15 and 6.04) | 0 and at most 3 | steps deck |
-| ring core alone at the 1.2 nA, 30 nA and 260 nA points | 94.3 kHz, 1020 kHz, 4799 kHz | | ring deck |
-
-The trim bench ran at every corner (tt with `signoff sim`, ss and ff as the same command on
-the sign-off netlists with the corner's header).
-
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| code, predicted and verified frequency (`trim`) | 31, 1.0062 MHz, 1.0148 MHz | 33, 1.0017 MHz, 1.0099 MHz | 12, 1.0019 MHz, 1.0143 MHz | |
-| error from 1 MHz after the search (`trim.freq_err_pct`) | 1.48% | 0.99% | 1.43% | at most 3% |
-| distance from 1 MHz at TRIM = 32 (`trim.spread_pct`) | 1.63% | 0.83% | 20.6% | printed |
-| worst distance at 1.08 V and 1.32 V after a search at 1.2 V (`trim.supply_resid_pct`) | 2.62% | 1.72% | 1.83% | printed |
 
 The sweep's search for 5 MHz stopped at 3.47 MHz, more than 3% off, and its 50 kHz point
 stopped with "timestep too small", so the bench exits 1 and the sweep rows stay pending.
-The steps run completes with `chgtol=1e-16` in 101 CPU minutes. Its order errors all fall in
-the two windows where the bias lines are still settling, after IREF returns from 1.65 nA and
-after the restart, and no two phases overlap (`doc/failures.md`). The ring core alone spans
-51:1 between the points of 1.2 nA and 260 nA, which is where the span's shortfall comes
-from. At ss and ff its 30 nA and 260 nA points read 987.6 kHz and 4649 kHz, and 1206 kHz and
-5059 kHz.
 
 `doc/macro_phases_tt.png` shows the phases and CLK of the macro bench at tt (schematic, a
 plain ngspice run of the sign-off netlists): power-up, the two EN stops, the restart and the
@@ -151,7 +154,7 @@ bash .ci/run      # installs what the tests use, then make test
 ```
 
 `make test` builds the netlists from the generators, runs the Python tests, runs `signoff run`
-on every configuration in `signoff/` and prints `signoff/pending`. It fails when a committed
+on every configuration in `signoff/` side by side, prints their reports and `signoff/pending`. It fails when a committed
 schematic differs from its generator's output. `.ci/run` prints its wall and CPU time at the
 end.
 
