@@ -103,10 +103,10 @@ because lsp_start does not re-arm.
 Runs of the ring alone on its bench bias currents, scaled from IREF as at the 1 MHz point
 (plain ngspice runs on the sign-off netlists), set the pin's range:
 
-| IREF point | 260 nA | 300 nA | 350 nA | 400 nA |
-|---|---|---|---|---|
-| ss | 4649 kHz | 5088 kHz | | 6058 kHz |
-| ff | 5059 kHz | 5538 kHz | | 6625 kHz |
+| IREF point | 260 nA | 300 nA | 400 nA |
+|---|---|---|---|
+| ss | 4649 kHz | 5088 kHz | 6058 kHz |
+| ff | 5059 kHz | 5538 kHz | 6625 kHz |
 
 5.25 MHz at ss needs about 316 nA, so IREF_HIGH is 350 nA. At ff the points of 0.25 nA to
 3 nA run at 238 kHz to 294 kHz, set by leakage and not by IREF, so no IREF_LOW within 0.25 nA
