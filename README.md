@@ -64,7 +64,7 @@ is drawn yet). Only SIGNOFF PASS from `signoff run` signs anything off, and the 
 there yet: the rows that are not met or not built stand in `signoff/pending` with their
 reasons.
 
-The corner figures come from the clean-clone run of `.ci/run` on commit 6269389 (both configurations SIGNOFF OPEN, exit 0, 30.0 minutes wall and 146.6 CPU minutes on 8 cores, with `signoff run` taking the two configurations one after the other; they now run side by side).
+The corner figures come from the clean-clone run of `.ci/run` on commit 6269389 (both configurations SIGNOFF OPEN, exit 0, 30.0 minutes wall and 146.6 CPU minutes on 8 cores, with `signoff run` taking the two configurations one after the other). With the two side by side, a clean-clone run of 57f455f took 28.7 minutes wall and 158.2 CPU minutes.
 The law and bias_loop figures at tt and ss and the law figures at ff come from `signoff sim`
 runs of the same circuit.
 
