@@ -5,7 +5,7 @@ The plan was reviewed before design by working concrete cases through it, and it
 corrected where a case failed. A second review of the corrected plan added cases C1 to C4.
 The first circuit was then read as netlists and waveforms and measured (D1 to D7), the
 plan's second version was reviewed by reading (V1 to V6), and the second version as built
-was measured again (P1 and P2). The second circuit's review (E1 to E5) and the review of the third
+was measured again (P1 and P2). The second circuit's review (E1 to E6) and the review of the third
 version of the plan (W1 to W5) follow, with the runs made for them.
 Each row gives the case, its severity, the fix and the run that covers it, with its result
 on the schematic at typical unless a corner is named. Runs that have not been made yet are
@@ -185,6 +185,11 @@ marked so and stand in ``signoff/pending``.
      - moderate
      - lsp_start re-arms once the ring has rested with EN low for about 1.3 periods (rest timer on REST). Built and measured, not applied, because its macro bench needs ``chgtol=1e-16`` at 44 to 76 CPU minutes a corner.
      - ``steps`` in CI on the applied circuit: 7.46, 7.33 and 8.30 periods against 3 (open). The reworked circuit read 1.99 to 2.13 periods from enable on its macro bench and ignored EN glitches of 5 ns to 600 ns at tt.
+   * - E6
+     - With a 1 pF pad on IREF, the start from power-up misses three periods at every corner.
+     - moderate
+     - The pin table limits the start figures to about 100 fF on IREF.
+     - Plain schematic macro runs with 1 pF.
    * - W1
      - A floor rule set with IREF removed forces every PMOS mirror device to at least 2 nA per square at 0.35 nA at ff, which does not fit the supply at ss and 400 nA.
      - serious

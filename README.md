@@ -44,7 +44,7 @@ beside them. The SPICE levels in `spice/` and the benches are hand-written.
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V, 0 C to 70 C |
-| IREF | current sunk from the pin | IREF_LOW = 0.27 nA to IREF_HIGH = 350 nA, about 30 nA for 1 MHz at TRIM = 32, typical. The pin sits two gate drops below VDD, 0.29 V at IREF_HIGH, ss and 1.08 V (dac block bench, schematic), so the source needs compliance down to 0.29 V |
+| IREF | current sunk from the pin | IREF_LOW = 0.27 nA to IREF_HIGH = 350 nA, about 30 nA for 1 MHz at TRIM = 32, typical. The pin sits two gate drops below VDD, 0.29 V at IREF_HIGH, ss and 1.08 V (dac block bench, schematic), so the source needs compliance down to 0.29 V. The start figures hold for a source that puts about 100 fF on the pin, as in the benches. With a 1 pF pad on IREF the start from power-up misses three periods at every corner, because the pin then charges slowly from 0 V while I_DAC runs several times its final value |
 | EN | input | high runs the ring. Low stops it at rest once the wave in flight has finished |
 | TRIM[5:0] | input | binary trim word, 32 is mid-scale |
 | PH[3:0] | output, 10 fF | each phase pulses twice per CLK period, in the order PH0, PH1, PH2, PH3 |
@@ -52,10 +52,11 @@ beside them. The SPICE levels in `spice/` and the benches are hand-written.
 
 After power-up the ring is held at rest until lsp_start releases RUN, at 1 MHz about half a
 period after VDD reaches 90% at tt, 1.9 periods at ss and at once at ff, where the replica
-runs hard during the supply ramp. The bias stays on while EN is low. For zero power, EN
-is taken low first and IREF removed after it, and IREF returns before EN rises. lsp_start
-does not re-arm when IREF is removed, so the lines then come back through their own
-settling, which takes several periods.
+runs hard during the supply ramp. The three-period start holds for a 1 us supply ramp, and
+after a 20 us ramp the start misses three periods. The bias stays on while EN is low. For
+zero power, EN is taken low first and IREF removed after it, and IREF returns before EN
+rises. lsp_start does not re-arm when IREF is removed, so the lines then come back through
+their own settling, which takes several periods.
 
 ## Results
 
